@@ -1,0 +1,77 @@
+Titrel loop at -6 dBFS and 125 kHz
+.include $ROOT/spice/titrel.sp
+
+.param period=125n edge=0.3n reset_cycles=4 cycles=148
+.param amplitude=0.125 frequency=125k
+
+* supply and references
+Vdd vdd_source 0 {vdd}
+Rdd vdd_source vdd 0.5
+Vrefp vrefp_source 0 0.85
+Rrefp vrefp_source vrefp 2
+Vrefn vrefn_source 0 0.35
+Rrefn vrefn_source vrefn 2
+Vcm vcm_source 0 0.6
+Rcm vcm_source vcm 10
+Vcmi vcmi_source 0 0.2
+Rcmi vcmi_source vcmi 10
+
+* input, -6 dBFS differential
+Vinp inp_source 0 sin(0.6 {amplitude} {frequency} 0 0 30)
+Rinp inp_source inp 50
+Vinn inn_source 0 sin(0.6 {-amplitude} {frequency} 0 0 30)
+Rinn inn_source inn 50
+
+* clocks
+Vp1 p1_source 0 pulse(0 {vdd} 0 {edge} {edge} {55n-edge} {period})
+Rp1 p1_source p1 50
+Vp1d p1d_source 0 pulse(0 {vdd} 0 {edge} {edge} {57n-edge} {period})
+Rp1d p1d_source p1d 50
+Vp2 p2_source 0 pulse(0 {vdd} 68n {edge} {edge} {53n-edge} {period})
+Rp2 p2_source p2 50
+Vp2d p2d_source 0 pulse(0 {vdd} 70n {edge} {edge} {53n-edge} {period})
+Rp2d p2d_source p2d 50
+Vpl pl_source 0 pulse(0 {vdd} 58n {edge} {edge} {67n-2*edge} {period})
+Rpl pl_source pl 50
+Vrstn rstn_source 0 pwl(0 0 {reset_cycles*period-2n} 0 {reset_cycles*period-2n+edge} {vdd})
+Rrstn rstn_source rstn 50
+
+* trim word 0
+Rtrim3 trim3 0 1k
+Rtrim2 trim2 0 1k
+Rtrim1 trim1 0 1k
+Rtrim0 trim0 0 1k
+
+Xdut vdd 0 inp inn vrefp vrefn vcm vcmi p1 p1d p2 p2d pl rstn trim3 trim2 trim1 trim0 resp resn
++ t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30
++ titrel
+
+* back-end sampling capacitors, 0.5 pF a side
+Xloadp resp 0 cap_cmim w=18.1u l=18.1u
+Xloadn resn 0 cap_cmim w=18.1u l=18.1u
+
+.save v(xdut.xcore.v2p) v(xdut.xcore.v2n) v(resp) v(resn)
++ v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(t7) v(t8) v(t9) v(t10) v(t11) v(t12) v(t13) v(t14) v(t15) v(t16) v(t17) v(t18) v(t19) v(t20) v(t21) v(t22) v(t23) v(t24) v(t25) v(t26) v(t27) v(t28) v(t29) v(t30)
++ v(vdd_source) i(vdd) v(vrefp_source) i(vrefp) v(vrefn_source) i(vrefn) v(vcm_source) i(vcm) v(vcmi_source) i(vcmi)
+
+.options method=gear reltol=1e-3
+.control
+set num_threads=1
+tran 1n {cycles*period}
+let v2p = v(xdut.xcore.v2p)
+let v2n = v(xdut.xcore.v2n)
+let vdd = v(vdd_source)
+let ivdd = i(vdd)
+let vrefp = v(vrefp_source)
+let ivrefp = i(vrefp)
+let vrefn = v(vrefn_source)
+let ivrefn = i(vrefn)
+let vcm = v(vcm_source)
+let ivcm = i(vcm)
+let vcmi = v(vcmi_source)
+let ivcmi = i(vcmi)
+set wr_singlescale
+set wr_vecnames
+wrdata loop.txt v2p v2n resp resn t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 vdd ivdd vrefp ivrefp vrefn ivrefn vcm ivcm vcmi ivcmi
+.endc
+.end

@@ -1,0 +1,148 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had only the requirements and the plan. Each finding
+below was shown with a failing case, and the plan was changed as the fix column says. No requirement was eased.
+The last column names the run that covers the finding. Where that run is not built yet, the finding waits in
+``signoff/pending`` under the part that will cover it.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - An MDAC auto-zero in unity gain forces OTA2's PMOS pair to a 0.6 V input common mode, where it is cut off.
+       A reset switch across the first integrating capacitor does the same to OTA1.
+     - serious
+     - No switch ties an OTA output to its input. OTA2 stores its offset through level-shift capacitors. RSTN
+       shorts virtual ground to virtual ground and output to output, so each integrating capacitor keeps
+       VCM - VCMI. Fits start 20 cycles after reset.
+     - ``mdac_loop`` (az_pm_deg), ``mdac_range``, ``loop``, ``int1_trim``
+   * - R2
+     - OTA2 at 50 dB in the MDAC (feedback factor 0.105) leaves a 2.9 % static gain error, and the plan's bandwidth
+       figures disagreed, so ``mdac_range`` would read 1.1 to 1.75 mV against 1.0 mV.
+     - serious
+     - OTA2 has at least 56 dB over its swing at every corner and one input gm of at least 0.75 mS at slow_cold.
+       The budget carries a line for the gain errors of b and the MDAC.
+     - ``mdac_range`` at every corner. The model's report of the MDAC and b errors waits for the model.
+   * - R3
+     - The switched-capacitor CMFB control node touches only capacitors and gates, so the operating point leaves it
+       undefined, and every .ac margin and transient start rests on an arbitrary bias.
+     - serious
+     - While RSTN is low the CMFB capacitors are tied to their bias, and every transient starts in reset. The .ac
+       benches take each control node's DC from a short transient and hold it through a large inductor.
+     - ``ota1_loop``, ``ota2_loop``, ``mdac_loop``; ``loop`` starts in reset
+   * - R4
+     - A late decision, the latch, the rotation and the driver land S after P2D, and a CODE clocked early differs
+       from the DAC by one LSB.
+     - serious
+     - P2D moves to 70 ns. S is held in a latch that closes at the rise of P2D, and CODE and the pointer come from
+       that S at the fall of P2.
+     - Waits for the rotation logic (``logic_tb``, ``logic_flow``). Until then S is wired to T and ``loop`` reads
+       the level from T at the fall of P2.
+   * - R5
+     - In phase 1 OTA1 holds V1 with feedback factor 0.94 while driving INT2's 2 pF, so its margin there is about
+       20 degrees below the integration phase's. OTA2 has the same case while the flash and MDAC sample V2.
+     - moderate
+     - Both phases are measured, with rows ``ota1_hold_pm`` and ``ota2_hold_pm`` of at least 45 degrees.
+       ``int1_trim`` carries int2_array as its load.
+     - ``ota1_loop``, ``ota2_loop`` (hold_pm_deg), ``int1_trim``
+   * - R6
+     - The dual-pair comparator's outermost threshold moves about 2.7 mV for each mV of V2 common-mode error, so
+       3 mV of error and 3 sigma of offset exceed the 30 mV redundancy.
+     - moderate
+     - V2's common mode is held within 3 mV of VCM by OTA2's CMFB. ``comparator_offset`` measures comparator 30 on
+       the real ladder with V2's common mode 3 mV high, and ``comparator_threshold`` holds mean and 3 sigma.
+     - ``comparator_offset``; ``loop`` (v2_cm_mv, a row of the project's own)
+   * - R7
+     - On a 10 us ramp the bias settles before the ramp ends, so a start time measured from the ramp end is
+       negative, and a beta multiplier can start from ramp coupling alone.
+     - moderate
+     - start_us is max(0, last exit from the 10 % band minus the ramp end). A ramp of 0 holds the dead state by
+       .ic at full supply. A planted fault removes the start-up device.
+     - ``bias_start`` at three ramps; fault ``bias_no_startup``
+   * - R8
+     - At the plan's rates CI needed about 257 CPU minutes.
+     - moderate
+     - Comparator offset by bisection, trim word computed from one fit and confirmed by one more, loop bench at
+       most 20 minutes at slow_cold.
+     - CI wall time, recorded in ``doc/runs.rst``
+   * - R9
+     - Bubbled thermometer codes and a transition encoder read 31; codes 0 and 30 confuse a pointer window; a self
+       check written with ``!=`` passes X.
+     - moderate
+     - CODE is popcount(S), S is T rotated by the pointer, and the bench sweeps every code at every pointer with
+       bubbles and compares with ``!==``.
+     - Waits for the rotation logic (``logic_tb``, ``logic_reset``)
+   * - R10
+     - At 50 dB OTA2 leaves b 1 % low. Nulling a b - 1 instead of a puts a 1 % high, which fails the 0.3 % row.
+     - moderate
+     - ``int1_trim`` picks the word for a alone. The model's code-record procedure picks the word for a b and
+       reports both words.
+     - ``int1_trim``; the model's report waits for the model
+   * - R11
+     - The trim step is 0.52 % of Ci at w = -8, so the best word can leave 0.27 % and only 0.03 % for the fit.
+     - moderate
+     - The untrimmed error stays within 2 % by design, and the search measures the neighbour word when the
+       residual exceeds 0.2 %.
+     - ``int1_trim`` (gain_error_untrimmed_pct, gain_error_trimmed_pct)
+   * - R12
+     - At fast_hot (85 C, cap bcs) a 66.7 fF unit leaves about 0.1 dB of thermal-noise margin.
+     - moderate
+     - Unit of 7.0 x 7.0 um in both integrators (74.6 fF at typ).
+     - ``sndr`` at every corner, which waits for the model
+   * - R13
+     - A sigma of signed offsets passes any constant offset, and an edge from a latch that resolved at the start
+       of the ramp passes a broken comparator.
+     - minor
+     - The bench prints an offset only when each decision came from a latch that started reset and resolved once.
+       The mean is held by ``comparator_threshold``.
+     - ``comparator_offset``
+   * - R14
+     - The noise budget left out the residue path and comparator offsets, which widen the flash error 1.3 times.
+     - moderate
+     - Both terms are budget lines. The model draws offsets at 8 mV sigma and takes the MDAC gain from a short
+       simulation of the residue stage.
+     - ``sndr``, which waits for the model
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - The model runs linear loop equations, so sampling-switch and settling distortion of 120 uV would leave every
+       row met while the real SNDR is 63 dB.
+     - serious
+     - The model will take the first integrator's nonlinear error, sampling of a moving input included, from a
+       transistor run at each corner.
+     - Waits for the model (``signoff/pending``, key ``model``)
+   * - S2
+     - ``comparator_offset`` assumes V2's common mode is 3 mV off, but nothing measured it under the kickback of 30
+       comparators.
+     - moderate
+     - The loop bench measures V2's common mode while the flash decides, and the row ``v2_common_mode`` holds it
+       within 3 mV at every corner, which keeps the assumption of ``comparator_offset`` true.
+     - ``loop`` (v2_cm_mv). Mismatch seeds on this figure wait for a shorter bench.
+   * - S3
+     - The MDAC's OTA2 drives a lighter load than in INT2, so its common-mode loop can be less stable, and no bench
+       measured it.
+     - moderate
+     - ``mdac_loop`` also measures the common-mode loop in both phases, held by the row ``mdac_cm_pm`` (at least
+       45 degrees).
+     - ``mdac_loop`` (cm_pm_deg)

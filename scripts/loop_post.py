@@ -1,0 +1,187 @@
+import argparse
+import os
+import sys
+
+import numpy as np
+
+PERIOD = 125e-9
+P1_FALL = 55e-9
+DECISION = 60e-9
+P2_FALL = 121e-9
+SAMPLE_RATE = 1 / PERIOD
+BAND = 500e3
+SIGNAL = 125e3
+ELEMENTS = 30
+BACK_END_BITS = 12
+BACK_END_RANGE = 1.0
+VCM = 0.6
+SOURCES = ("vdd", "vrefp", "vrefn", "vcm", "vcmi")
+
+
+class RecordError(Exception):
+    pass
+
+
+def read_record(path):
+    try:
+        with open(path) as handle:
+            names = handle.readline().split()
+            rows = [line.split() for line in handle if line.strip()]
+    except OSError as error:
+        raise RecordError(f"cannot read {path}: {error}") from error
+    if not names or names[0] != "time":
+        raise RecordError(f"{path}: no header line starting with 'time'")
+    if not rows:
+        raise RecordError(f"{path}: no data")
+    try:
+        data = np.array(rows, dtype=float)
+    except ValueError as error:
+        raise RecordError(f"{path}: unparsed line: {error}") from error
+    if data.ndim != 2 or data.shape[1] != len(names):
+        raise RecordError(f"{path}: {data.shape} values against {len(names)} columns")
+    if not np.all(np.isfinite(data)):
+        raise RecordError(f"{path}: a value is not finite")
+    return {name: data[:, index] for index, name in enumerate(names)}
+
+
+def column(record, name):
+    if name not in record:
+        raise RecordError(f"column {name} is missing")
+    return record[name]
+
+
+def sample(record, name, instants):
+    time = column(record, "time")
+    instants = np.asarray(instants)
+    if instants.min() < time[0] or instants.max() > time[-1]:
+        raise RecordError(f"{name}: sample time outside the record ({time[0]:.3g} to {time[-1]:.3g} s)")
+    return np.interp(instants, time, column(record, name))
+
+
+def dac_level(count):
+    return (2 * np.asarray(count) - ELEMENTS) / (2 * ELEMENTS)
+
+
+def quantize(value, bits=BACK_END_BITS, span=BACK_END_RANGE):
+    step = span / 2**bits
+    code = np.clip(np.round(np.asarray(value) / step), -(2 ** (bits - 1)), 2 ** (bits - 1) - 1)
+    return code * step
+
+
+def cycles(record, first, count):
+    index = np.arange(first - 2, first + count)
+    start = index * PERIOD
+    threshold = column(record, "vdd").mean() / 2
+    decisions = np.array([sample(record, f"t{k}", start + P2_FALL) > threshold for k in range(1, ELEMENTS + 1)])
+    v2 = sample(record, "v2p", start + P1_FALL) - sample(record, "v2n", start + P1_FALL)
+    common = (sample(record, "v2p", start + DECISION) + sample(record, "v2n", start + DECISION)) / 2
+    residue = sample(record, "resp", start + P2_FALL) - sample(record, "resn", start + P2_FALL)
+    return {"v2": v2, "level": dac_level(decisions.sum(axis=0)), "residue": residue, "common": common}
+
+
+def residue_error(v2, level, residue):
+    return float(np.sqrt(np.mean((residue / 8 + level - v2) ** 2)))
+
+
+def cancel(level, residue):
+    # the first two entries only prime the (1 - z^-1)^2 filter
+    estimate = quantize(residue) / 8
+    shaped = estimate[2:] - 2 * estimate[1:-1] + estimate[:-2]
+    return level[2:] + shaped
+
+
+def sndr(record, length, sample_rate=SAMPLE_RATE, signal=SIGNAL, band=BAND):
+    record = np.asarray(record, dtype=float)
+    if record.ndim != 1 or record.size != length:
+        raise RecordError(f"record of {record.size} samples, {length} expected")
+    if not np.all(np.isfinite(record)):
+        raise RecordError("record holds a value that is not finite")
+    signal_bin = signal * length / sample_rate
+    if abs(signal_bin - round(signal_bin)) > 1e-9:
+        raise RecordError("the record does not hold whole periods of the signal")
+    signal_bin = int(round(signal_bin))
+    last_bin = int(np.floor(band * length / sample_rate))
+    power = np.abs(np.fft.rfft(record)) ** 2
+    in_band = power[1:last_bin + 1]
+    signal_power = power[signal_bin]
+    error_power = in_band.sum() - signal_power
+    if signal_power <= 0:
+        raise RecordError("no signal in the record")
+    if error_power <= 0:
+        return float("inf")
+    return float(10 * np.log10(signal_power / error_power))
+
+
+def power_mw(record, first, count):
+    time = column(record, "time")
+    start, stop = first * PERIOD, (first + count) * PERIOD
+    if start < time[0] or stop > time[-1]:
+        raise RecordError("power window outside the record")
+    grid = np.linspace(start, stop, 20 * count + 1)
+    total = 0.0
+    for name in SOURCES:
+        volts = np.interp(grid, time, column(record, name))
+        amps = np.interp(grid, time, column(record, "i" + name))
+        total -= np.trapezoid(volts * amps, grid) / (stop - start)
+    return total * 1e3
+
+
+def plot(figures, path):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    measured = np.arange(figures["v2"].size)
+    figure, (top, bottom) = plt.subplots(2, 1, figsize=(7, 5), sharex=True)
+    top.plot(measured, 1e3 * (figures["v2"] - figures["level"]), "o", markersize=3, label="V2 - level")
+    top.plot(measured, 1e3 * figures["residue"] / 8, "-", label="residue / 8")
+    top.set_ylabel("mV")
+    top.legend(loc="upper right")
+    error = figures["residue"] / 8 + figures["level"] - figures["v2"]
+    bottom.plot(measured, 1e3 * error, ".-")
+    bottom.set_ylabel("error (mV)")
+    bottom.set_xlabel("cycle")
+    figure.tight_layout()
+    figure.savefig(path, dpi=90)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="figures of the loop bench")
+    parser.add_argument("--data", help="the deck's record (default: $SIGNOFF_DIR/loop.txt)")
+    parser.add_argument("--reset-cycles", type=int, default=4)
+    parser.add_argument("--settle-cycles", type=int, default=16)
+    parser.add_argument("--cycles", type=int, default=128)
+    parser.add_argument("--plot", help="write the residue check as a PNG")
+    args = parser.parse_args(argv)
+
+    path = args.data
+    if path is None:
+        if "SIGNOFF_DIR" not in os.environ:
+            parser.error("give --data or set SIGNOFF_DIR")
+        path = os.path.join(os.environ["SIGNOFF_DIR"], "loop.txt")
+    try:
+        record = read_record(path)
+        first = args.reset_cycles + args.settle_cycles
+        figures = cycles(record, first, args.cycles)
+        output = cancel(figures["level"], figures["residue"])
+        measured = {name: values[2:] for name, values in figures.items()}
+        error = residue_error(measured["v2"], measured["level"], measured["residue"])
+        result = sndr(output, args.cycles)
+        power = power_mw(record, first, args.cycles)
+    except RecordError as error:
+        print(f"loop_post: {error}", file=sys.stderr)
+        return 1
+
+    common = measured["common"] - VCM
+    worst = common[np.argmax(np.abs(common))]
+    print(f"residue_error_mv = {1e3 * error:.4f}")
+    print(f"cancelled_sndr_db = {result:.2f}")
+    print(f"power_mw = {power:.4f}")
+    print(f"v2_cm_mv = {1e3 * worst:.3f}")
+    if args.plot:
+        plot(measured, args.plot)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,140 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
+import loop_post  # noqa: E402
+
+N = 128
+n = np.arange(N)
+
+
+def tone(amplitude, bin_index, phase=0.3):
+    return amplitude * np.sin(2 * np.pi * bin_index * n / N + phase)
+
+
+def ideal_loop(amplitude, cycles, leak=0.0):
+    # second-order loop of the plan: V1 = a I (X - Y), V2 = b I (V1 - Y), 31 levels
+    x = amplitude * np.sin(2 * np.pi * loop_post.SIGNAL / loop_post.SAMPLE_RATE * np.arange(cycles) + 0.2)
+    v1 = v2 = 0.0
+    v2s, levels = [], []
+    for k in range(cycles):
+        count = int(np.clip(np.floor(30 * v2 + 15.5) + 0, 0, 30))
+        level = (2 * count - 30) / 60
+        v2s.append(v2)
+        levels.append(level)
+        v1, v2 = (1 - leak) * v1 + 0.5 * (x[k] - level), (1 - leak) * v2 + 2 * (v1 - level)
+    v2s, levels = np.array(v2s), np.array(levels)
+    return v2s, levels, 8 * (v2s - levels)
+
+
+def test_sndr_reports_a_known_tone_ratio():
+    record = tone(0.25, 2) + tone(0.25e-3, 5)
+    assert loop_post.sndr(record, N) == pytest.approx(60.0, abs=0.01)
+
+
+def test_sndr_follows_the_amplitude():
+    base = loop_post.sndr(tone(0.25, 2) + tone(1e-3, 7), N)
+    doubled = loop_post.sndr(tone(0.5, 2) + tone(1e-3, 7), N)
+    assert doubled - base == pytest.approx(20 * np.log10(2), abs=0.01)
+
+
+def test_sndr_ignores_dc_and_out_of_band():
+    record = tone(0.25, 2) + tone(2.5e-3, 6) + 0.1 + tone(0.1, 30)
+    assert loop_post.sndr(record, N) == pytest.approx(40.0, abs=0.01)
+
+
+def test_sndr_fails_on_a_truncated_record():
+    with pytest.raises(loop_post.RecordError):
+        loop_post.sndr(tone(0.25, 2)[:-1], N)
+
+
+def test_sndr_fails_on_a_garbled_record():
+    record = tone(0.25, 2)
+    record[40] = np.nan
+    with pytest.raises(loop_post.RecordError):
+        loop_post.sndr(record, N)
+
+
+def test_cancellation_of_an_ideal_loop():
+    v2, level, residue = ideal_loop(0.25, N + 2)
+    assert loop_post.sndr(level[2:], N) < 60
+    assert loop_post.sndr(loop_post.cancel(level, residue), N) > 100
+    assert loop_post.sndr(loop_post.cancel(level, -residue), N) < 55
+    assert loop_post.sndr(loop_post.cancel(level, np.roll(residue, 1)), N) < 60
+
+
+def test_residue_error():
+    v2, level, residue = ideal_loop(0.25, N)
+    assert loop_post.residue_error(v2, level, residue) < 1e-12
+    assert loop_post.residue_error(v2, level, residue + 8e-3) == pytest.approx(1e-3)
+
+
+def test_quantize_steps_and_clips():
+    step = 1 / 4096
+    assert loop_post.quantize(0.6 * step) == pytest.approx(step)
+    assert loop_post.quantize(2.0) < 0.5
+
+
+def write_record(path, columns):
+    names = list(columns)
+    data = np.column_stack([columns[name] for name in names])
+    with open(path, "w") as handle:
+        handle.write(" ".join(names) + "\n")
+        np.savetxt(handle, data)
+
+
+def synthetic_record(cycles):
+    # V2 holds its cycle's value only up to just after the fall of P1, so a wrong instant reads -1
+    time = np.arange(0, cycles * loop_post.PERIOD, 0.5e-9)
+    phase = np.mod(time, loop_post.PERIOD)
+    index = np.floor(time / loop_post.PERIOD)
+    v2 = np.where(phase < 56e-9, 1e-3 * index, -1.0)
+    columns = {"time": time, "v2p": 0.6 + v2 / 2, "v2n": 0.6 - v2 / 2,
+               "resp": 0.6 + 0.04 * np.ones_like(time), "resn": 0.6 - 0.04 * np.ones_like(time),
+               "vdd": 1.2 * np.ones_like(time), "ivdd": -1e-3 * np.ones_like(time)}
+    for k in range(1, 31):
+        columns[f"t{k}"] = np.where(k <= 16, 1.2, 0.0) * np.ones_like(time)
+    for name in ("vrefp", "vrefn", "vcm", "vcmi"):
+        columns[name] = 0.5 * np.ones_like(time)
+        columns["i" + name] = np.zeros_like(time)
+    return columns
+
+
+def test_cycles_reads_each_figure_at_its_edge(tmp_path):
+    path = tmp_path / "loop.txt"
+    write_record(path, synthetic_record(12))
+    record = loop_post.read_record(path)
+    figures = loop_post.cycles(record, 4, 6)
+    assert figures["v2"] == pytest.approx(1e-3 * np.arange(2, 10))
+    assert figures["level"] == pytest.approx(np.full(8, 2 / 60))
+    assert figures["residue"] == pytest.approx(np.full(8, 0.08))
+    assert loop_post.power_mw(record, 2, 8) == pytest.approx(1.2)
+
+
+def test_power_counts_a_reference_that_sinks(tmp_path):
+    columns = synthetic_record(6)
+    columns["ivrefp"] = 1e-3 * np.ones_like(columns["time"])
+    path = tmp_path / "loop.txt"
+    write_record(path, columns)
+    assert loop_post.power_mw(loop_post.read_record(path), 1, 4) == pytest.approx(1.2 - 0.5)
+
+
+def test_read_record_fails_on_garbage(tmp_path):
+    path = tmp_path / "loop.txt"
+    path.write_text("time v2p\n0 0.6\n1e-9 abc\n")
+    with pytest.raises(loop_post.RecordError):
+        loop_post.read_record(path)
+
+
+def test_read_record_fails_on_a_missing_file(tmp_path):
+    with pytest.raises(loop_post.RecordError):
+        loop_post.read_record(tmp_path / "none.txt")
+
+
+def test_main_fails_on_a_short_record(tmp_path, capsys):
+    path = tmp_path / "loop.txt"
+    write_record(path, synthetic_record(12))
+    assert loop_post.main(["--data", str(path)]) == 1
