@@ -1,7 +1,7 @@
 Titrel loop at -6 dBFS and 125 kHz
 .include $ROOT/spice/titrel.sp
 
-.param period=125n edge=0.3n reset_cycles=4 cycles=148
+.param period=125n edge=0.3n reset_cycles=4
 .param amplitude=0.125 frequency=125k
 
 * supply and references
@@ -57,7 +57,7 @@ Xloadn resn 0 cap_cmim w=18.1u l=18.1u
 .options method=gear reltol=1e-3
 .control
 set num_threads=1
-tran 1n {cycles*period}
+tran 1n 18.5u
 let v2p = v(xdut.xcore.v2p)
 let v2n = v(xdut.xcore.v2n)
 let vdd = v(vdd_source)

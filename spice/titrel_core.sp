@@ -41,7 +41,7 @@ Xmdac VDD VSS V2P V2N VREFP VREFN VCM VCMI RESP RESN IMDAC PH1 PH1B PH1D PH1DB P
 + ENB26 ENB27 ENB28 ENB29 ENB30 mdac
 
 * flash
-Xflash VDD VSS V2P V2N VREFP VREFN LCK T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 T16 T17 T18 T19
+Xflash VDD VSS V2P V2N VREFP VREFN LCK PH1 PH1B T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 T16 T17 T18 T19
 + T20 T21 T22 T23 T24 T25 T26 T27 T28 T29 T30 TB1 TB2 TB3 TB4 TB5 TB6 TB7 TB8 TB9 TB10 TB11 TB12 TB13
 + TB14 TB15 TB16 TB17 TB18 TB19 TB20 TB21 TB22 TB23 TB24 TB25 TB26 TB27 TB28 TB29 TB30 flash
 
@@ -78,8 +78,8 @@ Xdrv29 VDD VSS S29 SB29 PH2D EP29 EPB29 EN29 ENB29 dac_driver
 Xdrv30 VDD VSS S30 SB30 PH2D EP30 EPB30 EN30 ENB30 dac_driver
 
 * wire loads between blocks
-Cw1p V1P VSS cparasitic c=20f
-Cw1n V1N VSS cparasitic c=20f
-Cw2p V2P VSS cparasitic c=40f
-Cw2n V2N VSS cparasitic c=40f
+Xw1p V1P VSS cparasitic c=20f
+Xw1n V1N VSS cparasitic c=20f
+Xw2p V2P VSS cparasitic c=40f
+Xw2n V2N VSS cparasitic c=40f
 .ends titrel_core
