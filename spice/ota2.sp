@@ -1,0 +1,107 @@
+.subckt ota2 VDD VSS INP INN OUTP OUTN IBIAS VCM PH1 PH1B PH2 PH2B RST RSTB
+
+* bias from the 10 uA reference
+* reference diode, 2 uA per square
+xmref IBIAS IBIAS VDD VDD sg13_lv_pmos w=5u l=0.5u ng=1
+* one-to-one mirrors feed the bias diodes
+xmbiasn vbn IBIAS VDD VDD sg13_lv_pmos w=5u l=0.5u ng=1
+* same density and finger as the sinks
+xmdiode vbn vbn VSS VSS sg13_lv_nmos w=16u l=2u ng=4
+xmbiasc vbsc IBIAS VDD VDD sg13_lv_pmos w=5u l=0.5u ng=1
+* same density as the sink cascodes
+xmscdiode vbsc vbsc scbot VSS sg13_lv_nmos w=16u l=0.5u ng=8
+* triode under the diode holds the sinks near 0.15 V
+xmsctri scbot vbsc VSS VSS sg13_lv_nmos w=1.2u l=1u ng=1
+xmbiasf vbfc IBIAS VDD VDD sg13_lv_pmos w=5u l=0.5u ng=1
+* same density as the folding cascodes
+xmfcdiode vbfc vbfc fcbot VSS sg13_lv_nmos w=20u l=1u ng=10
+* triode under the diode puts the folding nodes near 0.25 V
+xmfctri fcbot vbfc VSS VSS sg13_lv_nmos w=1u l=1u ng=1
+* wide diode puts about 0.2 V under the top sources
+xmcasp vbpc vbpc VDD VDD sg13_lv_pmos w=2u l=1u ng=1
+* sink for the pmos cascode bias, same density as the sinks
+xmsinkc vbpc vbn VSS VSS sg13_lv_nmos w=16u l=2u ng=4
+
+* input pair and tail
+* 200 uA, low density leaves headroom over the pair at slow_cold
+xmtail tail IBIAS VDD VDD sg13_lv_pmos w=100u l=0.5u ng=20
+* moderate inversion at 100 uA for gm near 1.5 mS, body on the tail against body effect
+xminp foldn INP tail tail sg13_lv_pmos w=80u l=0.35u ng=40
+xminn foldp INN tail tail sg13_lv_pmos w=80u l=0.35u ng=40
+
+* sinks, 130 uA a side, cascoded
+* long and wide, so they saturate at 0.15 V
+* The kit's nmos reaches only about 1.5 V of early voltage at any length, so the sinks are cascoded
+* to keep the folding nodes at the input pair's own output resistance.
+xmsinkp sinkp vbn VSS VSS sg13_lv_nmos w=240u l=2u ng=60
+xmsinkn sinkn vbn VSS VSS sg13_lv_nmos w=240u l=2u ng=60
+xmscp foldp vbsc sinkp VSS sg13_lv_nmos w=200u l=0.5u ng=100
+xmscn foldn vbsc sinkn VSS sg13_lv_nmos w=200u l=0.5u ng=100
+
+* output branches, 30 uA a side
+* Long nmos cascodes for gain, wide pmos cascodes and sources for 0.2 V drops at the top of the swing.
+xmcnp OUTP vbfc foldp VSS sg13_lv_nmos w=60u l=1u ng=30
+xmcnn OUTN vbfc foldn VSS sg13_lv_nmos w=60u l=1u ng=30
+xmcpp OUTP vbpc topp VDD sg13_lv_pmos w=40u l=0.5u ng=20
+xmcpn OUTN vbpc topn VDD sg13_lv_pmos w=40u l=0.5u ng=20
+* top sources carry the common-mode control
+xmtopp topp cmc VDD VDD sg13_lv_pmos w=50u l=1u ng=20
+xmtopn topn cmc VDD VDD sg13_lv_pmos w=50u l=1u ng=20
+
+* replica half at one tenth
+* Its top gate hangs on its own output near 0.6 V, so vbcm is the gate voltage that balances a half
+* circuit at the real node voltages. Fingers match the real devices, because unequal fingers alone
+* moved the output common mode by 20 mV.
+xreptail reptail IBIAS VDD VDD sg13_lv_pmos w=5u l=0.5u ng=1
+xrepinp repfold INP reptail reptail sg13_lv_pmos w=4u l=0.35u ng=2
+xrepinn repfold INN reptail reptail sg13_lv_pmos w=4u l=0.35u ng=2
+xrepsink repsink vbn VSS VSS sg13_lv_nmos w=24u l=2u ng=6
+xrepsc repfold vbsc repsink VSS sg13_lv_nmos w=20u l=0.5u ng=10
+xrepcasn vbcm vbfc repfold VSS sg13_lv_nmos w=6u l=1u ng=3
+xrepcasp vbcm vbpc reptop VDD sg13_lv_pmos w=4u l=0.5u ng=2
+xreptop reptop vbcm VDD VDD sg13_lv_pmos w=5u l=1u ng=2
+
+* switched-capacitor cmfb
+* sense, about 50 fF a side
+xsensep cmc OUTP cap_cmim w=5.7u l=5.7u
+xsensen cmc OUTN cap_cmim w=5.7u l=5.7u
+* refresh, about 50 fF a side
+xrefp cmsp cmop cap_cmim w=5.7u l=5.7u
+xrefn cmsn cmon cap_cmim w=5.7u l=5.7u
+
+* refresh on vcm and vbcm in phase 1
+* minimum switches, the cmfb nodes only see a few fF of charge each cycle
+xs1n cmop PH1 VCM VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+xs1p cmop PH1B VCM VDD sg13_lv_pmos w=1u l=0.13u ng=1
+xs2n cmon PH1 VCM VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+xs2p cmon PH1B VCM VDD sg13_lv_pmos w=1u l=0.13u ng=1
+xs3n cmsp PH1 vbcm VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+xs3p cmsp PH1B vbcm VDD sg13_lv_pmos w=1u l=0.13u ng=1
+xs4n cmsn PH1 vbcm VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+xs4p cmsn PH1B vbcm VDD sg13_lv_pmos w=1u l=0.13u ng=1
+
+* share with the sense caps in phase 2
+xs5n cmop PH2 OUTP VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+xs5p cmop PH2B OUTP VDD sg13_lv_pmos w=1u l=0.13u ng=1
+xs6n cmon PH2 OUTN VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+xs6p cmon PH2B OUTN VDD sg13_lv_pmos w=1u l=0.13u ng=1
+xs7n cmsp PH2 cmc VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+xs7p cmsp PH2B cmc VDD sg13_lv_pmos w=1u l=0.13u ng=1
+xs8n cmsn PH2 cmc VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+xs8p cmsn PH2B cmc VDD sg13_lv_pmos w=1u l=0.13u ng=1
+
+* reset ties the sense caps to their bias
+xr1n OUTP RST VCM VSS sg13_lv_nmos w=1u l=0.13u ng=1
+xr1p OUTP RSTB VCM VDD sg13_lv_pmos w=2u l=0.13u ng=1
+xr2n OUTN RST VCM VSS sg13_lv_nmos w=1u l=0.13u ng=1
+xr2p OUTN RSTB VCM VDD sg13_lv_pmos w=2u l=0.13u ng=1
+xr3n cmc RST vbcm VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+xr3p cmc RSTB vbcm VDD sg13_lv_pmos w=1u l=0.13u ng=1
+
+* wire loads
+* outputs run to the array and the next stage
+xwop OUTP VSS cparasitic c=5f
+xwon OUTN VSS cparasitic c=5f
+xwcmc cmc VSS cparasitic c=2f
+
+.ends ota2
