@@ -4,17 +4,22 @@ Titrel loop at -6 dBFS and 125 kHz
 .param period=125n edge=0.3n reset_cycles=4
 .param amplitude=0.125 frequency=125k
 
-* supply and references
+* supply and references, decoupled on the board
 Vdd vdd_source 0 {vdd}
 Rdd vdd_source vdd 0.5
+Cdd vdd 0 1n
 Vrefp vrefp_source 0 0.85
 Rrefp vrefp_source vrefp 2
+Crefp vrefp 0 100p
 Vrefn vrefn_source 0 0.35
 Rrefn vrefn_source vrefn 2
+Crefn vrefn 0 100p
 Vcm vcm_source 0 0.6
 Rcm vcm_source vcm 10
+Ccm vcm 0 100p
 Vcmi vcmi_source 0 0.2
 Rcmi vcmi_source vcmi 10
+Ccmi vcmi 0 100p
 
 * input, -6 dBFS differential
 Vinp inp_source 0 sin(0.6 {amplitude} {frequency} 0 0 30)
@@ -54,10 +59,12 @@ Xloadn resn 0 cap_cmim w=18.1u l=18.1u
 + v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(t7) v(t8) v(t9) v(t10) v(t11) v(t12) v(t13) v(t14) v(t15) v(t16) v(t17) v(t18) v(t19) v(t20) v(t21) v(t22) v(t23) v(t24) v(t25) v(t26) v(t27) v(t28) v(t29) v(t30)
 + v(vdd_source) i(vdd) v(vrefp_source) i(vrefp) v(vrefn_source) i(vrefn) v(vcm_source) i(vcm) v(vcmi_source) i(vcmi)
 
-.options method=gear reltol=1e-3
+* The run starts from all nodes at zero with reset held, like a power-up. The operating point of the whole
+* circuit does not converge, and ngspice would silently replace it with a transient one.
+.options method=trap reltol=1e-3 trtol=20 klu rshunt=1e12
 .control
 set num_threads=1
-tran 1n 18.5u
+tran 5n 18.5u uic
 let v2p = v(xdut.xcore.v2p)
 let v2n = v(xdut.xcore.v2n)
 let vdd = v(vdd_source)

@@ -146,3 +146,33 @@ Second review
      - ``mdac_loop`` also measures the common-mode loop in both phases, held by the row ``mdac_cm_pm`` (at least
        45 degrees).
      - ``mdac_loop`` (cm_pm_deg)
+
+Changes since the reviews
+-------------------------
+
+The first transistor cut changed the plan in the places below. They have not yet had a review of their own by
+reviewers outside the design, which the next change of the architecture must include.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 40 30
+
+   * - Change
+     - Reason
+     - Shown by
+   * - Each comparator input reaches its gate through 20 kOhm rppd with 75 fF to ground.
+     - Without it the kick of 30 comparators moved the ladder taps by up to 330 mV and the codes by up to eight
+       levels.
+     - ``comparator_offset``; ``loop``
+   * - The flash sees V2 through a transmission gate that opens at the fall of P1.
+     - The comparators' kick pulled V2's common mode down 270 mV through phase 2.
+     - ``loop`` (v2_cm_mv)
+   * - RST also ties both integrators' virtual grounds to VCMI.
+     - Nothing else sets the common-mode charge of the integrating capacitors after power-up, and OTA2's input
+       common mode drifted below 0 V in the whole circuit.
+     - ``loop``
+   * - The MDAC samples with its top plates on VCMI and stores OTA2's offset on a 2 pF series capacitor, with a
+       1 pF level-shift capacitor closing the loop in phase 1. Its feedback capacitor is 3.62 units.
+     - The planned level-shift scheme moved the amplifier's input by each cycle's change of V2, and OTA2's finite
+       gain left the gain 3.5 % low with 3.75 units.
+     - ``mdac_range``, ``mdac_loop``

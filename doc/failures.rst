@@ -31,3 +31,57 @@ V2 common mode pulled down 270 mV by the flash
   common mode from 0.6 V to 0.33 V, and OTA2's common-mode loop had not recovered by the end of phase 2. The
   flash now sees V2 through a transmission gate that opens at the fall of P1, so the kick stays on the held node
   and reverses when the comparators reset.
+
+OTA1 gain of 48 dB
+  The first cut's 0.5 um mirrors and output stage, with 100 kOhm common-mode resistors, gave 48 dB against 50 dB.
+  Lengths of 1 um and 200 kOhm resistors gave 52 dB at typ.
+
+OTA1 outputs far from VCM in reset
+  Holding the common-mode control node at the bias level in reset left the shorted outputs at 0.42 V, and a 7 %
+  width change moved them to 0.94 V. In reset the controlled half of the loads is now diode-connected and the
+  other half is a fixed mirror.
+
+Virtual grounds with no DC level
+  With every switch open at the start of a run, the first integrator's virtual grounds had no DC path and the
+  operating point did not exist. The array ties them to VCMI while RST is high.
+
+OTA2 common mode 20 mV low
+  The replica half of the common-mode sense used other finger widths than the main devices. Matching them brought
+  the error under 1 mV.
+
+OTA2 output common mode off by 25 to 35 mV
+  The common-mode loop drove the NMOS sinks. It now drives the top PMOS sources, with a replica whose output sits
+  near 0.6 V.
+
+OTA2 cascode bias gate at VDD
+  The bottom device of the low-voltage cascode bias sat exactly at its reference density, so nothing fixed the
+  middle node. A diode over a triode device replaced it.
+
+OTA2 gain of 45 to 48 dB
+  The NMOS output resistance of the kit is low at any length, so a plain folded cascode fell short. The sinks are
+  now cascoded too, with longer and wider NMOS, for 57 dB at typ.
+
+MDAC output saturating
+  With the capacitor top plates on the amplifier input, the level-shift capacitor carried each cycle's change of
+  V2. The units now sample with their top plates on VCMI, and the offset is stored on a series capacitor.
+
+MDAC feedback factor lost to the series capacitor
+  A 0.5 pF series capacitor against about 1.4 pF of Miller-multiplied input capacitance lost most of the feedback
+  factor. The series capacitor is 2 pF.
+
+MDAC memory of the previous residue at slow_cold
+  Transmission gates near VCM barely conduct at 1.14 V and -40 C, which left 2.1 mV of error. The level-shift
+  and feedback switches are four to eight times minimum, which brought it to 0.39 mV.
+
+MDAC residue compressed at fast_hot
+  The folding nodes of OTA2 sat at 0.38 V there. A wider triode device in the folding-node bias lowered them.
+
+MDAC gain 3.5 % low
+  OTA2's finite gain in the residue stage left the gain 3.5 % low with the planned 3.75-unit feedback capacitor,
+  and mdac_range read 1.15 mV. The feedback capacitor is 3.62 units, so the gain is 8 at typ. This follows
+  OTA2's gain, so the model must take the MDAC gain from simulation.
+
+Operating point silently replaced in the .ac benches
+  A failed operating point fell back to the transient one with reset still on, so a margin was measured on the
+  wrong circuit. The benches use a small shunt conductance, large inductors on floating nodes, and print a
+  margin only when the low-frequency phase shows a closed loop.

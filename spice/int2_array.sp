@@ -352,12 +352,14 @@ xcin14 VGN OUTN cap_cmim w=7u l=7u
 xcin15 VGN OUTN cap_cmim w=7u l=7u
 
 * reset
-* Reset shorts ground to ground and output to output only, so each integrating capacitor keeps
-* vcm - vcmi and the pmos pair stays at its own common mode.
 xrstg VGP RST VGN VSS sg13_lv_nmos w=1u l=0.13u ng=1
 * gate of 2u/4u clears 1.1 pF within the reset
 xrston OUTP RST OUTN VSS sg13_lv_nmos w=2u l=0.13u ng=1
 xrstop OUTP RSTB OUTN VDD sg13_lv_pmos w=4u l=0.13u ng=1
+* Tying the virtual grounds to vcmi as well sets the common-mode charge of every integrating capacitor, which
+* nothing else fixes after power-up.
+xrstgp VGP RST VCMI VSS sg13_lv_nmos w=1u l=0.13u ng=1
+xrstgn VGN RST VCMI VSS sg13_lv_nmos w=1u l=0.13u ng=1
 
 * wire loads
 * virtual grounds and top plates run along the array
