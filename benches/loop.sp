@@ -61,7 +61,7 @@ Xloadn resn 0 cap_cmim w=18.1u l=18.1u
 
 * The run starts from all nodes at zero with reset held, like a power-up. The operating point of the whole
 * circuit does not converge, and ngspice would silently replace it with a transient one.
-.options method=trap reltol=1e-3 trtol=20 klu rshunt=1e12
+.options method=gear reltol=1e-3 rshunt=1e12 vntol=1e-5 abstol=1e-10
 .control
 set num_threads=1
 tran 5n 18.5u uic

@@ -85,3 +85,20 @@ Operating point silently replaced in the .ac benches
   A failed operating point fell back to the transient one with reset still on, so a margin was measured on the
   wrong circuit. The benches use a small shunt conductance, large inductors on floating nodes, and print a
   margin only when the low-frequency phase shows a closed loop.
+
+Operating point of the whole circuit
+  The operating point of titrel failed through gmin and source stepping, and ngspice went on from a transient one
+  in which OTA2's input common mode fell below 0 V. The loop bench now starts from all nodes at zero with RSTN low
+  for four cycles, and the reset ties the virtual grounds to VCMI.
+
+Time step too small in the loop bench
+  The supply and the references reached the circuit through 0.5 and 2 Ohm with no capacitance, which left nodes
+  with picosecond time constants under every clock edge. The runs stopped at 0.9 to 10.6 us. The bench now
+  decouples them as a board would (1 nF on VDD, 100 pF on each reference).
+
+Loop bench stopping at a comparator decision
+  With the trapezoidal method the whole-circuit transient stopped with "timestep too small" at the moment the
+  flash outputs switched, once in about 20 to 130 cycles depending on corner and tolerances. Raising the Newton
+  iteration limit did not move the failure, and neither did dropping the KLU solver. The loop bench runs with
+  gear integration, reltol 1e-3, vntol 10 uV and abstol 0.1 nA, which finished the record where the same deck with
+  trap did not. The cause inside the device models was not found.

@@ -41,7 +41,34 @@ cells. Clocks, references and the back end come from the testbench.
 
 ## Results
 
-See the table below; each figure names the run that made it.
+Every figure comes from the schematic in ngspice 45 with the kit's models, from `signoff sim signoff/titrel.toml
+BENCH --corner CORNER` runs on 2026-12-19 that `doc/runs.rst` lists with their CPU times. Nothing is drawn or
+extracted yet, and the model is not built. Each CI run repeats all of them through `signoff run` and prints the
+figures it measured.
+
+| Row | Figure | typ | slow_cold | fast_hot | Limit |
+| --- | --- | --- | --- | --- | --- |
+| int1_gain_untrimmed | first-integrator gain error at word 0 (%) | -0.398 | -0.332 | -0.546 | reported |
+| int1_gain_trimmed | after trim (%) | +0.101 | +0.158 | -0.048 | within 0.3 |
+| ota1_pm, ota1_hold_pm, ota1_cm_pm | OTA1 margins (deg) | 91 / 85 / 72 | 92 / 95 / 87 | 91 / 81 / 74 | 60 / 45 / 45 |
+| ota2_pm, ota2_hold_pm, ota2_cm_pm | OTA2 margins in INT2 (deg) | 90 / 84 / 93 | 92 / 85 / 92 | 90 / 81 / 93 | 60 / 45 / 45 |
+| mdac_pm, mdac_az_pm, mdac_cm_pm | OTA2 margins in the MDAC (deg) | 86 / 71 / 86 | 87 / 74 / 81 | 86 / 69 / 90 | 60 / 45 / 45 |
+| residue_redundancy | residue check over the redundancy (mV rms) | 0.047 | 0.39 | 0.71 | 1.0 |
+| comparator_offset | offset sigma, 20 samples (mV) | 3.58 | 3.64 | 3.64 | 8 |
+| comparator_threshold | mean - 3 sigma / mean + 3 sigma (mV) | -17.3 / 4.2 | -17.6 / 4.3 | -17.4 / 4.5 | 30 |
+| bias_startup | start after ramps of 0 / 0.1 / 10 us (us) | 0.03 / 0.04 / 0 | 0.05 / 0.07 / 0 | 0.02 / 0 / 0 | 5 |
+| residue_typical, residue | residue / 8 + level - V2 over 128 cycles at -6 dBFS (mV rms) | 0.214 | in CI | in CI | 1.0 |
+| loop_typical, loop | cancelled output SNDR in 500 kHz (dB), no device noise | 86.9 | in CI | in CI | 60 |
+| power | supply and references (mW) | 2.05 | | | 3.6 |
+| v2_common_mode | V2's common mode against VCM while the flash decides (mV) | -3.8 | in CI | in CI | within 3 |
+
+The loop figures at typ come from one run of the loop bench (32 minutes of CPU). The loop's CPU time at
+slow_cold is recorded with the CI run. The cancelled SNDR is far above the 60 dB row because the transient has no
+device noise and the record is short; the 70 dB requirement with noise and mismatch belongs to the model, which is
+not built yet.
+The trim rows above are without mismatch, except that three mismatch samples at typ gave -0.431 to -0.403 %
+before and +0.068 to +0.095 % after trim. Rows that are not met, and parts of the specification not built yet, are
+listed in `signoff/pending`, which CI prints.
 
 ## Tools
 
