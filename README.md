@@ -62,7 +62,8 @@ figures it measured.
 | power | supply and references (mW) | 2.05 | | | 3.6 |
 | v2_common_mode | V2's common mode against VCM while the flash decides (mV) | -3.8 | in CI | in CI | within 3 |
 
-The loop figures at typ come from one run of the loop bench (32 minutes of CPU). The loop's CPU time at
+The loop figures at typ come from one run of the loop bench (32 minutes of CPU), whose residue check is plotted in
+`doc/loop_residue.png` (made by `scripts/loop_post.py --plot` from that run's record). The loop's CPU time at
 slow_cold is recorded with the CI run. The cancelled SNDR is far above the 60 dB row because the transient has no
 device noise and the record is short; the 70 dB requirement with noise and mismatch belongs to the model, which is
 not built yet.
