@@ -102,3 +102,13 @@ Loop bench stopping at a comparator decision
   iteration limit did not move the failure, and neither did dropping the KLU solver. The loop bench runs with
   gear integration, reltol 1e-3, vntol 10 uV and abstol 0.1 nA, which finished the record where the same deck with
   trap did not. The cause inside the device models was not found.
+
+Start-up fault not caught as a failure
+  The start-up measure printed nothing for a bias that never ran, and signoff counts a run with no value as an
+  error, not as a failed row, so the planted fault was not caught. A bias that never reaches half its nominal
+  current is now reported as not started by the end of the record (20 us after the ramp), which fails the row.
+
+OTA1 loop bench losing its operating point
+  After int2_array's reset switches to VCMI were added, the .ac operating point of ota1_loop at typ fails through
+  gmin and source stepping, and the integration-phase margin is not measured. The other corners still measure.
+  Not fixed yet.

@@ -71,9 +71,10 @@ def main():
         return 1
     delay = start_time(time, current, supply)
     if delay is None:
+        # a bias that never ran is reported as not started by the end of the record, which fails the row
         print(f"bias current settled at {settled_current(time, current) * 1e6:.2f} uA, "
-              f"below half of {NOMINAL_CURRENT * 1e6:.0f} uA", file=sys.stderr)
-        return 1
+              f"below half of {NOMINAL_CURRENT * 1e6:.0f} uA or still outside its band", file=sys.stderr)
+        delay = time[-1] - ramp_end(time, supply)
     print(f"start_us = {delay * 1e6:.4f}")
     return 0
 

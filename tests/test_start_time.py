@@ -68,13 +68,15 @@ def test_last_entry_counts_after_an_overshoot():
     assert delay > 1e-6 + 2e-6 * math.log(10) * 0.9
 
 
-def test_dead_bias_gives_no_value(tmp_path):
+def test_dead_bias_reports_the_whole_record(tmp_path):
     time, current, supply = record(0.0, lambda t: np.full_like(t, 1e-12))
     assert start_time.start_time(time, current, supply) is None
     write(tmp_path, time, current, supply)
     result = run_main(tmp_path)
-    assert result.returncode != 0
-    assert "start_us" not in result.stdout
+    assert result.returncode == 0
+    value = float(result.stdout.split("=")[1])
+    assert value == pytest.approx((time[-1] - start_time.ramp_end(time, supply)) * 1e6, rel=1e-3)
+    assert value > 5
 
 
 def test_bias_settling_below_half_nominal_gives_no_value():

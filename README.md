@@ -57,14 +57,16 @@ figures it measured.
 | comparator_offset | offset sigma, 20 samples (mV) | 3.58 | 3.64 | 3.64 | 8 |
 | comparator_threshold | mean - 3 sigma / mean + 3 sigma (mV) | -17.3 / 4.2 | -17.6 / 4.3 | -17.4 / 4.5 | 30 |
 | bias_startup | start after ramps of 0 / 0.1 / 10 us (us) | 0.03 / 0.04 / 0 | 0.05 / 0.07 / 0 | 0.02 / 0 / 0 | 5 |
-| residue_typical, residue | residue / 8 + level - V2 over 128 cycles at -6 dBFS (mV rms) | 0.214 | in CI | in CI | 1.0 |
-| loop_typical, loop | cancelled output SNDR in 500 kHz (dB), no device noise | 86.9 | in CI | in CI | 60 |
-| power | supply and references (mW) | 2.05 | | | 3.6 |
-| v2_common_mode | V2's common mode against VCM while the flash decides (mV) | -3.8 | in CI | in CI | within 3 |
+| residue_typical, residue | residue / 8 + level - V2 over 128 cycles at -6 dBFS (mV rms) | 0.214 | 0.348 | 0.247 | 1.0 |
+| loop_typical, loop | cancelled output SNDR in 500 kHz (dB), no device noise | 86.9 | 61.4 | 82.5 | 60 |
+| power | supply and references (mW) | 2.05 | 1.18 | 3.32 | 3.6 at typ |
+| v2_common_mode | V2's common mode against VCM while the flash decides (mV) | -3.8 | +1.2 | -9.0 | within 3 |
 
-The loop figures at typ come from one run of the loop bench (32 minutes of CPU), whose residue check is plotted in
-`doc/loop_residue.png` (made by `scripts/loop_post.py --plot` from that run's record). The loop's CPU time at
-slow_cold is recorded with the CI run. The cancelled SNDR is far above the 60 dB row because the transient has no
+The loop figures come from the `signoff run` of a clean clone on 2026-12-19 (39 minutes of wall time for the
+whole run on 8 cores). The typ run is plotted in `doc/loop_residue.png` (made by `scripts/loop_post.py --plot`
+from the same deck's record). In that run the ota1_loop bench gave no margin at typ, because its .ac operating
+point fails since the int2_array reset change, so the OTA1 figures at typ above are from before that change and
+the three OTA1 rows are pending. The cancelled SNDR is far above the 60 dB row because the transient has no
 device noise and the record is short; the 70 dB requirement with noise and mismatch belongs to the model, which is
 not built yet.
 The trim rows above are without mismatch, except that three mismatch samples at typ gave -0.431 to -0.403 %
