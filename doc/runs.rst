@@ -118,3 +118,41 @@ First-integrator trim
 
 A trim search is two transients of about two minutes each at typ and four minutes at slow_cold. The mismatch
 samples at slow_cold and fast_hot were first run in CI.
+
+Clean-clone run
+---------------
+
+``bash .ci/run`` in a fresh clone on 2026-12-19 took 39 minutes of wall time on 8 cores. Its ``signoff run``
+gave these loop figures (schematic, no device noise):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - typ
+     - slow_cold
+     - fast_hot
+   * - residue_error_mv
+     - 0.214
+     - 0.348
+     - 0.247
+   * - cancelled_sndr_db
+     - 86.9
+     - 61.4
+     - 82.5
+   * - power_mw
+     - 2.05
+     - 1.18
+     - 3.32
+   * - v2_cm_mv
+     - -3.8
+     - +1.2
+     - -9.0
+
+The loop bench took 32 minutes of CPU at typ with gear integration. The same run gave 9 int1_trim samples from
+-0.586 to -0.334 % untrimmed and -0.091 to +0.161 % trimmed (word -1 in every sample), and repeated the other
+figures above. It failed two checks, which the commit after it addressed: ota1_loop printed no margin at typ (now
+pending), and the start-up fault was not counted as caught because the dead bias printed no value (the measure now
+prints a failing figure). That later commit was not run through the whole of CI again. Its start-up measure was
+run on the bias_start bench alone, with the fault applied to a copy (20.0 us at slow_cold and 5.75 us at typ, both
+failing) and without it (met at slow_cold).
