@@ -108,7 +108,7 @@ xrep2 vcm rg vdd vdd sg13_lv_pmos w=64u l=1u ng=8
 
 .control
 set num_threads=1
-option method=gear reltol=1e-4 rshunt=1e12
+option method=gear reltol=1e-4 rshunt=1e11
 save v(xota.sense) v(xota.ctl) v(v1p) v(v1n) v(vdd) v(vgp) v(vgn) v(ainp) v(ainn)
 tran 4n 2.5u
 let vd = v(vdd)[0]

@@ -109,6 +109,7 @@ Start-up fault not caught as a failure
   current is now reported as not started by the end of the record (20 us after the ramp), which fails the row.
 
 OTA1 loop bench losing its operating point
-  After int2_array's reset switches to VCMI were added, the .ac operating point of ota1_loop at typ fails through
-  gmin and source stepping, and the integration-phase margin is not measured. The other corners still measure.
-  Not fixed yet.
+  After int2_array's reset switches to VCMI were added, the .ac operating point of ota1_loop at typ failed through
+  gmin and source stepping, and the integration-phase margin was not measured. A shunt of 100 GOhm on every node
+  in place of 1 TOhm brought it back. The margins moved by less than 0.01 degrees against the run before the
+  change.

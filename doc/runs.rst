@@ -151,8 +151,10 @@ gave these loop figures (schematic, no device noise):
 
 The loop bench took 32 minutes of CPU at typ with gear integration. The same run gave 9 int1_trim samples from
 -0.586 to -0.334 % untrimmed and -0.091 to +0.161 % trimmed (word -1 in every sample), and repeated the other
-figures above. It failed two checks, which the commit after it addressed: ota1_loop printed no margin at typ (now
-pending), and the start-up fault was not counted as caught because the dead bias printed no value (the measure now
-prints a failing figure). That later commit was not run through the whole of CI again. Its start-up measure was
-run on the bias_start bench alone, with the fault applied to a copy (20.0 us at slow_cold and 5.75 us at typ, both
-failing) and without it (met at slow_cold).
+figures above. It failed two checks, which the commits after it addressed. ota1_loop printed no margin at typ
+because its .ac operating point failed, and the start-up fault was not counted as caught because the dead bias
+printed no value. Those commits were not run through the whole of CI again. ota1_loop with its new shunt option
+was run at each corner on its own (91.4 / 84.6 / 72.1, 92.5 / 95.5 / 87.2 and 90.5 / 81.4 / 73.8 deg for pm,
+hold and common mode at typ, slow_cold and fast_hot). The start-up measure was run on the bias_start bench alone,
+with the fault applied to a copy (20.0 us at slow_cold and 5.75 us at typ, both failing) and without it (met at
+slow_cold).

@@ -64,9 +64,8 @@ figures it measured.
 
 The loop figures come from the `signoff run` of a clean clone on 2026-12-19 (39 minutes of wall time for the
 whole run on 8 cores). The typ run is plotted in `doc/loop_residue.png` (made by `scripts/loop_post.py --plot`
-from the same deck's record). In that run the ota1_loop bench gave no margin at typ, because its .ac operating
-point fails since the int2_array reset change, so the OTA1 figures at typ above are from before that change and
-the three OTA1 rows are pending. The cancelled SNDR is far above the 60 dB row because the transient has no
+from the same deck's record). In that run the ota1_loop bench gave no margin at typ because its .ac operating
+point failed. The OTA1 figures above are from the bench with that fixed, run at each corner on its own. The cancelled SNDR is far above the 60 dB row because the transient has no
 device noise and the record is short; the 70 dB requirement with noise and mismatch belongs to the model, which is
 not built yet.
 The trim rows above are without mismatch, except that three mismatch samples at typ gave -0.431 to -0.403 %
