@@ -32,7 +32,7 @@ xbias vdd 0 iota1 iota2 imdac bias
 xload2 iota2 iota2 vdd vdd sg13_lv_pmos w=5u l=0.5u ng=1
 xload3 imdac imdac vdd vdd sg13_lv_pmos w=5u l=0.5u ng=1
 
-xdut vdd 0 inp inn vrefp vrefn vcm vcmi v1p v1n iota1 ph1 ph1b ph1d ph1db ph2 ph2b rst rstb 0 0 0 0
+xdut vdd 0 inp inn vrefp vrefn vcm vcmi v1p v1n vgp vgn vgn vgp iota1 ph1 ph1b ph1d ph1db ph2 ph2b rst rstb 0 0 0 0
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd
 + vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + 0 0 0 0 0 0 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd

@@ -1,4 +1,5 @@
 OTA2 loop gain in the residue stage, amplification and offset storage
+.include $ROOT/spice/mdac.sp
 
 * supply and references
 vdd vdd_source 0 {vdd}
@@ -282,34 +283,33 @@ renb30 enb30_source enb30 200
 xbias vdd 0 iota1 iota2 imdac bias
 
 * residue stage
-xota vdd 0 vgn vgp resp resn imdac vcm ph1 ph1b ph2 ph2b rst rstb ota2
-xarray vdd 0 v2p v2n vrefp vrefn vcm vcmi vgp vgn resp resn ph1 ph1b ph1d ph1db ph2 ph2b ep1 ep2 ep3 ep4 ep5
+xmdac vdd 0 v2p v2n vrefp vrefn vcm vcmi resp resn imdac ph1 ph1b ph1d ph1db ph2 ph2b rst rstb ep1 ep2 ep3 ep4 ep5
 + ep6 ep7 ep8 ep9 ep10 ep11 ep12 ep13 ep14 ep15 ep16 ep17 ep18 ep19 ep20 ep21 ep22 ep23 ep24 ep25 ep26 ep27
 + ep28 ep29 ep30 epb1 epb2 epb3 epb4 epb5 epb6 epb7 epb8 epb9 epb10 epb11 epb12 epb13 epb14 epb15 epb16 epb17
 + epb18 epb19 epb20 epb21 epb22 epb23 epb24 epb25 epb26 epb27 epb28 epb29 epb30 en1 en2 en3 en4 en5 en6 en7
 + en8 en9 en10 en11 en12 en13 en14 en15 en16 en17 en18 en19 en20 en21 en22 en23 en24 en25 en26 en27 en28 en29
 + en30 enb1 enb2 enb3 enb4 enb5 enb6 enb7 enb8 enb9 enb10 enb11 enb12 enb13 enb14 enb15 enb16 enb17 enb18
-+ enb19 enb20 enb21 enb22 enb23 enb24 enb25 enb26 enb27 enb28 enb29 enb30 mdac_array
++ enb19 enb20 enb21 enb22 enb23 enb24 enb25 enb26 enb27 enb28 enb29 enb30 mdac
 
 * back end, 0.5 pF a side
 xbackp resp 0 cap_cmim w=18.2u l=18.2u
 xbackn resn 0 cap_cmim w=18.2u l=18.2u
 
 * the floating summing nodes take their dc through 1 kH
-ldcsump vcmi xarray.sump 1k
-ldcsumn vcmi xarray.sumn 1k
+ldcsump vcmi xmdac.xarray.sump 1k
+ldcsumn vcmi xmdac.xarray.sumn 1k
 
 * loop break at the amplifier inputs
 * The inputs take their dc from vcmi through 1 kH and the test signal through 1 F. The loop gain
 * is Y/Ys - 1, with Y the admittance that the test source sees and Ys the same with both outputs
 * shorted for ac, which removes only the return path. The test and short capacitors sit at 1e-18 F
 * until the control block switches them to 1 F.
-lbreakp vcmi vgp 1k
-lbreakn vcmi vgn 1k
+lbreakp vcmi xmdac.vgp 1k
+lbreakn vcmi xmdac.vgn 1k
 vtestp testp 0 dc 0 ac 0.5
-ctestp testp vgp 1e-18
+ctestp testp xmdac.vgp 1e-18
 vtestn testn 0 dc 0 ac -0.5
-ctestn testn vgn 1e-18
+ctestn testn xmdac.vgn 1e-18
 cshortp resp 0 1e-18
 cshortn resn 0 1e-18
 
@@ -317,9 +317,9 @@ cshortn resn 0 1e-18
 * The hold resistors stay open through the settling transient and close for the ac runs.
 vholdcm holdcm_source 0 0.7
 lholdcm holdcm_source holdcm 1k
-rholdcm holdcm xota.cmc 1e15
+rholdcm holdcm xmdac.xota.cmc 1e15
 vtestcm testcm 0 dc 0 ac 1
-ctestcm testcm xota.cmc 1e-18
+ctestcm testcm xmdac.xota.cmc 1e-18
 
 * 1 Gohm from every node lets the operating point converge and moves no figure
 .options method=gear reltol=1e-4 rshunt=1e9
@@ -357,7 +357,7 @@ end
 * cmfb node settles after reset, then holds its last value
 alter rholdcm r = 1e15
 tran 1n 200n
-let cmc = v(xota.cmc)[length(v(xota.cmc)) - 1]
+let cmc = v(xmdac.xota.cmc)[length(v(xmdac.xota.cmc)) - 1]
 let rescm = (v(resp)[length(v(resp)) - 1] + v(resn)[length(v(resn)) - 1]) / 2
 echo "phase 2 hold: cmc $&cmc, residue common mode $&rescm"
 alter vholdcm dc = cmc
@@ -426,7 +426,7 @@ end
 * cmfb node settles after reset, then holds its last value
 alter rholdcm r = 1e15
 tran 1n 200n
-let cmc = v(xota.cmc)[length(v(xota.cmc)) - 1]
+let cmc = v(xmdac.xota.cmc)[length(v(xmdac.xota.cmc)) - 1]
 let rescm = (v(resp)[length(v(resp)) - 1] + v(resn)[length(v(resn)) - 1]) / 2
 echo "phase 1 hold: cmc $&cmc, residue common mode $&rescm"
 alter vholdcm dc = cmc

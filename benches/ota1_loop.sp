@@ -1,4 +1,6 @@
-ota1 loop gain in integration and hold
+OTA1 loop gain in the first integrator, integration and hold
+.include $ROOT/spice/int1.sp
+.include $ROOT/spice/int2.sp
 
 * supply, references and input
 vdd vdd 0 {vdd}
@@ -11,44 +13,37 @@ vinn inns 0 0.6
 rinp inps inp 100
 rinn inns inn 100
 
-* bias, spare outputs loaded like an amplifier
+* bias, the third output loaded like an amplifier
 xbias vdd 0 ibias ib2 ib3 bias
-rib2 vdd ib2 20k
 rib3 vdd ib3 20k
 
-* clocks
-vph1 sph1 0 dc 0 pulse(0 {vdd} 0 0.3n 0.3n 54.7n 125n)
-vph1b sph1b 0 dc {vdd} pulse({vdd} 0 0 0.3n 0.3n 54.7n 125n)
-vph1d sph1d 0 dc 0 pulse(0 {vdd} 0 0.3n 0.3n 56.7n 125n)
-vph1db sph1db 0 dc {vdd} pulse({vdd} 0 0 0.3n 0.3n 56.7n 125n)
-vph2 sph2 0 dc 0 pulse(0 {vdd} 68n 0.3n 0.3n 52.7n 125n)
-vph2b sph2b 0 dc {vdd} pulse({vdd} 0 68n 0.3n 0.3n 52.7n 125n)
+* switch gates held by dc levels, set per phase in the control block
+vph1 sph1 0 0
+vph1b sph1b 0 {vdd}
+vph1d sph1d 0 0
+vph1db sph1db 0 {vdd}
+vph2 sph2 0 {vdd}
+vph2b sph2b 0 0
 rph1 sph1 ph1 100
 rph1b sph1b ph1b 100
 rph1d sph1d ph1d 100
 rph1db sph1db ph1db 100
 rph2 sph2 ph2 100
 rph2b sph2b ph2b 100
+vrst srst 0 dc 0 pwl(0 {vdd} 50n {vdd} 50.3n 0)
+vrstb srstb 0 dc {vdd} pwl(0 0 50n 0 50.3n {vdd})
+rrst srst rst 100
+rrstb srstb rstb 100
 
-* reset, separate for the amplifier so the ac runs can open its cmfb loop
-vorst sorst 0 dc {vdd} pwl(0 {vdd} 500n {vdd} 500.3n 0)
-vorstb sorstb 0 dc 0 pwl(0 0 500n 0 500.3n {vdd})
-varst sarst 0 dc {vdd} pwl(0 {vdd} 500n {vdd} 500.3n 0)
-varstb sarstb 0 dc 0 pwl(0 0 500n 0 500.3n {vdd})
-rorst sorst orst 100
-rorstb sorstb orstb 100
-rarst sarst arst 100
-rarstb sarstb arstb 100
-
-* dac, elements 1 to 15 high and 16 to 30 low
-vep_a sep_a 0 dc 0 pulse(0 {vdd} 70n 0.3n 0.3n 52.7n 125n)
-vepb_a sepb_a 0 dc {vdd} pulse({vdd} 0 70n 0.3n 0.3n 52.7n 125n)
-ven_a sen_a 0 dc 0
-venb_a senb_a 0 dc {vdd}
-vep_b sep_b 0 dc 0
-vepb_b sepb_b 0 dc {vdd}
-ven_b sen_b 0 dc 0 pulse(0 {vdd} 70n 0.3n 0.3n 52.7n 125n)
-venb_b senb_b 0 dc {vdd} pulse({vdd} 0 70n 0.3n 0.3n 52.7n 125n)
+* elements 1 to 15 on vrefp and 16 to 30 on vrefn in phase 2, all open in phase 1
+vep_a sep_a 0 {vdd}
+vepb_a sepb_a 0 0
+ven_a sen_a 0 0
+venb_a senb_a 0 {vdd}
+vep_b sep_b 0 0
+vepb_b sepb_b 0 {vdd}
+ven_b sen_b 0 {vdd}
+venb_b senb_b 0 0
 rep_a sep_a ep_a 100
 repb_a sepb_a epb_a 100
 ren_a sen_a en_a 100
@@ -64,29 +59,31 @@ rtrim2 trim2 0 100
 rtrim1 trim1 0 100
 rtrim0 trim0 0 100
 
-* amplifier and its array
-xota vdd 0 ainp ainn v1p v1n ibias vcm ph1 ph1b ph2 ph2b orst orstb ota1
-xarray vdd 0 inp inn vrefp vrefn vcm vcmi vgp vgn v1p v1n ph1 ph1b ph1d ph1db ph2 ph2b arst arstb trim3 trim2
-+ trim1 trim0 ep_a ep_a ep_a ep_a ep_a ep_a ep_a ep_a ep_a ep_a ep_a ep_a ep_a ep_a ep_a ep_b ep_b ep_b ep_b
-+ ep_b ep_b ep_b ep_b ep_b ep_b ep_b ep_b ep_b ep_b ep_b epb_a epb_a epb_a epb_a epb_a epb_a epb_a epb_a epb_a
-+ epb_a epb_a epb_a epb_a epb_a epb_a epb_b epb_b epb_b epb_b epb_b epb_b epb_b epb_b epb_b epb_b epb_b epb_b
-+ epb_b epb_b epb_b en_a en_a en_a en_a en_a en_a en_a en_a en_a en_a en_a en_a en_a en_a en_a en_b en_b en_b
-+ en_b en_b en_b en_b en_b en_b en_b en_b en_b en_b en_b en_b enb_a enb_a enb_a enb_a enb_a enb_a enb_a enb_a
-+ enb_a enb_a enb_a enb_a enb_a enb_a enb_a enb_b enb_b enb_b enb_b enb_b enb_b enb_b enb_b enb_b enb_b enb_b
-+ enb_b enb_b enb_b enb_b int1_array
+* first integrator, opened between its virtual grounds and the amplifier inputs
+xint1 vdd 0 inp inn vrefp vrefn vcm vcmi v1p v1n vgp vgn ainp ainn ibias ph1 ph1b ph1d ph1db ph2 ph2b rst rstb
++ trim3 trim2 trim1 trim0 ep_a ep_a ep_a ep_a ep_a ep_a ep_a ep_a ep_a ep_a ep_a ep_a ep_a ep_a ep_a ep_b ep_b
++ ep_b ep_b ep_b ep_b ep_b ep_b ep_b ep_b ep_b ep_b ep_b ep_b ep_b epb_a epb_a epb_a epb_a epb_a epb_a epb_a
++ epb_a epb_a epb_a epb_a epb_a epb_a epb_a epb_a epb_b epb_b epb_b epb_b epb_b epb_b epb_b epb_b epb_b epb_b
++ epb_b epb_b epb_b epb_b epb_b en_a en_a en_a en_a en_a en_a en_a en_a en_a en_a en_a en_a en_a en_a en_a
++ en_b en_b en_b en_b en_b en_b en_b en_b en_b en_b en_b en_b en_b en_b en_b enb_a enb_a enb_a enb_a enb_a
++ enb_a enb_a enb_a enb_a enb_a enb_a enb_a enb_a enb_a enb_a enb_b enb_b enb_b enb_b enb_b enb_b enb_b enb_b
++ enb_b enb_b enb_b enb_b enb_b enb_b enb_b int1
 
-* second integrator's array as load, its own amplifier replaced by its bias levels
-xint2 vdd 0 v1p v1n vrefp vrefn vcm vcmi vcmi vcmi vcm vcm ph1 ph1b ph1d ph1db ph2 ph2b arst arstb ep_a ep_a
-+ ep_a ep_a ep_a ep_a ep_a ep_a ep_a ep_a ep_a ep_a ep_a ep_a ep_a ep_b ep_b ep_b ep_b ep_b ep_b ep_b ep_b
-+ ep_b ep_b ep_b ep_b ep_b ep_b ep_b epb_a epb_a epb_a epb_a epb_a epb_a epb_a epb_a epb_a epb_a epb_a epb_a
-+ epb_a epb_a epb_a epb_b epb_b epb_b epb_b epb_b epb_b epb_b epb_b epb_b epb_b epb_b epb_b epb_b epb_b epb_b
-+ en_a en_a en_a en_a en_a en_a en_a en_a en_a en_a en_a en_a en_a en_a en_a en_b en_b en_b en_b en_b en_b
-+ en_b en_b en_b en_b en_b en_b en_b en_b en_b enb_a enb_a enb_a enb_a enb_a enb_a enb_a enb_a enb_a enb_a
-+ enb_a enb_a enb_a enb_a enb_a enb_b enb_b enb_b enb_b enb_b enb_b enb_b enb_b enb_b enb_b enb_b enb_b enb_b
-+ enb_b enb_b int2_array
+* second integrator as load
+xint2 vdd 0 v1p v1n vrefp vrefn vcm vcmi v2p v2n ib2 ph1 ph1b ph1d ph1db ph2 ph2b rst rstb ep_a ep_a ep_a ep_a
++ ep_a ep_a ep_a ep_a ep_a ep_a ep_a ep_a ep_a ep_a ep_a ep_b ep_b ep_b ep_b ep_b ep_b ep_b ep_b ep_b ep_b
++ ep_b ep_b ep_b ep_b ep_b epb_a epb_a epb_a epb_a epb_a epb_a epb_a epb_a epb_a epb_a epb_a epb_a epb_a epb_a
++ epb_a epb_b epb_b epb_b epb_b epb_b epb_b epb_b epb_b epb_b epb_b epb_b epb_b epb_b epb_b epb_b en_a en_a
++ en_a en_a en_a en_a en_a en_a en_a en_a en_a en_a en_a en_a en_a en_b en_b en_b en_b en_b en_b en_b en_b
++ en_b en_b en_b en_b en_b en_b en_b enb_a enb_a enb_a enb_a enb_a enb_a enb_a enb_a enb_a enb_a enb_a enb_a
++ enb_a enb_a enb_a enb_b enb_b enb_b enb_b enb_b enb_b enb_b enb_b enb_b enb_b enb_b enb_b enb_b enb_b enb_b
++ int2
+ldcv2p vcmi xint2.vgp 1k
+ldcv2n vcmi xint2.vgn 1k
 
-* loop break at the amplifier inputs
-* series sources inject the test signal, inductors behind open resistors hold the inputs at vcmi in the ac runs
+* differential loop break
+* Series sources between the virtual grounds and the amplifier inputs inject the test signal. In the ac runs
+* the inputs take their dc from vcmi through 1 MH behind resistors that stay open through the transients.
 vtp vgn ainp dc 0 ac 0
 vtn vgp ainn dc 0 ac 0
 rhp ainp hp 1e15
@@ -94,136 +91,154 @@ rhn ainn hn 1e15
 lhp hp vcmi 1e6
 lhn hn vcmi 1e6
 
-* cmfb hold and common-mode break
-* the sense node keeps the value that the transient left there. in the common-mode runs the amplifier's reset pins
-* split the load gates off so the bench can drive them, and a replica of those gates loads the sense node.
-rhs xota.sense hs 1e15
-lhs hs shs 1e6
-vhs shs 0 dc 0.6
-rct xota.ctl sct 1e15
-vct sct 0 dc 0.6 ac 0
-rrep xota.sense rg 1e15
-xrep1 vcm rg vdd vdd sg13_lv_pmos w=64u l=1u ng=8
-xrep2 vcm rg vdd vdd sg13_lv_pmos w=64u l=1u ng=8
+* common-mode loop break at the sense node
+* The loop gain is Y/Ys - 1, with Y the admittance that the test source sees through 1 F and Ys the same with
+* both outputs shorted for ac. The sense node keeps the dc that the transient left there through 1 kH.
+vholdcm holdcm_source 0 0.6
+lholdcm holdcm_source holdcm 1k
+rholdcm holdcm xint1.xota.sense 1e15
+vtestcm testcm 0 dc 0 ac 1
+ctestcm testcm xint1.xota.sense 1e-18
+cshortp v1p 0 1e-18
+cshortn v1n 0 1e-18
+vhold2 hold2_source 0 0.7
+lhold2 hold2_source hold2 1k
+rhold2 hold2 xint2.xota.cmc 1e15
+
+* 100 Gohm from every node lets the operating point converge and moves no figure
+.options method=gear reltol=1e-4 rshunt=1e11
 
 .control
 set num_threads=1
-option method=gear reltol=1e-4 rshunt=1e11
-save v(xota.sense) v(xota.ctl) v(v1p) v(v1n) v(vdd) v(vgp) v(vgn) v(ainp) v(ainn)
-tran 4n 2.5u
-let vd = v(vdd)[0]
-meas tran sense_hold1 find v(xota.sense) at=2.428u
-meas tran sense_hold2 find v(xota.sense) at=2.494u
-set vdv = $&vd
-set hold1 = $&sense_hold1
-set hold2 = $&sense_hold2
 
-* ac runs
-alter rhp = 1
-alter rhn = 1
-alter rhs = 1
-alter vorst dc = 0
-alter vorstb dc = $vdv
-alter varst dc = 0
-alter varstb dc = $vdv
+* integration phase, settled after reset
+tran 1n 400n
+let vddv = v(vdd)[0]
+set vddv = "$&vddv"
+let sense = v(xint1.xota.sense)[length(v(xint1.xota.sense)) - 1]
+let cmc2 = v(xint2.xota.cmc)[length(v(xint2.xota.cmc)) - 1]
+let v1cm = (v(v1p)[length(v(v1p)) - 1] + v(v1n)[length(v(v1n)) - 1]) / 2
+echo "phase 2: sense $&sense, int2 cmc $&cmc2, v1 common mode $&v1cm"
+alter vholdcm dc = sense
+alter vhold2 dc = cmc2
+alter rholdcm r = 1
+alter rhold2 r = 1
+alter rhp r = 1
+alter rhn r = 1
+alter vrst dc = 0
+alter vrstb dc = $vddv
 
-* integration phase
-alter vph1 dc = 0
-alter vph1b dc = $vdv
-alter vph1d dc = 0
-alter vph1db dc = $vdv
-alter vph2 dc = $vdv
-alter vph2b dc = 0
-alter vep_a dc = $vdv
-alter vepb_a dc = 0
-alter ven_b dc = $vdv
-alter venb_b dc = 0
-alter vhs dc = $hold2
+* differential
 alter vtp ac = 0.5
 alter vtn ac = -0.5
 ac dec 40 10k 3g
-let gd2 = -(v(vgp)-v(vgn))/(v(ainn)-v(ainp))
-let mag_d2 = db(gd2)
-let ph_d2 = 180/pi*cph(gd2)
-meas ac ugf_d2 when mag_d2=0
-meas ac phase_d2 find ph_d2 when mag_d2=0
-meas ac lowph_d2 find ph_d2 at=10k
-let pm_d2 = 180 + phase_d2
-if abs(lowph_d2) < 30
-  set pm = $&pm_d2
-  set ugf = $&ugf_d2
-end
-
-* common mode in the integration phase
+let gd = -(v(vgp) - v(vgn)) / (v(ainn) - v(ainp))
+let gd_db = db(gd)
+let gd_deg = 180 / pi * cph(gd)
+meas ac dm_gain_p2 find gd_db at=10k
+meas ac dm_fc_p2 when gd_db=0
+meas ac dm_phase_p2 find gd_deg when gd_db=0
+let dmpm = 180 + dm_phase_p2
+set dm_pm_p2 = "$&dmpm"
 alter vtp ac = 0
 alter vtn ac = 0
-alter vorst dc = $vdv
-alter rct = 1m
-alter rrep = 1
-alter vct dc = $hold2
-alter vct ac = 1
-ac dec 40 10k 3g
-let gc2 = -v(xota.sense)/v(xota.ctl)
-let mag_c2 = db(gc2)
-let ph_c2 = 180/pi*cph(gc2)
-meas ac ugf_c2 when mag_c2=0
-meas ac phase_c2 find ph_c2 when mag_c2=0
-let pm_c2 = 180 + phase_c2
-set cm2 = $&pm_c2
 
-* hold phase
-alter vph1 dc = $vdv
+* common mode
+alter ctestcm c = 1
+ac dec 40 10k 3g
+let yc = i(vtestcm)
+set ycplot = $curplot
+alter cshortp c = 1
+alter cshortn c = 1
+ac dec 40 10k 3g
+let ycs = i(vtestcm)
+let cmloop = {$ycplot}.yc / ycs - 1
+let cmloop_db = db(cmloop)
+let cmloop_deg = 180 / pi * cph(cmloop)
+meas ac cm_gain_p2 find cmloop_db at=10k
+meas ac cm_fc_p2 when cmloop_db=0
+meas ac cm_phase_p2 find cmloop_deg when cmloop_db=0
+let cmpm = 180 + cm_phase_p2
+set cm_pm_p2 = "$&cmpm"
+alter cshortp c = 1e-18
+alter cshortn c = 1e-18
+alter ctestcm c = 1e-18
+echo "pm_deg = $dm_pm_p2"
+
+* hold phase, settled again after reset
+alter rholdcm r = 1e15
+alter rhold2 r = 1e15
+alter rhp r = 1e15
+alter rhn r = 1e15
+alter vrst dc = 0
+alter vrstb dc = $vddv
+alter vph1 dc = $vddv
 alter vph1b dc = 0
-alter vph1d dc = $vdv
+alter vph1d dc = $vddv
 alter vph1db dc = 0
 alter vph2 dc = 0
-alter vph2b dc = $vdv
+alter vph2b dc = $vddv
 alter vep_a dc = 0
-alter vepb_a dc = $vdv
+alter vepb_a dc = $vddv
 alter ven_b dc = 0
-alter venb_b dc = $vdv
-alter vhs dc = $hold1
-alter vct dc = $hold1
-ac dec 40 10k 3g
-let gc1 = -v(xota.sense)/v(xota.ctl)
-let mag_c1 = db(gc1)
-let ph_c1 = 180/pi*cph(gc1)
-meas ac ugf_c1 when mag_c1=0
-meas ac phase_c1 find ph_c1 when mag_c1=0
-let pm_c1 = 180 + phase_c1
-set cm1 = $&pm_c1
+alter venb_b dc = $vddv
+tran 1n 400n
+let vddv = v(vdd)[0]
+set vddv = "$&vddv"
+let sense = v(xint1.xota.sense)[length(v(xint1.xota.sense)) - 1]
+let cmc2 = v(xint2.xota.cmc)[length(v(xint2.xota.cmc)) - 1]
+let v1cm = (v(v1p)[length(v(v1p)) - 1] + v(v1n)[length(v(v1n)) - 1]) / 2
+echo "phase 1: sense $&sense, int2 cmc $&cmc2, v1 common mode $&v1cm"
+alter vholdcm dc = sense
+alter vhold2 dc = cmc2
+alter rholdcm r = 1
+alter rhold2 r = 1
+alter rhp r = 1
+alter rhn r = 1
+alter vrst dc = 0
+alter vrstb dc = $vddv
 
-alter vct ac = 0
-alter rct = 1e15
-alter rrep = 1e15
-alter vorst dc = 0
+* differential
 alter vtp ac = 0.5
 alter vtn ac = -0.5
 ac dec 40 10k 3g
-let gd1 = -(v(vgp)-v(vgn))/(v(ainn)-v(ainp))
-let mag_d1 = db(gd1)
-let ph_d1 = 180/pi*cph(gd1)
-meas ac ugf_d1 when mag_d1=0
-meas ac phase_d1 find ph_d1 when mag_d1=0
-meas ac lowph_d1 find ph_d1 at=10k
-let pm_d1 = 180 + phase_d1
-if abs(lowph_d1) < 30
-  set hold_pm = $&pm_d1
-  set hold_ugf = $&ugf_d1
-end
+let gd = -(v(vgp) - v(vgn)) / (v(ainn) - v(ainp))
+let gd_db = db(gd)
+let gd_deg = 180 / pi * cph(gd)
+meas ac dm_gain_p1 find gd_db at=10k
+meas ac dm_fc_p1 when gd_db=0
+meas ac dm_phase_p1 find gd_deg when gd_db=0
+let dmpm = 180 + dm_phase_p1
+set dm_pm_p1 = "$&dmpm"
+alter vtp ac = 0
+alter vtn ac = 0
 
-* the worse of the two common-mode margins
-let cm_a = $cm1
-let cm_b = $cm2
-let cm_pm = cm_a
-if cm_b < cm_a
-  let cm_pm = cm_b
+* common mode
+alter ctestcm c = 1
+ac dec 40 10k 3g
+let yc = i(vtestcm)
+set ycplot = $curplot
+alter cshortp c = 1
+alter cshortn c = 1
+ac dec 40 10k 3g
+let ycs = i(vtestcm)
+let cmloop = {$ycplot}.yc / ycs - 1
+let cmloop_db = db(cmloop)
+let cmloop_deg = 180 / pi * cph(cmloop)
+meas ac cm_gain_p1 find cmloop_db at=10k
+meas ac cm_fc_p1 when cmloop_db=0
+meas ac cm_phase_p1 find cmloop_deg when cmloop_db=0
+let cmpm = 180 + cm_phase_p1
+set cm_pm_p1 = "$&cmpm"
+alter cshortp c = 1e-18
+alter cshortn c = 1e-18
+alter ctestcm c = 1e-18
+echo "hold_pm_deg = $dm_pm_p1"
+let cm_pm = $cm_pm_p1
+if $cm_pm_p2 < cm_pm
+  let cm_pm = $cm_pm_p2
 end
-echo "pm_deg = $pm"
-echo "hold_pm_deg = $hold_pm"
 echo "cm_pm_deg = $&cm_pm"
-echo "ugf_hz = $ugf"
-echo "hold_ugf_hz = $hold_ugf"
 .endc
 
 .end

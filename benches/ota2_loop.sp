@@ -1,5 +1,7 @@
 OTA2 loop gain in the second integrator, both phases
+.include $ROOT/spice/int2.sp
 .include $ROOT/spice/mdac.sp
+.include $ROOT/spice/flash.sp
 
 * supply and references
 vdd vdd_source 0 {vdd}
@@ -285,14 +287,13 @@ renb30 enb30_source enb30 200
 xbias vdd 0 iota1 iota2 imdac bias
 
 * second integrator
-xota vdd 0 vgn vgp v2p v2n iota2 vcm ph1 ph1b ph2 ph2b rst rstb ota2
-xarray vdd 0 v1p v1n vrefp vrefn vcm vcmi vgp vgn v2p v2n ph1 ph1b ph1d ph1db ph2 ph2b rst rstb ep1 ep2 ep3
+xint2 vdd 0 v1p v1n vrefp vrefn vcm vcmi v2p v2n iota2 ph1 ph1b ph1d ph1db ph2 ph2b rst rstb ep1 ep2 ep3
 + ep4 ep5 ep6 ep7 ep8 ep9 ep10 ep11 ep12 ep13 ep14 ep15 ep16 ep17 ep18 ep19 ep20 ep21 ep22 ep23 ep24 ep25 ep26
 + ep27 ep28 ep29 ep30 epb1 epb2 epb3 epb4 epb5 epb6 epb7 epb8 epb9 epb10 epb11 epb12 epb13 epb14 epb15 epb16
 + epb17 epb18 epb19 epb20 epb21 epb22 epb23 epb24 epb25 epb26 epb27 epb28 epb29 epb30 en1 en2 en3 en4 en5 en6
 + en7 en8 en9 en10 en11 en12 en13 en14 en15 en16 en17 en18 en19 en20 en21 en22 en23 en24 en25 en26 en27 en28
 + en29 en30 enb1 enb2 enb3 enb4 enb5 enb6 enb7 enb8 enb9 enb10 enb11 enb12 enb13 enb14 enb15 enb16 enb17 enb18
-+ enb19 enb20 enb21 enb22 enb23 enb24 enb25 enb26 enb27 enb28 enb29 enb30 int2_array
++ enb19 enb20 enb21 enb22 enb23 enb24 enb25 enb26 enb27 enb28 enb29 enb30 int2
 
 * residue stage and back end as load
 xmdac vdd 0 v2p v2n vrefp vrefn vcm vcmi resp resn imdac ph1 ph1b ph1d ph1db ph2 ph2b rst rstb ep1 ep2 ep3 ep4
@@ -311,52 +312,21 @@ ldcsump vcmi xmdac.xarray.sump 1k
 ldcsumn vcmi xmdac.xarray.sumn 1k
 
 * flash as load, comparators in reset
-xladder 0 vrefp vrefn tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 tap16
-+ tap17 tap18 tap19 tap20 tap21 tap22 tap23 tap24 tap25 tap26 tap27 tap28 tap29 tap30 tap31 tap32 tap33 tap34
-+ tap35 tap36 tap37 tap38 tap39 tap40 tap41 tap42 tap43 tap44 tap45 tap46 tap47 tap48 tap49 tap50 tap51 tap52
-+ tap53 tap54 tap55 tap56 tap57 tap58 tap59 ladder
-xcomp1 vdd 0 v2p v2n tap1 tap59 lck t1 tb1 comparator
-xcomp2 vdd 0 v2p v2n tap3 tap57 lck t2 tb2 comparator
-xcomp3 vdd 0 v2p v2n tap5 tap55 lck t3 tb3 comparator
-xcomp4 vdd 0 v2p v2n tap7 tap53 lck t4 tb4 comparator
-xcomp5 vdd 0 v2p v2n tap9 tap51 lck t5 tb5 comparator
-xcomp6 vdd 0 v2p v2n tap11 tap49 lck t6 tb6 comparator
-xcomp7 vdd 0 v2p v2n tap13 tap47 lck t7 tb7 comparator
-xcomp8 vdd 0 v2p v2n tap15 tap45 lck t8 tb8 comparator
-xcomp9 vdd 0 v2p v2n tap17 tap43 lck t9 tb9 comparator
-xcomp10 vdd 0 v2p v2n tap19 tap41 lck t10 tb10 comparator
-xcomp11 vdd 0 v2p v2n tap21 tap39 lck t11 tb11 comparator
-xcomp12 vdd 0 v2p v2n tap23 tap37 lck t12 tb12 comparator
-xcomp13 vdd 0 v2p v2n tap25 tap35 lck t13 tb13 comparator
-xcomp14 vdd 0 v2p v2n tap27 tap33 lck t14 tb14 comparator
-xcomp15 vdd 0 v2p v2n tap29 tap31 lck t15 tb15 comparator
-xcomp16 vdd 0 v2p v2n tap31 tap29 lck t16 tb16 comparator
-xcomp17 vdd 0 v2p v2n tap33 tap27 lck t17 tb17 comparator
-xcomp18 vdd 0 v2p v2n tap35 tap25 lck t18 tb18 comparator
-xcomp19 vdd 0 v2p v2n tap37 tap23 lck t19 tb19 comparator
-xcomp20 vdd 0 v2p v2n tap39 tap21 lck t20 tb20 comparator
-xcomp21 vdd 0 v2p v2n tap41 tap19 lck t21 tb21 comparator
-xcomp22 vdd 0 v2p v2n tap43 tap17 lck t22 tb22 comparator
-xcomp23 vdd 0 v2p v2n tap45 tap15 lck t23 tb23 comparator
-xcomp24 vdd 0 v2p v2n tap47 tap13 lck t24 tb24 comparator
-xcomp25 vdd 0 v2p v2n tap49 tap11 lck t25 tb25 comparator
-xcomp26 vdd 0 v2p v2n tap51 tap9 lck t26 tb26 comparator
-xcomp27 vdd 0 v2p v2n tap53 tap7 lck t27 tb27 comparator
-xcomp28 vdd 0 v2p v2n tap55 tap5 lck t28 tb28 comparator
-xcomp29 vdd 0 v2p v2n tap57 tap3 lck t29 tb29 comparator
-xcomp30 vdd 0 v2p v2n tap59 tap1 lck t30 tb30 comparator
+xflash vdd 0 v2p v2n vrefp vrefn lck ph1 ph1b t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18
++ t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 tb1 tb2 tb3 tb4 tb5 tb6 tb7 tb8 tb9 tb10 tb11 tb12 tb13 tb14
++ tb15 tb16 tb17 tb18 tb19 tb20 tb21 tb22 tb23 tb24 tb25 tb26 tb27 tb28 tb29 tb30 flash
 
 * loop break at the amplifier inputs
 * The inputs take their dc from vcmi through 1 kH and the test signal through 1 F. The loop gain
 * is Y/Ys - 1, with Y the admittance that the test source sees and Ys the same with both outputs
 * shorted for ac, which removes only the return path. The test and short capacitors sit at 1e-18 F
 * until the control block switches them to 1 F.
-lbreakp vcmi vgp 1k
-lbreakn vcmi vgn 1k
+lbreakp vcmi xint2.vgp 1k
+lbreakn vcmi xint2.vgn 1k
 vtestp testp 0 dc 0 ac 0.5
-ctestp testp vgp 1e-18
+ctestp testp xint2.vgp 1e-18
 vtestn testn 0 dc 0 ac -0.5
-ctestn testn vgn 1e-18
+ctestn testn xint2.vgn 1e-18
 cshortp v2p 0 1e-18
 cshortn v2n 0 1e-18
 
@@ -364,9 +334,9 @@ cshortn v2n 0 1e-18
 * The hold resistors stay open through the settling transient and close for the ac runs.
 vholdcm holdcm_source 0 0.7
 lholdcm holdcm_source holdcm 1k
-rholdcm holdcm xota.cmc 1e15
+rholdcm holdcm xint2.xota.cmc 1e15
 vtestcm testcm 0 dc 0 ac 1
-ctestcm testcm xota.cmc 1e-18
+ctestcm testcm xint2.xota.cmc 1e-18
 vholdmd holdmd_source 0 0.7
 lholdmd holdmd_source holdmd 1k
 rholdmd holdmd xmdac.xota.cmc 1e15
@@ -409,7 +379,7 @@ end
 alter rholdcm r = 1e15
 alter rholdmd r = 1e15
 tran 1n 200n
-let cmc = v(xota.cmc)[length(v(xota.cmc)) - 1]
+let cmc = v(xint2.xota.cmc)[length(v(xint2.xota.cmc)) - 1]
 let cmcmdac = v(xmdac.xota.cmc)[length(v(xmdac.xota.cmc)) - 1]
 let v2cm = (v(v2p)[length(v(v2p)) - 1] + v(v2n)[length(v(v2n)) - 1]) / 2
 echo "phase 2 hold: cmc $&cmc, mdac cmc $&cmcmdac, v2 common mode $&v2cm"
@@ -483,7 +453,7 @@ end
 alter rholdcm r = 1e15
 alter rholdmd r = 1e15
 tran 1n 200n
-let cmc = v(xota.cmc)[length(v(xota.cmc)) - 1]
+let cmc = v(xint2.xota.cmc)[length(v(xint2.xota.cmc)) - 1]
 let cmcmdac = v(xmdac.xota.cmc)[length(v(xmdac.xota.cmc)) - 1]
 let v2cm = (v(v2p)[length(v(v2p)) - 1] + v(v2n)[length(v(v2n)) - 1]) / 2
 echo "phase 1 hold: cmc $&cmc, mdac cmc $&cmcmdac, v2 common mode $&v2cm"

@@ -1,4 +1,4 @@
-.subckt int1 VDD VSS INP INN VREFP VREFN VCM VCMI V1P V1N IBIAS PH1 PH1B PH1D PH1DB PH2 PH2B RST RSTB TRIM3
+.subckt int1 VDD VSS INP INN VREFP VREFN VCM VCMI V1P V1N VGP VGN AMPINP AMPINN IBIAS PH1 PH1B PH1D PH1DB PH2 PH2B RST RSTB TRIM3
 + TRIM2 TRIM1 TRIM0 EP1 EP2 EP3 EP4 EP5 EP6 EP7 EP8 EP9 EP10 EP11 EP12 EP13 EP14 EP15 EP16 EP17 EP18 EP19 EP20
 + EP21 EP22 EP23 EP24 EP25 EP26 EP27 EP28 EP29 EP30 EPB1 EPB2 EPB3 EPB4 EPB5 EPB6 EPB7 EPB8 EPB9 EPB10 EPB11
 + EPB12 EPB13 EPB14 EPB15 EPB16 EPB17 EPB18 EPB19 EPB20 EPB21 EPB22 EPB23 EPB24 EPB25 EPB26 EPB27 EPB28 EPB29
@@ -10,9 +10,10 @@
 xbootp VDD VSS INP PH1D PH1DB bootp bootstrap
 xbootn VDD VSS INN PH1D PH1DB bootn bootstrap
 
-* the plus array's virtual ground feeds the inverting input
-xota VDD VSS vgn vgp V1P V1N IBIAS VCM PH1 PH1B PH2 PH2B RST RSTB ota1
-xarray VDD VSS INP INN VREFP VREFN VCM VCMI vgp vgn V1P V1N PH1 PH1B bootp bootn PH2 PH2B RST RSTB TRIM3 TRIM2
+* The amplifier's inputs are ports of their own, so a testbench can open the loop between them and the
+* virtual grounds. The level above ties AMPINP to VGN and AMPINN to VGP.
+xota VDD VSS AMPINP AMPINN V1P V1N IBIAS VCM PH1 PH1B PH2 PH2B RST RSTB ota1
+xarray VDD VSS INP INN VREFP VREFN VCM VCMI VGP VGN V1P V1N PH1 PH1B bootp bootn PH2 PH2B RST RSTB TRIM3 TRIM2
 + TRIM1 TRIM0 EP1 EP2 EP3 EP4 EP5 EP6 EP7 EP8 EP9 EP10 EP11 EP12 EP13 EP14 EP15 EP16 EP17 EP18 EP19 EP20 EP21
 + EP22 EP23 EP24 EP25 EP26 EP27 EP28 EP29 EP30 EPB1 EPB2 EPB3 EPB4 EPB5 EPB6 EPB7 EPB8 EPB9 EPB10 EPB11 EPB12
 + EPB13 EPB14 EPB15 EPB16 EPB17 EPB18 EPB19 EPB20 EPB21 EPB22 EPB23 EPB24 EPB25 EPB26 EPB27 EPB28 EPB29 EPB30

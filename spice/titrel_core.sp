@@ -15,7 +15,7 @@ Xbias VDD VSS IOTA1 IOTA2 IMDAC bias
 Xclock VDD VSS P1 P1D P2 P2D PL RSTN PH1 PH1B PH1D PH1DB PH2 PH2B PH2D PH2DB LCK LCKB RST RSTB clock_buffer
 
 * integrators and residue stage
-Xint1 VDD VSS INP INN VREFP VREFN VCM VCMI V1P V1N IOTA1 PH1 PH1B PH1D PH1DB PH2 PH2B RST RSTB TRIM3 TRIM2
+Xint1 VDD VSS INP INN VREFP VREFN VCM VCMI V1P V1N VG1P VG1N VG1N VG1P IOTA1 PH1 PH1B PH1D PH1DB PH2 PH2B RST RSTB TRIM3 TRIM2
 + TRIM1 TRIM0 EP1 EP2 EP3 EP4 EP5 EP6 EP7 EP8 EP9 EP10 EP11 EP12 EP13 EP14 EP15 EP16 EP17 EP18 EP19
 + EP20 EP21 EP22 EP23 EP24 EP25 EP26 EP27 EP28 EP29 EP30 EPB1 EPB2 EPB3 EPB4 EPB5 EPB6 EPB7 EPB8 EPB9
 + EPB10 EPB11 EPB12 EPB13 EPB14 EPB15 EPB16 EPB17 EPB18 EPB19 EPB20 EPB21 EPB22 EPB23 EPB24 EPB25
