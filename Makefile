@@ -2,7 +2,7 @@ PYTHON ?= build/venv/bin/python
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all venv check test signoff loop clean
+.PHONY: all venv check test signoff loop crossings clean
 
 all: venv
 
@@ -24,6 +24,12 @@ check: test signoff
 loop: venv
 	signoff sim signoff/titrel.toml loop --corner typ
 	$(PYTHON) scripts/loop_post.py --data build/signoff/titrel.sim.loop/spec/loop/typ/loop.txt --plot doc/loop_residue.png
+
+CROSSINGS := fast_hot_low,fast_cold_wcs,slow_hot_bcs
+
+crossings: venv
+	signoff sim crossings/titrel_crossings.toml input_track bias_start ota1_loop ota2_loop mdac_loop mdac_range \
+		comparator_offset int1_trim --corner $(CROSSINGS) --samples 3 --out build/signoff/crossings
 
 clean:
 	rm -rf build
