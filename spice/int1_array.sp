@@ -1,4 +1,4 @@
-.subckt int1_array VDD VSS INP INN VREFP VREFN VCM VCMI VGP VGN OUTP OUTN PH1 PH1B PH1D PH1DB PH2 PH2B RST
+.subckt int1_array VDD VSS INP INN VREFP VREFN VCM VCMI VGP VGN OUTP OUTN PH1 PH1B BOOTP BOOTN PH2 PH2B RST
 + RSTB TRIM3 TRIM2 TRIM1 TRIM0 EP1 EP2 EP3 EP4 EP5 EP6 EP7 EP8 EP9 EP10 EP11 EP12 EP13 EP14 EP15 EP16 EP17
 + EP18 EP19 EP20 EP21 EP22 EP23 EP24 EP25 EP26 EP27 EP28 EP29 EP30 EPB1 EPB2 EPB3 EPB4 EPB5 EPB6 EPB7 EPB8
 + EPB9 EPB10 EPB11 EPB12 EPB13 EPB14 EPB15 EPB16 EPB17 EPB18 EPB19 EPB20 EPB21 EPB22 EPB23 EPB24 EPB25 EPB26
@@ -15,308 +15,249 @@ xtp2 topp PH2 VGP VSS sg13_lv_nmos w=4u l=0.13u ng=2
 xtn2 topn PH2 VGN VSS sg13_lv_nmos w=4u l=0.13u ng=2
 
 * plus side units
-* 7.0 um units of 74.6 fF, each sampled through a gate wide enough for mid-rail at slow_cold
-* and pulled to either reference by a 1 um switch
+* 7.0 um units of 74.6 fF, each pulled to either reference by a 1 um switch
+* the input switch is one nmos whose gate is bootstrapped outside the array, because a transmission gate
+* had almost no overdrive at mid-rail at slow_cold
 xcp1 topp bp1 cap_cmim w=7u l=7u
-xip1n bp1 PH1D INP VSS sg13_lv_nmos w=1u l=0.13u ng=1
-xip1p bp1 PH1DB INP VDD sg13_lv_pmos w=2u l=0.13u ng=1
+xip1n bp1 BOOTP INP VSS sg13_lv_nmos w=2u l=0.13u ng=1
 xrp1p bp1 EPB1 VREFP VDD sg13_lv_pmos w=1u l=0.13u ng=1
 xrp1n bp1 EN1 VREFN VSS sg13_lv_nmos w=1u l=0.13u ng=1
 xcp2 topp bp2 cap_cmim w=7u l=7u
-xip2n bp2 PH1D INP VSS sg13_lv_nmos w=1u l=0.13u ng=1
-xip2p bp2 PH1DB INP VDD sg13_lv_pmos w=2u l=0.13u ng=1
+xip2n bp2 BOOTP INP VSS sg13_lv_nmos w=2u l=0.13u ng=1
 xrp2p bp2 EPB2 VREFP VDD sg13_lv_pmos w=1u l=0.13u ng=1
 xrp2n bp2 EN2 VREFN VSS sg13_lv_nmos w=1u l=0.13u ng=1
 xcp3 topp bp3 cap_cmim w=7u l=7u
-xip3n bp3 PH1D INP VSS sg13_lv_nmos w=1u l=0.13u ng=1
-xip3p bp3 PH1DB INP VDD sg13_lv_pmos w=2u l=0.13u ng=1
+xip3n bp3 BOOTP INP VSS sg13_lv_nmos w=2u l=0.13u ng=1
 xrp3p bp3 EPB3 VREFP VDD sg13_lv_pmos w=1u l=0.13u ng=1
 xrp3n bp3 EN3 VREFN VSS sg13_lv_nmos w=1u l=0.13u ng=1
 xcp4 topp bp4 cap_cmim w=7u l=7u
-xip4n bp4 PH1D INP VSS sg13_lv_nmos w=1u l=0.13u ng=1
-xip4p bp4 PH1DB INP VDD sg13_lv_pmos w=2u l=0.13u ng=1
+xip4n bp4 BOOTP INP VSS sg13_lv_nmos w=2u l=0.13u ng=1
 xrp4p bp4 EPB4 VREFP VDD sg13_lv_pmos w=1u l=0.13u ng=1
 xrp4n bp4 EN4 VREFN VSS sg13_lv_nmos w=1u l=0.13u ng=1
 xcp5 topp bp5 cap_cmim w=7u l=7u
-xip5n bp5 PH1D INP VSS sg13_lv_nmos w=1u l=0.13u ng=1
-xip5p bp5 PH1DB INP VDD sg13_lv_pmos w=2u l=0.13u ng=1
+xip5n bp5 BOOTP INP VSS sg13_lv_nmos w=2u l=0.13u ng=1
 xrp5p bp5 EPB5 VREFP VDD sg13_lv_pmos w=1u l=0.13u ng=1
 xrp5n bp5 EN5 VREFN VSS sg13_lv_nmos w=1u l=0.13u ng=1
 xcp6 topp bp6 cap_cmim w=7u l=7u
-xip6n bp6 PH1D INP VSS sg13_lv_nmos w=1u l=0.13u ng=1
-xip6p bp6 PH1DB INP VDD sg13_lv_pmos w=2u l=0.13u ng=1
+xip6n bp6 BOOTP INP VSS sg13_lv_nmos w=2u l=0.13u ng=1
 xrp6p bp6 EPB6 VREFP VDD sg13_lv_pmos w=1u l=0.13u ng=1
 xrp6n bp6 EN6 VREFN VSS sg13_lv_nmos w=1u l=0.13u ng=1
 xcp7 topp bp7 cap_cmim w=7u l=7u
-xip7n bp7 PH1D INP VSS sg13_lv_nmos w=1u l=0.13u ng=1
-xip7p bp7 PH1DB INP VDD sg13_lv_pmos w=2u l=0.13u ng=1
+xip7n bp7 BOOTP INP VSS sg13_lv_nmos w=2u l=0.13u ng=1
 xrp7p bp7 EPB7 VREFP VDD sg13_lv_pmos w=1u l=0.13u ng=1
 xrp7n bp7 EN7 VREFN VSS sg13_lv_nmos w=1u l=0.13u ng=1
 xcp8 topp bp8 cap_cmim w=7u l=7u
-xip8n bp8 PH1D INP VSS sg13_lv_nmos w=1u l=0.13u ng=1
-xip8p bp8 PH1DB INP VDD sg13_lv_pmos w=2u l=0.13u ng=1
+xip8n bp8 BOOTP INP VSS sg13_lv_nmos w=2u l=0.13u ng=1
 xrp8p bp8 EPB8 VREFP VDD sg13_lv_pmos w=1u l=0.13u ng=1
 xrp8n bp8 EN8 VREFN VSS sg13_lv_nmos w=1u l=0.13u ng=1
 xcp9 topp bp9 cap_cmim w=7u l=7u
-xip9n bp9 PH1D INP VSS sg13_lv_nmos w=1u l=0.13u ng=1
-xip9p bp9 PH1DB INP VDD sg13_lv_pmos w=2u l=0.13u ng=1
+xip9n bp9 BOOTP INP VSS sg13_lv_nmos w=2u l=0.13u ng=1
 xrp9p bp9 EPB9 VREFP VDD sg13_lv_pmos w=1u l=0.13u ng=1
 xrp9n bp9 EN9 VREFN VSS sg13_lv_nmos w=1u l=0.13u ng=1
 xcp10 topp bp10 cap_cmim w=7u l=7u
-xip10n bp10 PH1D INP VSS sg13_lv_nmos w=1u l=0.13u ng=1
-xip10p bp10 PH1DB INP VDD sg13_lv_pmos w=2u l=0.13u ng=1
+xip10n bp10 BOOTP INP VSS sg13_lv_nmos w=2u l=0.13u ng=1
 xrp10p bp10 EPB10 VREFP VDD sg13_lv_pmos w=1u l=0.13u ng=1
 xrp10n bp10 EN10 VREFN VSS sg13_lv_nmos w=1u l=0.13u ng=1
 xcp11 topp bp11 cap_cmim w=7u l=7u
-xip11n bp11 PH1D INP VSS sg13_lv_nmos w=1u l=0.13u ng=1
-xip11p bp11 PH1DB INP VDD sg13_lv_pmos w=2u l=0.13u ng=1
+xip11n bp11 BOOTP INP VSS sg13_lv_nmos w=2u l=0.13u ng=1
 xrp11p bp11 EPB11 VREFP VDD sg13_lv_pmos w=1u l=0.13u ng=1
 xrp11n bp11 EN11 VREFN VSS sg13_lv_nmos w=1u l=0.13u ng=1
 xcp12 topp bp12 cap_cmim w=7u l=7u
-xip12n bp12 PH1D INP VSS sg13_lv_nmos w=1u l=0.13u ng=1
-xip12p bp12 PH1DB INP VDD sg13_lv_pmos w=2u l=0.13u ng=1
+xip12n bp12 BOOTP INP VSS sg13_lv_nmos w=2u l=0.13u ng=1
 xrp12p bp12 EPB12 VREFP VDD sg13_lv_pmos w=1u l=0.13u ng=1
 xrp12n bp12 EN12 VREFN VSS sg13_lv_nmos w=1u l=0.13u ng=1
 xcp13 topp bp13 cap_cmim w=7u l=7u
-xip13n bp13 PH1D INP VSS sg13_lv_nmos w=1u l=0.13u ng=1
-xip13p bp13 PH1DB INP VDD sg13_lv_pmos w=2u l=0.13u ng=1
+xip13n bp13 BOOTP INP VSS sg13_lv_nmos w=2u l=0.13u ng=1
 xrp13p bp13 EPB13 VREFP VDD sg13_lv_pmos w=1u l=0.13u ng=1
 xrp13n bp13 EN13 VREFN VSS sg13_lv_nmos w=1u l=0.13u ng=1
 xcp14 topp bp14 cap_cmim w=7u l=7u
-xip14n bp14 PH1D INP VSS sg13_lv_nmos w=1u l=0.13u ng=1
-xip14p bp14 PH1DB INP VDD sg13_lv_pmos w=2u l=0.13u ng=1
+xip14n bp14 BOOTP INP VSS sg13_lv_nmos w=2u l=0.13u ng=1
 xrp14p bp14 EPB14 VREFP VDD sg13_lv_pmos w=1u l=0.13u ng=1
 xrp14n bp14 EN14 VREFN VSS sg13_lv_nmos w=1u l=0.13u ng=1
 xcp15 topp bp15 cap_cmim w=7u l=7u
-xip15n bp15 PH1D INP VSS sg13_lv_nmos w=1u l=0.13u ng=1
-xip15p bp15 PH1DB INP VDD sg13_lv_pmos w=2u l=0.13u ng=1
+xip15n bp15 BOOTP INP VSS sg13_lv_nmos w=2u l=0.13u ng=1
 xrp15p bp15 EPB15 VREFP VDD sg13_lv_pmos w=1u l=0.13u ng=1
 xrp15n bp15 EN15 VREFN VSS sg13_lv_nmos w=1u l=0.13u ng=1
 xcp16 topp bp16 cap_cmim w=7u l=7u
-xip16n bp16 PH1D INP VSS sg13_lv_nmos w=1u l=0.13u ng=1
-xip16p bp16 PH1DB INP VDD sg13_lv_pmos w=2u l=0.13u ng=1
+xip16n bp16 BOOTP INP VSS sg13_lv_nmos w=2u l=0.13u ng=1
 xrp16p bp16 EPB16 VREFP VDD sg13_lv_pmos w=1u l=0.13u ng=1
 xrp16n bp16 EN16 VREFN VSS sg13_lv_nmos w=1u l=0.13u ng=1
 xcp17 topp bp17 cap_cmim w=7u l=7u
-xip17n bp17 PH1D INP VSS sg13_lv_nmos w=1u l=0.13u ng=1
-xip17p bp17 PH1DB INP VDD sg13_lv_pmos w=2u l=0.13u ng=1
+xip17n bp17 BOOTP INP VSS sg13_lv_nmos w=2u l=0.13u ng=1
 xrp17p bp17 EPB17 VREFP VDD sg13_lv_pmos w=1u l=0.13u ng=1
 xrp17n bp17 EN17 VREFN VSS sg13_lv_nmos w=1u l=0.13u ng=1
 xcp18 topp bp18 cap_cmim w=7u l=7u
-xip18n bp18 PH1D INP VSS sg13_lv_nmos w=1u l=0.13u ng=1
-xip18p bp18 PH1DB INP VDD sg13_lv_pmos w=2u l=0.13u ng=1
+xip18n bp18 BOOTP INP VSS sg13_lv_nmos w=2u l=0.13u ng=1
 xrp18p bp18 EPB18 VREFP VDD sg13_lv_pmos w=1u l=0.13u ng=1
 xrp18n bp18 EN18 VREFN VSS sg13_lv_nmos w=1u l=0.13u ng=1
 xcp19 topp bp19 cap_cmim w=7u l=7u
-xip19n bp19 PH1D INP VSS sg13_lv_nmos w=1u l=0.13u ng=1
-xip19p bp19 PH1DB INP VDD sg13_lv_pmos w=2u l=0.13u ng=1
+xip19n bp19 BOOTP INP VSS sg13_lv_nmos w=2u l=0.13u ng=1
 xrp19p bp19 EPB19 VREFP VDD sg13_lv_pmos w=1u l=0.13u ng=1
 xrp19n bp19 EN19 VREFN VSS sg13_lv_nmos w=1u l=0.13u ng=1
 xcp20 topp bp20 cap_cmim w=7u l=7u
-xip20n bp20 PH1D INP VSS sg13_lv_nmos w=1u l=0.13u ng=1
-xip20p bp20 PH1DB INP VDD sg13_lv_pmos w=2u l=0.13u ng=1
+xip20n bp20 BOOTP INP VSS sg13_lv_nmos w=2u l=0.13u ng=1
 xrp20p bp20 EPB20 VREFP VDD sg13_lv_pmos w=1u l=0.13u ng=1
 xrp20n bp20 EN20 VREFN VSS sg13_lv_nmos w=1u l=0.13u ng=1
 xcp21 topp bp21 cap_cmim w=7u l=7u
-xip21n bp21 PH1D INP VSS sg13_lv_nmos w=1u l=0.13u ng=1
-xip21p bp21 PH1DB INP VDD sg13_lv_pmos w=2u l=0.13u ng=1
+xip21n bp21 BOOTP INP VSS sg13_lv_nmos w=2u l=0.13u ng=1
 xrp21p bp21 EPB21 VREFP VDD sg13_lv_pmos w=1u l=0.13u ng=1
 xrp21n bp21 EN21 VREFN VSS sg13_lv_nmos w=1u l=0.13u ng=1
 xcp22 topp bp22 cap_cmim w=7u l=7u
-xip22n bp22 PH1D INP VSS sg13_lv_nmos w=1u l=0.13u ng=1
-xip22p bp22 PH1DB INP VDD sg13_lv_pmos w=2u l=0.13u ng=1
+xip22n bp22 BOOTP INP VSS sg13_lv_nmos w=2u l=0.13u ng=1
 xrp22p bp22 EPB22 VREFP VDD sg13_lv_pmos w=1u l=0.13u ng=1
 xrp22n bp22 EN22 VREFN VSS sg13_lv_nmos w=1u l=0.13u ng=1
 xcp23 topp bp23 cap_cmim w=7u l=7u
-xip23n bp23 PH1D INP VSS sg13_lv_nmos w=1u l=0.13u ng=1
-xip23p bp23 PH1DB INP VDD sg13_lv_pmos w=2u l=0.13u ng=1
+xip23n bp23 BOOTP INP VSS sg13_lv_nmos w=2u l=0.13u ng=1
 xrp23p bp23 EPB23 VREFP VDD sg13_lv_pmos w=1u l=0.13u ng=1
 xrp23n bp23 EN23 VREFN VSS sg13_lv_nmos w=1u l=0.13u ng=1
 xcp24 topp bp24 cap_cmim w=7u l=7u
-xip24n bp24 PH1D INP VSS sg13_lv_nmos w=1u l=0.13u ng=1
-xip24p bp24 PH1DB INP VDD sg13_lv_pmos w=2u l=0.13u ng=1
+xip24n bp24 BOOTP INP VSS sg13_lv_nmos w=2u l=0.13u ng=1
 xrp24p bp24 EPB24 VREFP VDD sg13_lv_pmos w=1u l=0.13u ng=1
 xrp24n bp24 EN24 VREFN VSS sg13_lv_nmos w=1u l=0.13u ng=1
 xcp25 topp bp25 cap_cmim w=7u l=7u
-xip25n bp25 PH1D INP VSS sg13_lv_nmos w=1u l=0.13u ng=1
-xip25p bp25 PH1DB INP VDD sg13_lv_pmos w=2u l=0.13u ng=1
+xip25n bp25 BOOTP INP VSS sg13_lv_nmos w=2u l=0.13u ng=1
 xrp25p bp25 EPB25 VREFP VDD sg13_lv_pmos w=1u l=0.13u ng=1
 xrp25n bp25 EN25 VREFN VSS sg13_lv_nmos w=1u l=0.13u ng=1
 xcp26 topp bp26 cap_cmim w=7u l=7u
-xip26n bp26 PH1D INP VSS sg13_lv_nmos w=1u l=0.13u ng=1
-xip26p bp26 PH1DB INP VDD sg13_lv_pmos w=2u l=0.13u ng=1
+xip26n bp26 BOOTP INP VSS sg13_lv_nmos w=2u l=0.13u ng=1
 xrp26p bp26 EPB26 VREFP VDD sg13_lv_pmos w=1u l=0.13u ng=1
 xrp26n bp26 EN26 VREFN VSS sg13_lv_nmos w=1u l=0.13u ng=1
 xcp27 topp bp27 cap_cmim w=7u l=7u
-xip27n bp27 PH1D INP VSS sg13_lv_nmos w=1u l=0.13u ng=1
-xip27p bp27 PH1DB INP VDD sg13_lv_pmos w=2u l=0.13u ng=1
+xip27n bp27 BOOTP INP VSS sg13_lv_nmos w=2u l=0.13u ng=1
 xrp27p bp27 EPB27 VREFP VDD sg13_lv_pmos w=1u l=0.13u ng=1
 xrp27n bp27 EN27 VREFN VSS sg13_lv_nmos w=1u l=0.13u ng=1
 xcp28 topp bp28 cap_cmim w=7u l=7u
-xip28n bp28 PH1D INP VSS sg13_lv_nmos w=1u l=0.13u ng=1
-xip28p bp28 PH1DB INP VDD sg13_lv_pmos w=2u l=0.13u ng=1
+xip28n bp28 BOOTP INP VSS sg13_lv_nmos w=2u l=0.13u ng=1
 xrp28p bp28 EPB28 VREFP VDD sg13_lv_pmos w=1u l=0.13u ng=1
 xrp28n bp28 EN28 VREFN VSS sg13_lv_nmos w=1u l=0.13u ng=1
 xcp29 topp bp29 cap_cmim w=7u l=7u
-xip29n bp29 PH1D INP VSS sg13_lv_nmos w=1u l=0.13u ng=1
-xip29p bp29 PH1DB INP VDD sg13_lv_pmos w=2u l=0.13u ng=1
+xip29n bp29 BOOTP INP VSS sg13_lv_nmos w=2u l=0.13u ng=1
 xrp29p bp29 EPB29 VREFP VDD sg13_lv_pmos w=1u l=0.13u ng=1
 xrp29n bp29 EN29 VREFN VSS sg13_lv_nmos w=1u l=0.13u ng=1
 xcp30 topp bp30 cap_cmim w=7u l=7u
-xip30n bp30 PH1D INP VSS sg13_lv_nmos w=1u l=0.13u ng=1
-xip30p bp30 PH1DB INP VDD sg13_lv_pmos w=2u l=0.13u ng=1
+xip30n bp30 BOOTP INP VSS sg13_lv_nmos w=2u l=0.13u ng=1
 xrp30p bp30 EPB30 VREFP VDD sg13_lv_pmos w=1u l=0.13u ng=1
 xrp30n bp30 EN30 VREFN VSS sg13_lv_nmos w=1u l=0.13u ng=1
 
 * minus side units
 xcn1 topn bn1 cap_cmim w=7u l=7u
-xin1n bn1 PH1D INN VSS sg13_lv_nmos w=1u l=0.13u ng=1
-xin1p bn1 PH1DB INN VDD sg13_lv_pmos w=2u l=0.13u ng=1
+xin1n bn1 BOOTN INN VSS sg13_lv_nmos w=2u l=0.13u ng=1
 xrn1n bn1 EP1 VREFN VSS sg13_lv_nmos w=1u l=0.13u ng=1
 xrn1p bn1 ENB1 VREFP VDD sg13_lv_pmos w=1u l=0.13u ng=1
 xcn2 topn bn2 cap_cmim w=7u l=7u
-xin2n bn2 PH1D INN VSS sg13_lv_nmos w=1u l=0.13u ng=1
-xin2p bn2 PH1DB INN VDD sg13_lv_pmos w=2u l=0.13u ng=1
+xin2n bn2 BOOTN INN VSS sg13_lv_nmos w=2u l=0.13u ng=1
 xrn2n bn2 EP2 VREFN VSS sg13_lv_nmos w=1u l=0.13u ng=1
 xrn2p bn2 ENB2 VREFP VDD sg13_lv_pmos w=1u l=0.13u ng=1
 xcn3 topn bn3 cap_cmim w=7u l=7u
-xin3n bn3 PH1D INN VSS sg13_lv_nmos w=1u l=0.13u ng=1
-xin3p bn3 PH1DB INN VDD sg13_lv_pmos w=2u l=0.13u ng=1
+xin3n bn3 BOOTN INN VSS sg13_lv_nmos w=2u l=0.13u ng=1
 xrn3n bn3 EP3 VREFN VSS sg13_lv_nmos w=1u l=0.13u ng=1
 xrn3p bn3 ENB3 VREFP VDD sg13_lv_pmos w=1u l=0.13u ng=1
 xcn4 topn bn4 cap_cmim w=7u l=7u
-xin4n bn4 PH1D INN VSS sg13_lv_nmos w=1u l=0.13u ng=1
-xin4p bn4 PH1DB INN VDD sg13_lv_pmos w=2u l=0.13u ng=1
+xin4n bn4 BOOTN INN VSS sg13_lv_nmos w=2u l=0.13u ng=1
 xrn4n bn4 EP4 VREFN VSS sg13_lv_nmos w=1u l=0.13u ng=1
 xrn4p bn4 ENB4 VREFP VDD sg13_lv_pmos w=1u l=0.13u ng=1
 xcn5 topn bn5 cap_cmim w=7u l=7u
-xin5n bn5 PH1D INN VSS sg13_lv_nmos w=1u l=0.13u ng=1
-xin5p bn5 PH1DB INN VDD sg13_lv_pmos w=2u l=0.13u ng=1
+xin5n bn5 BOOTN INN VSS sg13_lv_nmos w=2u l=0.13u ng=1
 xrn5n bn5 EP5 VREFN VSS sg13_lv_nmos w=1u l=0.13u ng=1
 xrn5p bn5 ENB5 VREFP VDD sg13_lv_pmos w=1u l=0.13u ng=1
 xcn6 topn bn6 cap_cmim w=7u l=7u
-xin6n bn6 PH1D INN VSS sg13_lv_nmos w=1u l=0.13u ng=1
-xin6p bn6 PH1DB INN VDD sg13_lv_pmos w=2u l=0.13u ng=1
+xin6n bn6 BOOTN INN VSS sg13_lv_nmos w=2u l=0.13u ng=1
 xrn6n bn6 EP6 VREFN VSS sg13_lv_nmos w=1u l=0.13u ng=1
 xrn6p bn6 ENB6 VREFP VDD sg13_lv_pmos w=1u l=0.13u ng=1
 xcn7 topn bn7 cap_cmim w=7u l=7u
-xin7n bn7 PH1D INN VSS sg13_lv_nmos w=1u l=0.13u ng=1
-xin7p bn7 PH1DB INN VDD sg13_lv_pmos w=2u l=0.13u ng=1
+xin7n bn7 BOOTN INN VSS sg13_lv_nmos w=2u l=0.13u ng=1
 xrn7n bn7 EP7 VREFN VSS sg13_lv_nmos w=1u l=0.13u ng=1
 xrn7p bn7 ENB7 VREFP VDD sg13_lv_pmos w=1u l=0.13u ng=1
 xcn8 topn bn8 cap_cmim w=7u l=7u
-xin8n bn8 PH1D INN VSS sg13_lv_nmos w=1u l=0.13u ng=1
-xin8p bn8 PH1DB INN VDD sg13_lv_pmos w=2u l=0.13u ng=1
+xin8n bn8 BOOTN INN VSS sg13_lv_nmos w=2u l=0.13u ng=1
 xrn8n bn8 EP8 VREFN VSS sg13_lv_nmos w=1u l=0.13u ng=1
 xrn8p bn8 ENB8 VREFP VDD sg13_lv_pmos w=1u l=0.13u ng=1
 xcn9 topn bn9 cap_cmim w=7u l=7u
-xin9n bn9 PH1D INN VSS sg13_lv_nmos w=1u l=0.13u ng=1
-xin9p bn9 PH1DB INN VDD sg13_lv_pmos w=2u l=0.13u ng=1
+xin9n bn9 BOOTN INN VSS sg13_lv_nmos w=2u l=0.13u ng=1
 xrn9n bn9 EP9 VREFN VSS sg13_lv_nmos w=1u l=0.13u ng=1
 xrn9p bn9 ENB9 VREFP VDD sg13_lv_pmos w=1u l=0.13u ng=1
 xcn10 topn bn10 cap_cmim w=7u l=7u
-xin10n bn10 PH1D INN VSS sg13_lv_nmos w=1u l=0.13u ng=1
-xin10p bn10 PH1DB INN VDD sg13_lv_pmos w=2u l=0.13u ng=1
+xin10n bn10 BOOTN INN VSS sg13_lv_nmos w=2u l=0.13u ng=1
 xrn10n bn10 EP10 VREFN VSS sg13_lv_nmos w=1u l=0.13u ng=1
 xrn10p bn10 ENB10 VREFP VDD sg13_lv_pmos w=1u l=0.13u ng=1
 xcn11 topn bn11 cap_cmim w=7u l=7u
-xin11n bn11 PH1D INN VSS sg13_lv_nmos w=1u l=0.13u ng=1
-xin11p bn11 PH1DB INN VDD sg13_lv_pmos w=2u l=0.13u ng=1
+xin11n bn11 BOOTN INN VSS sg13_lv_nmos w=2u l=0.13u ng=1
 xrn11n bn11 EP11 VREFN VSS sg13_lv_nmos w=1u l=0.13u ng=1
 xrn11p bn11 ENB11 VREFP VDD sg13_lv_pmos w=1u l=0.13u ng=1
 xcn12 topn bn12 cap_cmim w=7u l=7u
-xin12n bn12 PH1D INN VSS sg13_lv_nmos w=1u l=0.13u ng=1
-xin12p bn12 PH1DB INN VDD sg13_lv_pmos w=2u l=0.13u ng=1
+xin12n bn12 BOOTN INN VSS sg13_lv_nmos w=2u l=0.13u ng=1
 xrn12n bn12 EP12 VREFN VSS sg13_lv_nmos w=1u l=0.13u ng=1
 xrn12p bn12 ENB12 VREFP VDD sg13_lv_pmos w=1u l=0.13u ng=1
 xcn13 topn bn13 cap_cmim w=7u l=7u
-xin13n bn13 PH1D INN VSS sg13_lv_nmos w=1u l=0.13u ng=1
-xin13p bn13 PH1DB INN VDD sg13_lv_pmos w=2u l=0.13u ng=1
+xin13n bn13 BOOTN INN VSS sg13_lv_nmos w=2u l=0.13u ng=1
 xrn13n bn13 EP13 VREFN VSS sg13_lv_nmos w=1u l=0.13u ng=1
 xrn13p bn13 ENB13 VREFP VDD sg13_lv_pmos w=1u l=0.13u ng=1
 xcn14 topn bn14 cap_cmim w=7u l=7u
-xin14n bn14 PH1D INN VSS sg13_lv_nmos w=1u l=0.13u ng=1
-xin14p bn14 PH1DB INN VDD sg13_lv_pmos w=2u l=0.13u ng=1
+xin14n bn14 BOOTN INN VSS sg13_lv_nmos w=2u l=0.13u ng=1
 xrn14n bn14 EP14 VREFN VSS sg13_lv_nmos w=1u l=0.13u ng=1
 xrn14p bn14 ENB14 VREFP VDD sg13_lv_pmos w=1u l=0.13u ng=1
 xcn15 topn bn15 cap_cmim w=7u l=7u
-xin15n bn15 PH1D INN VSS sg13_lv_nmos w=1u l=0.13u ng=1
-xin15p bn15 PH1DB INN VDD sg13_lv_pmos w=2u l=0.13u ng=1
+xin15n bn15 BOOTN INN VSS sg13_lv_nmos w=2u l=0.13u ng=1
 xrn15n bn15 EP15 VREFN VSS sg13_lv_nmos w=1u l=0.13u ng=1
 xrn15p bn15 ENB15 VREFP VDD sg13_lv_pmos w=1u l=0.13u ng=1
 xcn16 topn bn16 cap_cmim w=7u l=7u
-xin16n bn16 PH1D INN VSS sg13_lv_nmos w=1u l=0.13u ng=1
-xin16p bn16 PH1DB INN VDD sg13_lv_pmos w=2u l=0.13u ng=1
+xin16n bn16 BOOTN INN VSS sg13_lv_nmos w=2u l=0.13u ng=1
 xrn16n bn16 EP16 VREFN VSS sg13_lv_nmos w=1u l=0.13u ng=1
 xrn16p bn16 ENB16 VREFP VDD sg13_lv_pmos w=1u l=0.13u ng=1
 xcn17 topn bn17 cap_cmim w=7u l=7u
-xin17n bn17 PH1D INN VSS sg13_lv_nmos w=1u l=0.13u ng=1
-xin17p bn17 PH1DB INN VDD sg13_lv_pmos w=2u l=0.13u ng=1
+xin17n bn17 BOOTN INN VSS sg13_lv_nmos w=2u l=0.13u ng=1
 xrn17n bn17 EP17 VREFN VSS sg13_lv_nmos w=1u l=0.13u ng=1
 xrn17p bn17 ENB17 VREFP VDD sg13_lv_pmos w=1u l=0.13u ng=1
 xcn18 topn bn18 cap_cmim w=7u l=7u
-xin18n bn18 PH1D INN VSS sg13_lv_nmos w=1u l=0.13u ng=1
-xin18p bn18 PH1DB INN VDD sg13_lv_pmos w=2u l=0.13u ng=1
+xin18n bn18 BOOTN INN VSS sg13_lv_nmos w=2u l=0.13u ng=1
 xrn18n bn18 EP18 VREFN VSS sg13_lv_nmos w=1u l=0.13u ng=1
 xrn18p bn18 ENB18 VREFP VDD sg13_lv_pmos w=1u l=0.13u ng=1
 xcn19 topn bn19 cap_cmim w=7u l=7u
-xin19n bn19 PH1D INN VSS sg13_lv_nmos w=1u l=0.13u ng=1
-xin19p bn19 PH1DB INN VDD sg13_lv_pmos w=2u l=0.13u ng=1
+xin19n bn19 BOOTN INN VSS sg13_lv_nmos w=2u l=0.13u ng=1
 xrn19n bn19 EP19 VREFN VSS sg13_lv_nmos w=1u l=0.13u ng=1
 xrn19p bn19 ENB19 VREFP VDD sg13_lv_pmos w=1u l=0.13u ng=1
 xcn20 topn bn20 cap_cmim w=7u l=7u
-xin20n bn20 PH1D INN VSS sg13_lv_nmos w=1u l=0.13u ng=1
-xin20p bn20 PH1DB INN VDD sg13_lv_pmos w=2u l=0.13u ng=1
+xin20n bn20 BOOTN INN VSS sg13_lv_nmos w=2u l=0.13u ng=1
 xrn20n bn20 EP20 VREFN VSS sg13_lv_nmos w=1u l=0.13u ng=1
 xrn20p bn20 ENB20 VREFP VDD sg13_lv_pmos w=1u l=0.13u ng=1
 xcn21 topn bn21 cap_cmim w=7u l=7u
-xin21n bn21 PH1D INN VSS sg13_lv_nmos w=1u l=0.13u ng=1
-xin21p bn21 PH1DB INN VDD sg13_lv_pmos w=2u l=0.13u ng=1
+xin21n bn21 BOOTN INN VSS sg13_lv_nmos w=2u l=0.13u ng=1
 xrn21n bn21 EP21 VREFN VSS sg13_lv_nmos w=1u l=0.13u ng=1
 xrn21p bn21 ENB21 VREFP VDD sg13_lv_pmos w=1u l=0.13u ng=1
 xcn22 topn bn22 cap_cmim w=7u l=7u
-xin22n bn22 PH1D INN VSS sg13_lv_nmos w=1u l=0.13u ng=1
-xin22p bn22 PH1DB INN VDD sg13_lv_pmos w=2u l=0.13u ng=1
+xin22n bn22 BOOTN INN VSS sg13_lv_nmos w=2u l=0.13u ng=1
 xrn22n bn22 EP22 VREFN VSS sg13_lv_nmos w=1u l=0.13u ng=1
 xrn22p bn22 ENB22 VREFP VDD sg13_lv_pmos w=1u l=0.13u ng=1
 xcn23 topn bn23 cap_cmim w=7u l=7u
-xin23n bn23 PH1D INN VSS sg13_lv_nmos w=1u l=0.13u ng=1
-xin23p bn23 PH1DB INN VDD sg13_lv_pmos w=2u l=0.13u ng=1
+xin23n bn23 BOOTN INN VSS sg13_lv_nmos w=2u l=0.13u ng=1
 xrn23n bn23 EP23 VREFN VSS sg13_lv_nmos w=1u l=0.13u ng=1
 xrn23p bn23 ENB23 VREFP VDD sg13_lv_pmos w=1u l=0.13u ng=1
 xcn24 topn bn24 cap_cmim w=7u l=7u
-xin24n bn24 PH1D INN VSS sg13_lv_nmos w=1u l=0.13u ng=1
-xin24p bn24 PH1DB INN VDD sg13_lv_pmos w=2u l=0.13u ng=1
+xin24n bn24 BOOTN INN VSS sg13_lv_nmos w=2u l=0.13u ng=1
 xrn24n bn24 EP24 VREFN VSS sg13_lv_nmos w=1u l=0.13u ng=1
 xrn24p bn24 ENB24 VREFP VDD sg13_lv_pmos w=1u l=0.13u ng=1
 xcn25 topn bn25 cap_cmim w=7u l=7u
-xin25n bn25 PH1D INN VSS sg13_lv_nmos w=1u l=0.13u ng=1
-xin25p bn25 PH1DB INN VDD sg13_lv_pmos w=2u l=0.13u ng=1
+xin25n bn25 BOOTN INN VSS sg13_lv_nmos w=2u l=0.13u ng=1
 xrn25n bn25 EP25 VREFN VSS sg13_lv_nmos w=1u l=0.13u ng=1
 xrn25p bn25 ENB25 VREFP VDD sg13_lv_pmos w=1u l=0.13u ng=1
 xcn26 topn bn26 cap_cmim w=7u l=7u
-xin26n bn26 PH1D INN VSS sg13_lv_nmos w=1u l=0.13u ng=1
-xin26p bn26 PH1DB INN VDD sg13_lv_pmos w=2u l=0.13u ng=1
+xin26n bn26 BOOTN INN VSS sg13_lv_nmos w=2u l=0.13u ng=1
 xrn26n bn26 EP26 VREFN VSS sg13_lv_nmos w=1u l=0.13u ng=1
 xrn26p bn26 ENB26 VREFP VDD sg13_lv_pmos w=1u l=0.13u ng=1
 xcn27 topn bn27 cap_cmim w=7u l=7u
-xin27n bn27 PH1D INN VSS sg13_lv_nmos w=1u l=0.13u ng=1
-xin27p bn27 PH1DB INN VDD sg13_lv_pmos w=2u l=0.13u ng=1
+xin27n bn27 BOOTN INN VSS sg13_lv_nmos w=2u l=0.13u ng=1
 xrn27n bn27 EP27 VREFN VSS sg13_lv_nmos w=1u l=0.13u ng=1
 xrn27p bn27 ENB27 VREFP VDD sg13_lv_pmos w=1u l=0.13u ng=1
 xcn28 topn bn28 cap_cmim w=7u l=7u
-xin28n bn28 PH1D INN VSS sg13_lv_nmos w=1u l=0.13u ng=1
-xin28p bn28 PH1DB INN VDD sg13_lv_pmos w=2u l=0.13u ng=1
+xin28n bn28 BOOTN INN VSS sg13_lv_nmos w=2u l=0.13u ng=1
 xrn28n bn28 EP28 VREFN VSS sg13_lv_nmos w=1u l=0.13u ng=1
 xrn28p bn28 ENB28 VREFP VDD sg13_lv_pmos w=1u l=0.13u ng=1
 xcn29 topn bn29 cap_cmim w=7u l=7u
-xin29n bn29 PH1D INN VSS sg13_lv_nmos w=1u l=0.13u ng=1
-xin29p bn29 PH1DB INN VDD sg13_lv_pmos w=2u l=0.13u ng=1
+xin29n bn29 BOOTN INN VSS sg13_lv_nmos w=2u l=0.13u ng=1
 xrn29n bn29 EP29 VREFN VSS sg13_lv_nmos w=1u l=0.13u ng=1
 xrn29p bn29 ENB29 VREFP VDD sg13_lv_pmos w=1u l=0.13u ng=1
 xcn30 topn bn30 cap_cmim w=7u l=7u
-xin30n bn30 PH1D INN VSS sg13_lv_nmos w=1u l=0.13u ng=1
-xin30p bn30 PH1DB INN VDD sg13_lv_pmos w=2u l=0.13u ng=1
+xin30n bn30 BOOTN INN VSS sg13_lv_nmos w=2u l=0.13u ng=1
 xrn30n bn30 EP30 VREFN VSS sg13_lv_nmos w=1u l=0.13u ng=1
 xrn30p bn30 ENB30 VREFP VDD sg13_lv_pmos w=1u l=0.13u ng=1
 
@@ -538,8 +479,8 @@ xw6 OUTN VSS cparasitic c=10f
 * reference and clock runs
 xw7 VREFP VSS cparasitic c=20f
 xw8 VREFN VSS cparasitic c=20f
-xw9 PH1D VSS cparasitic c=20f
-xw10 PH1DB VSS cparasitic c=20f
+xw9 BOOTP VSS cparasitic c=20f
+xw10 BOOTN VSS cparasitic c=20f
 xw11 PH1 VSS cparasitic c=10f
 xw12 PH2 VSS cparasitic c=10f
 
