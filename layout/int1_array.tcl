@@ -53,44 +53,76 @@ proc via {layer x y {half 0.1}} {
     rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
 }
 
-# kit devices, generated once for each parameter set
+# kit devices, generated once for each parameter set, with gate contacts at both ends
+# a guard ring beside a gate end with no contact breaks pSD.i and pSD.j, so the unused contact stays
+# the top row uses them flipped
 # the generated view is saved and read back because labels can't be found without a window
 # w is the total width, the generator takes it per finger
 set device_count 0
 proc device_view {type w nf gate_side} {
     global device_cache device_count
     set finger [expr {double($w) / $nf}]
-    set key "$type $finger $nf $gate_side"
-    if {[info exists device_cache($key)]} { return $device_cache($key) }
-    load scratch
-    box values [expr {$device_count * 20}] 0 [expr {$device_count * 20}] 0
-    set topc [expr {$gate_side > 0}]
-    set botc [expr {$gate_side < 0}]
-    incr device_count
-    magic::gencell sg13g2::sg13_lv_${type}mos d$device_count w $finger l 0.13 nf $nf guard 1 topc $topc botc $botc
-    set name [instance list celldef d$device_count]
-    load $name
-    save
-    set terminals {}
-    set handle [open $name.mag]
-    set scale 0.01
-    foreach line [split [read $handle] \n] {
-        if {[regexp {^magscale 1 2} $line]} { set scale 0.005 }
-        if {[regexp {^rlabel \S+ (-?\d+) (-?\d+) \S+ \S+ \S+ ([DSG])\d*$} $line -> x y role]} {
-            lappend terminals $role [expr {$x * $scale}] [expr {$y * $scale}]
+    set key "$type $finger $nf"
+    if {![info exists device_cache($key)]} {
+        load scratch
+        box values [expr {$device_count * 20}] 0 [expr {$device_count * 20}] 0
+        incr device_count
+        magic::gencell sg13g2::sg13_lv_${type}mos d$device_count w $finger l 0.13 nf $nf guard 1 topc 1 botc 1
+        set name [instance list celldef d$device_count]
+        load $name
+        save
+        set terminals {}
+        set handle [open $name.mag]
+        set scale 0.01
+        foreach line [split [read $handle] \n] {
+            if {[regexp {^magscale 1 2} $line]} { set scale 0.005 }
+            if {[regexp {^rlabel \S+ (-?\d+) (-?\d+) \S+ \S+ \S+ ([DSG])\d*$} $line -> x y role]} {
+                # both gate contacts are alike, the bottom one is used
+                if {$role eq "G"} { set y [expr {-abs($y)}] }
+                lappend terminals $role [expr {$x * $scale}] [expr {$y * $scale}]
+            }
+            if {[regexp {^string FIXED_BBOX (\S+) (\S+) (\S+) (\S+)} $line -> x1 y1 x2 y2]} {
+                set box [list [expr {$x1 * $scale}] [expr {$y1 * $scale}] [expr {$x2 * $scale}] [expr {$y2 * $scale}]]
+            }
         }
-        if {[regexp {^string FIXED_BBOX (\S+) (\S+) (\S+) (\S+)} $line -> x1 y1 x2 y2]} {
-            set box [list [expr {$x1 * $scale}] [expr {$y1 * $scale}] [expr {$x2 * $scale}] [expr {$y2 * $scale}]]
+        close $handle
+        # the outer drain of a two-finger device carries no label
+        if {$nf == 2} {
+            foreach {role x y} $terminals { if {$role eq "D"} { lappend terminals D [expr {-$x}] $y; break } }
         }
+
+        # the generator's contact stubs on Metal2 come within 0.12 um of each other at w = 0.5 um, so
+        # the drain-side gate contact loses its Metal2 and each diffusion gets one via on a short pad
+        set edited {}
+        foreach {role x y} $terminals {
+            if {$role eq "G"} {
+                set near [expr {-$y}]
+                box values [expr {$x - 0.12}] [expr {$near - 0.16}] [expr {$x + 0.12}] [expr {$near + 0.16}]
+                erase via1
+                erase m2
+                rect m1 [expr {$x - 0.1}] [expr {$near - 0.1}] [expr {$x + 0.1}] [expr {$near + 0.1}]
+                lappend edited G $x $y
+            } else {
+                set half [expr {max($finger / 2.0 - 0.1, 0.23)}]
+                box values [expr {$x - 0.1}] [expr {-$half}] [expr {$x + 0.1}] $half
+                erase via1
+                erase m2
+                rect m1 [expr {$x - 0.1}] [expr {0.075 - $finger / 2.0}] [expr {$x + 0.1}] [expr {$finger / 2.0 - 0.075}]
+                via via1 $x 0
+                rect m2 [expr {$x - 0.15}] -0.1 [expr {$x + 0.15}] 0.6
+                lappend edited $role $x 0.45
+            }
+        }
+        set terminals $edited
+        set ring [expr {$type eq "p" ? 0.46 : 0.15}]
+        set device_cache($key) [list $name $terminals $box $ring]
     }
-    close $handle
-    # the outer drain of a two-finger device carries no label
-    if {$nf == 2} {
-        foreach {role x y} $terminals { if {$role eq "D"} { lappend terminals D [expr {-$x}] $y; break } }
-    }
-    set ring [expr {$type eq "p" ? 0.46 : 0.15}]
-    set device_cache($key) [list $name $terminals $box $ring]
-    return $device_cache($key)
+    if {$gate_side < 0} { return $device_cache($key) }
+    lassign $device_cache($key) name terminals box ring
+    set flipped {}
+    foreach {role x y} $terminals { lappend flipped $role $x [expr {-$y}] }
+    lassign $box x1 y1 x2 y2
+    return [list $name $flipped [list $x1 [expr {-$y2}] $x2 [expr {-$y1}]] $ring]
 }
 
 proc cap_view {side} {
@@ -548,18 +580,34 @@ foreach side {-1 1} {
             set far [expr {$cy + $by2 + $ring + 0.35}]
             set ring_edge [expr {$cy + $by1 - 0.15}]
         }
-        getcell $name child 0 0 parent ${x}um ${cy}um
+        if {$side < 0} {
+            getcell $name child 0 0 parent ${x}um ${cy}um
+        } else {
+            getcell $name v child 0 0 parent ${x}um ${cy}um
+        }
+        # the two gate contacts of a two-finger device sit 0.08 um apart on Metal1
+        if {$nf == 2} {
+            foreach {role tx ty} $terminals { if {$role eq "G"} { set gy $ty } }
+            foreach end [list $gy [expr {-$gy}]] {
+                rect m1 [expr {$x - 0.1}] [expr {$cy + $end - 0.105}] [expr {$x + 0.1}] [expr {$cy + $end + 0.105}]
+            }
+        }
         foreach {role tx ty} $terminals {
             set px [expr {$x + $tx}]
             set py [expr {$cy + $ty}]
             switch $role {
-                D { set net $drain; set y $near; set region stack$side }
-                S { set net $source; set y $near; set region stack$side }
-                G { set net $gate; set y $far; set region gate$side }
+                D { set net $drain }
+                S { set net $source }
+                G { set net $gate }
             }
-            rect m2 [expr {$px - 0.1}] $py [expr {$px + 0.1}] [expr {$y + 0.15 * ($y > $py ? 1 : -1)}]
-            via via2 $px $y
-            riser $region $net $px $y
+            if {$role eq "G"} {
+                rect m2 [expr {$px - 0.1}] $py [expr {$px + 0.1}] [expr {$far + 0.15 * ($far > $py ? 1 : -1)}]
+                via via2 $px $far
+                riser gate$side $net $px $far
+            } else {
+                via via2 $px $py
+                riser stack$side $net $px $py
+            }
         }
         # bulk through the guard ring's corner
         set bx [expr {$x + $bx1 - 0.15 + 0.2}]
