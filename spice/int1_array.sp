@@ -467,21 +467,4 @@ xrst3 OUTP RSTB OUTN VDD sg13_lv_pmos w=2u l=0.13u ng=1
 xrst4 VGP RST VCMI VSS sg13_lv_nmos w=1u l=0.13u ng=1
 xrst5 VGN RST VCMI VSS sg13_lv_nmos w=1u l=0.13u ng=1
 
-* wire loads
-* top-plate buses across the array
-xw1 topp VSS cparasitic c=20f
-xw2 topn VSS cparasitic c=20f
-* virtual grounds to the amplifier
-xw3 VGP VSS cparasitic c=10f
-xw4 VGN VSS cparasitic c=10f
-xw5 OUTP VSS cparasitic c=10f
-xw6 OUTN VSS cparasitic c=10f
-* reference and clock runs
-xw7 VREFP VSS cparasitic c=20f
-xw8 VREFN VSS cparasitic c=20f
-xw9 BOOTP VSS cparasitic c=20f
-xw10 BOOTN VSS cparasitic c=20f
-xw11 PH1 VSS cparasitic c=10f
-xw12 PH2 VSS cparasitic c=10f
-
 .ends int1_array
