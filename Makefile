@@ -2,7 +2,10 @@ PYTHON ?= build/venv/bin/python
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all venv check test signoff loop clean
+PDK_ROOT ?= /opt/pdk
+MAGIC_RC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+.PHONY: all venv check test signoff loop gds layout clean
 
 all: venv
 
@@ -16,7 +19,7 @@ build/venv/.done: requirements.txt
 test: venv
 	$(PYTHON) -m pytest -q tests
 
-signoff: venv
+signoff: venv gds
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 check: test signoff
@@ -24,6 +27,18 @@ check: test signoff
 loop: venv
 	signoff sim signoff/titrel.toml loop --corner typ
 	$(PYTHON) scripts/loop_post.py --data build/signoff/titrel.sim.loop/spec/loop/typ/loop.txt --plot doc/loop_residue.png
+
+# the array is drawn again on every run, so a patched script always reaches its gds
+# magic exits 0 after a script error, so the gds itself is the test
+gds:
+	mkdir -p build/layout
+	rm -f build/layout/int1_array.gds
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/int1_array.tcl < /dev/null > build/layout.log 2>&1
+	@grep '^int1_array:' build/layout.log || (tail -20 build/layout.log; exit 1)
+	@test -s build/layout/int1_array.gds
+
+layout: gds
+	klayout -zz -r layout/snapshot.py -rd gds=build/layout/int1_array.gds -rd png=doc/int1_array.png
 
 clean:
 	rm -rf build

@@ -1,20 +1,17 @@
-import sys
+# klayout -zz -r layout/snapshot.py -rd gds=GDS -rd png=PNG
+import pya
 
-import klayout.db as db
-import klayout.lay as lay
-
-gds, png = sys.argv[1], sys.argv[2]
-view = lay.LayoutView()
+view = pya.LayoutView()
 view.set_config("background-color", "#ffffff")
 view.set_config("grid-visible", "false")
 view.set_config("text-visible", "false")
 view.load_layout(gds, True)
 view.max_hier()
 
-# kit layer numbers: Activ, GatPoly, Metal1 to Metal5, MIM, TopMetal1, NWell
+# kit layer numbers: Activ, GatPoly, NWell, Metal1 to Metal5, MIM, TopMetal1
 colors = {
-    (1, 0): 0x00CC66, (5, 0): 0xCC0000, (8, 0): 0x3366FF, (10, 0): 0xCC33CC, (30, 0): 0x00AAAA,
-    (50, 0): 0xDDAA00, (67, 0): 0x996633, (36, 0): 0xFF6600, (126, 0): 0x888888, (31, 0): 0x99CC99,
+    (1, 0): 0x00CC66, (5, 0): 0xCC0000, (31, 0): 0x99CC99, (8, 0): 0x3366FF, (10, 0): 0xCC33CC,
+    (30, 0): 0x00AAAA, (50, 0): 0xDDAA00, (67, 0): 0x996633, (36, 0): 0xFF6600, (126, 0): 0x888888,
 }
 layer = view.begin_layers()
 while not layer.at_end():
@@ -27,4 +24,4 @@ while not layer.at_end():
         node.dither_pattern = 5
     layer.next()
 view.zoom_fit()
-view.save_image(png, 1600, 800)
+view.save_image(png, 1600, 740)
