@@ -1,5 +1,4 @@
-# magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/int1_array.tcl
-# writes build/layout/int1_array.gds; run from the project root
+# run from the project root by make gds
 
 # sizes
 set unit_side 7.0
@@ -372,7 +371,6 @@ foreach net [lsort [array names regions]] {
         set strap_x [expr {$strap_x - 0.6}]
     }
 }
-set x_left [expr {$strap_x - 1.0}]
 
 # bus tracks, packed where spans don't meet; nets from the array get the tracks farthest from the devices
 set bus_pitch 0.8
@@ -467,7 +465,7 @@ foreach side {-1 1} {
         set tallest [expr {max($tallest, $height)}]
     }
     set gate_start [expr {$device_edge($side) + $direction * ($tallest + 1.4)}]
-    set outer_edge($side) [place_gate_buses gate$side $gate_start $direction]
+    place_gate_buses gate$side $gate_start $direction
 }
 
 # drawing
