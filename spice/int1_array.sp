@@ -15,8 +15,9 @@ xtp2 topp PH2 VGP VSS sg13_lv_nmos w=4u l=0.13u ng=2
 xtn2 topn PH2 VGN VSS sg13_lv_nmos w=4u l=0.13u ng=2
 
 * plus side units
-* 7.0 um units of 74.6 fF, each sampled through a bootstrapped 2 um switch
-* and pulled to either reference by a 1 um switch
+* 7.0 um units of 74.6 fF, each pulled to either reference by a 1 um switch
+* the input switch is one nmos whose gate is bootstrapped outside the array, because a transmission gate
+* had almost no overdrive at mid-rail at slow_cold
 xcp1 topp bp1 cap_cmim w=7u l=7u
 xip1n bp1 BOOTP INP VSS sg13_lv_nmos w=2u l=0.13u ng=1
 xrp1p bp1 EPB1 VREFP VDD sg13_lv_pmos w=1u l=0.13u ng=1
@@ -465,22 +466,5 @@ xrst3 OUTP RSTB OUTN VDD sg13_lv_pmos w=2u l=0.13u ng=1
 * tying the virtual grounds to vcmi as well gives them a dc level to start from
 xrst4 VGP RST VCMI VSS sg13_lv_nmos w=1u l=0.13u ng=1
 xrst5 VGN RST VCMI VSS sg13_lv_nmos w=1u l=0.13u ng=1
-
-* wire loads
-* top-plate buses across the array
-xw1 topp VSS cparasitic c=20f
-xw2 topn VSS cparasitic c=20f
-* virtual grounds to the amplifier
-xw3 VGP VSS cparasitic c=10f
-xw4 VGN VSS cparasitic c=10f
-xw5 OUTP VSS cparasitic c=10f
-xw6 OUTN VSS cparasitic c=10f
-* reference and clock runs
-xw7 VREFP VSS cparasitic c=20f
-xw8 VREFN VSS cparasitic c=20f
-xw9 BOOTP VSS cparasitic c=20f
-xw10 BOOTN VSS cparasitic c=20f
-xw11 PH1 VSS cparasitic c=10f
-xw12 PH2 VSS cparasitic c=10f
 
 .ends int1_array
