@@ -11,12 +11,12 @@ xmbiasc vbsc IBIAS VDD VDD sg13_lv_pmos w=5u l=0.5u ng=1
 * same density as the sink cascodes
 xmscdiode vbsc vbsc scbot VSS sg13_lv_nmos w=16u l=0.5u ng=8
 * triode under the diode holds the sinks near 0.15 V
-xmsctri scbot vbsc VSS VSS sg13_lv_nmos w=1.2u l=1u ng=1
+xmsctri scbot vbsc VSS VSS sg13_lv_nmos w=2u l=1u ng=1
 xmbiasf vbfc IBIAS VDD VDD sg13_lv_pmos w=5u l=0.5u ng=1
 * same density as the folding cascodes
 xmfcdiode vbfc vbfc fcbot VSS sg13_lv_nmos w=20u l=1u ng=10
 * triode under the diode puts the folding nodes near 0.25 V
-xmfctri fcbot vbfc VSS VSS sg13_lv_nmos w=1u l=1u ng=1
+xmfctri fcbot vbfc VSS VSS sg13_lv_nmos w=0.8u l=1u ng=1
 * wide diode puts about 0.2 V under the top sources
 xmcasp vbpc vbpc VDD VDD sg13_lv_pmos w=2u l=1u ng=1
 * sink for the pmos cascode bias, same density as the sinks
@@ -63,11 +63,11 @@ xreptop reptop vbcm VDD VDD sg13_lv_pmos w=5u l=1u ng=2
 
 * switched-capacitor cmfb
 * sense, about 50 fF a side
-xsensep cmc OUTP cap_cmim w=5.7u l=5.7u
-xsensen cmc OUTN cap_cmim w=5.7u l=5.7u
+xsensep cmc OUTP cap_cmim w=11.5u l=11.5u
+xsensen cmc OUTN cap_cmim w=11.5u l=11.5u
 * refresh, about 50 fF a side
-xrefp cmsp cmop cap_cmim w=5.7u l=5.7u
-xrefn cmsn cmon cap_cmim w=5.7u l=5.7u
+xrefp cmsp cmop cap_cmim w=11.5u l=11.5u
+xrefn cmsn cmon cap_cmim w=11.5u l=11.5u
 
 * refresh on vcm and vbcm in phase 1
 * minimum switches, the cmfb nodes only see a few fF of charge each cycle
