@@ -1,8 +1,8 @@
 .subckt comparator VDD VSS INP INN REFP REFN TRACK TRACKB CLK OUTP OUTN
 
 * kickback isolation
-* Every input reaches its gate through 20 kohm with 75 fF to ground, so the reset and the tracking edge
-* reach the shared ladder taps and V2 only through the resistors.
+* Every input reaches its switch through 20 kohm, so the reset and the tracking edges reach the shared ladder
+* taps and V2 only through the resistors.
 xr1 INP trackp VSS rppd w=0.5u l=38u b=0
 xr2 INN trackn VSS rppd w=0.5u l=38u b=0
 xr3 REFP trackrefp VSS rppd w=0.5u l=38u b=0
@@ -11,8 +11,8 @@ xr4 REFN trackrefn VSS rppd w=0.5u l=38u b=0
 * input hold
 * All four gate nodes open together at the fall of P1, so each comparator decides on its own four held nodes
 * and its kick lands on them alike. The signal pair and the reference pair then stay matched at the threshold
-* whatever the other 29 comparators do. The gates are the int1 input unit's, about 50 kohm at mid-rail at
-* slow_cold, which still tracks to 0.5 % of a step within phase 1.
+* whatever the other 29 comparators do. The gates are the int1 input unit's. They reach about 50 kohm at
+* mid-rail at slow_cold and still track a 160 mV step to 0.1 mV within phase 1.
 xs1n trackp TRACK gatep VSS sg13_lv_nmos w=1u l=0.13u ng=1
 xs1p trackp TRACKB gatep VDD sg13_lv_pmos w=2u l=0.13u ng=1
 xs2n trackn TRACK gaten VSS sg13_lv_nmos w=1u l=0.13u ng=1
@@ -21,6 +21,7 @@ xs3n trackrefp TRACK gaterefp VSS sg13_lv_nmos w=1u l=0.13u ng=1
 xs3p trackrefp TRACKB gaterefp VDD sg13_lv_pmos w=2u l=0.13u ng=1
 xs4n trackrefn TRACK gaterefn VSS sg13_lv_nmos w=1u l=0.13u ng=1
 xs4p trackrefn TRACKB gaterefn VDD sg13_lv_pmos w=2u l=0.13u ng=1
+* 75 fF holds each gate while PL is high
 xc1 gatep VSS cap_cmim w=7u l=7u
 xc2 gaten VSS cap_cmim w=7u l=7u
 xc3 gaterefp VSS cap_cmim w=7u l=7u
