@@ -1,4 +1,4 @@
-.subckt ota2 VDD VSS INP INN OUTP OUTN IBIAS VCM PH1 PH1B PH2 PH2B RST RSTB
+.subckt ota2 VDD VSS INP INN OUTP OUTN IBIAS VCM REFRESH REFRESHB SHARE SHAREB RST RSTB
 
 * bias from the 10 uA reference
 * reference diode, 2 uA per square
@@ -62,33 +62,33 @@ xrepcasp vbcm vbpc reptop VDD sg13_lv_pmos w=4u l=0.5u ng=2
 xreptop reptop vbcm VDD VDD sg13_lv_pmos w=5u l=1u ng=2
 
 * switched-capacitor cmfb
-* sense, about 50 fF a side
+* sense, 200 fF a side against about 1 pF of controlled gates
 xsensep cmc OUTP cap_cmim w=11.5u l=11.5u
 xsensen cmc OUTN cap_cmim w=11.5u l=11.5u
-* refresh, about 50 fF a side
+* refresh, as large, so a kick is corrected within a few cycles
 xrefp cmsp cmop cap_cmim w=11.5u l=11.5u
 xrefn cmsn cmon cap_cmim w=11.5u l=11.5u
 
-* refresh on vcm and vbcm in phase 1
-* minimum switches, the cmfb nodes only see a few fF of charge each cycle
-xs1n cmop PH1 VCM VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
-xs1p cmop PH1B VCM VDD sg13_lv_pmos w=1u l=0.13u ng=1
-xs2n cmon PH1 VCM VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
-xs2p cmon PH1B VCM VDD sg13_lv_pmos w=1u l=0.13u ng=1
-xs3n cmsp PH1 vbcm VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
-xs3p cmsp PH1B vbcm VDD sg13_lv_pmos w=1u l=0.13u ng=1
-xs4n cmsn PH1 vbcm VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
-xs4p cmsn PH1B vbcm VDD sg13_lv_pmos w=1u l=0.13u ng=1
+* refresh on vcm and vbcm
+* minimum switches still settle 200 fF within a few ns
+xs1n cmop REFRESH VCM VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+xs1p cmop REFRESHB VCM VDD sg13_lv_pmos w=1u l=0.13u ng=1
+xs2n cmon REFRESH VCM VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+xs2p cmon REFRESHB VCM VDD sg13_lv_pmos w=1u l=0.13u ng=1
+xs3n cmsp REFRESH vbcm VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+xs3p cmsp REFRESHB vbcm VDD sg13_lv_pmos w=1u l=0.13u ng=1
+xs4n cmsn REFRESH vbcm VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+xs4p cmsn REFRESHB vbcm VDD sg13_lv_pmos w=1u l=0.13u ng=1
 
-* share with the sense caps in phase 2
-xs5n cmop PH2 OUTP VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
-xs5p cmop PH2B OUTP VDD sg13_lv_pmos w=1u l=0.13u ng=1
-xs6n cmon PH2 OUTN VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
-xs6p cmon PH2B OUTN VDD sg13_lv_pmos w=1u l=0.13u ng=1
-xs7n cmsp PH2 cmc VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
-xs7p cmsp PH2B cmc VDD sg13_lv_pmos w=1u l=0.13u ng=1
-xs8n cmsn PH2 cmc VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
-xs8p cmsn PH2B cmc VDD sg13_lv_pmos w=1u l=0.13u ng=1
+* share with the sense caps
+xs5n cmop SHARE OUTP VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+xs5p cmop SHAREB OUTP VDD sg13_lv_pmos w=1u l=0.13u ng=1
+xs6n cmon SHARE OUTN VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+xs6p cmon SHAREB OUTN VDD sg13_lv_pmos w=1u l=0.13u ng=1
+xs7n cmsp SHARE cmc VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+xs7p cmsp SHAREB cmc VDD sg13_lv_pmos w=1u l=0.13u ng=1
+xs8n cmsn SHARE cmc VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+xs8p cmsn SHAREB cmc VDD sg13_lv_pmos w=1u l=0.13u ng=1
 
 * reset ties the sense caps to their bias
 xr1n OUTP RST VCM VSS sg13_lv_nmos w=1u l=0.13u ng=1
