@@ -113,3 +113,46 @@ OTA1 loop bench losing its operating point
   gmin and source stepping, and the integration-phase margin was not measured. A shunt of 100 GOhm on every node
   in place of 1 TOhm brought it back. The margins moved by less than 0.01 degrees against the run before the
   change.
+
+First integrator's input lagging near mid-rail at slow_cold
+  The unit's transmission gate (1 um NMOS, 2 um PMOS) passed 0.6 V at 1.14 V and -40 C with almost no overdrive
+  on either device. input_track measured a tracking lag of 3.27 ns at 0.6 V against 0.97 and 0.49 ns at 0.475 and
+  0.725 V, so a moving input was sampled with an odd-order error (the third harmonic at -61.6 dBc in the first
+  cut's slow_cold loop). Each side's 30 input switches are now one 2 um NMOS each whose gate a bootstrap circuit
+  drives to the input plus about 0.87 VDD. The lag is 0.044 to 0.049 ns over the same range.
+
+Outer flash thresholds moved by the shared held node
+  The signal inputs of all 30 comparators hung on one floating held node while their tap inputs recovered from the
+  ladder through 20 kOhm. On the flash level both outer thresholds moved 6 to 8 mV outward, and in the loop
+  V2 - level reached +-29 to +-41 mV. Each comparator now holds its own four inputs through a transmission gate
+  per input that opens at the fall of P1, and the shared hold switch is gone.
+
+OTA2 sink cascodes in triode
+  An operating-point listing showed the sink cascodes with 47 to 53 mV across them at every corner, so they added
+  nothing to the folding node's resistance, and the MDAC's loop gain was 29 dB at fast_hot. A wider triode device
+  in the sink-cascode bias and a narrower one in the folding-node bias give them 0.11 to 0.14 V.
+
+V2 common mode 26 mV low with the held comparator inputs
+  With each comparator holding its own inputs, V2 takes back the 30 comparators' held charge at every rise of P1.
+  OTA2's common-mode loop sensed through 50 fF against about 1 pF of controlled gates and recovered over many
+  cycles, and v2_cm_mismatch read -26 mV at typ. Sense and refresh capacitors of 200 fF brought it to -8.8 mV.
+
+MDAC gain 2.5 % low at slow_cold with larger common-mode capacitors
+  The 200 fF refresh capacitors shared with the outputs in phase 2, the residue stage's amplification phase, and
+  at slow_cold the residue no longer settled. The common-mode feedback of both OTA2 copies now shares in phase 1,
+  which also brought V2's common mode to within 4.3 mV by cycle 6 and 0.04 mV by cycle 9 after reset.
+
+MDAC gain spread over the corners
+  With OTA2 at its present gain the residue stage's gain is 1.0 % high at slow_cold and 1.6 % low at fast_hot for
+  a feedback capacitor that is right at typ, and mdac_range read 0.54 mV at fast_hot. The last feedback piece was
+  made 15.2 fF so that the gain is centred between those corners.
+
+Drawn array failing DRC around the kit's MOS generator
+  With a guard ring and a gate contact at one end only, the generator put the ring 0.07 um from the uncontacted
+  gate end (pSD.i, pSD.j). Its Metal2 stubs at w = 0.5 um came 0.118 um from the gate stub (M2.b), and the unused
+  gate contacts' Metal2 was under the minimum area (M2.d). The two gate pads of a two-finger device sat 0.08 um
+  apart (M1.b). The script keeps both gate contacts, edits each generated cell's Metal2, and fills Metal1 between
+  the pads.
+
+Top-plate switches at twice their width in LVS
+  The kit's MOS generator takes w per finger. The layout script passes w / nf.

@@ -312,13 +312,13 @@ xipn30 bn30 PH1DB V2N VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
 xrpn30 bn30 ENB30 VREFP VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
 xrnn30 bn30 EP30 VREFN VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 
-* + side feedback, 3.62 units
+* + side feedback, 3.61 units
 xcfp1 sump fp cap_cmim w=4.03u l=4.03u
 xcfp2 sump fp cap_cmim w=4.03u l=4.03u
 xcfp3 sump fp cap_cmim w=4.03u l=4.03u
-* The last piece is 15.5 fF instead of a 18.75 fF quarter unit, so the gain is 8 with the
-* amplifier's finite loop gain at typ instead of 3.5 % low.
-xcfp4 sump fp cap_cmim w=3.16u l=3.16u
+* The last piece is 15.2 fF instead of a 0.75-unit 18.75 fF, which centres the gain on 8 between slow_cold
+* (1.3 % high) and fast_hot (1.3 % low), where the amplifier's loop gain is lowest.
+xcfp4 sump fp cap_cmim w=3.13u l=3.13u
 * reset on vcm in phase 1, across the amplifier in phase 2
 * gates at vcm barely conduct at slow_cold, so these are four to eight times minimum
 xfrpn fp PH1 VCM VSS sg13_lv_nmos w=2u l=0.13u ng=1
@@ -328,13 +328,13 @@ xfopp fp PH2B OUTP VDD sg13_lv_pmos w=8u l=0.13u ng=2
 * top plates sample on vcmi, 4u charges 0.85 pF well inside phase 1
 xtsp sump PH1 VCMI VSS sg13_lv_nmos w=4u l=0.13u ng=1
 
-* - side feedback, 3.62 units
+* - side feedback, 3.61 units
 xcfn1 sumn fn cap_cmim w=4.03u l=4.03u
 xcfn2 sumn fn cap_cmim w=4.03u l=4.03u
 xcfn3 sumn fn cap_cmim w=4.03u l=4.03u
-* The last piece is 15.5 fF instead of a 18.75 fF quarter unit, so the gain is 8 with the
-* amplifier's finite loop gain at typ instead of 3.5 % low.
-xcfn4 sumn fn cap_cmim w=3.16u l=3.16u
+* The last piece is 15.2 fF instead of a 0.75-unit 18.75 fF, which centres the gain on 8 between slow_cold
+* (1.3 % high) and fast_hot (1.3 % low), where the amplifier's loop gain is lowest.
+xcfn4 sumn fn cap_cmim w=3.13u l=3.13u
 * reset on vcm in phase 1, across the amplifier in phase 2
 * gates at vcm barely conduct at slow_cold, so these are four to eight times minimum
 xfrnn fn PH1 VCM VSS sg13_lv_nmos w=2u l=0.13u ng=1
