@@ -220,8 +220,10 @@ xmdac vdd 0 v2p v2n vrefp vrefn vcm vcmi resp resn imdac ph1 ph1b ph1d ph1db ph2
 xbackp resp 0 cap_cmim w=18.2u l=18.2u
 xbackn resn 0 cap_cmim w=18.2u l=18.2u
 
-.options method=gear reltol=1e-4
-.tran 0.5n 2375n
+* The run starts from all nodes at zero with reset held for four cycles, because the operating point with
+* every switch open does not converge and ngspice would silently replace it with a transient one.
+.options method=gear reltol=1e-4 klu
+.tran 2n 2375n uic
 
 .control
 set num_threads=1
