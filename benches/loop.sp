@@ -64,6 +64,14 @@ Xloadn resn 0 cap_cmim w=18.1u l=18.1u
 .options method=gear reltol=1e-3 rshunt=1e12 vntol=1e-5 abstol=1e-10
 .control
 set num_threads=1
+
+* signal gates of the outermost comparators, read for V2's common mode during the decision
+set gatep1 = xdut.xcore.xflash.xcomparator1.gatep
+set gaten1 = xdut.xcore.xflash.xcomparator1.gaten
+set gatep30 = xdut.xcore.xflash.xcomparator30.gatep
+set gaten30 = xdut.xcore.xflash.xcomparator30.gaten
+save v($gatep1) v($gaten1) v($gatep30) v($gaten30)
+
 tran 5n 18.5u uic
 let v2p = v(xdut.xcore.v2p)
 let v2n = v(xdut.xcore.v2n)
@@ -77,8 +85,12 @@ let vcm = v(vcm_source)
 let ivcm = i(vcm)
 let vcmi = v(vcmi_source)
 let ivcmi = i(vcmi)
+let gatep1 = v($gatep1)
+let gaten1 = v($gaten1)
+let gatep30 = v($gatep30)
+let gaten30 = v($gaten30)
 set wr_singlescale
 set wr_vecnames
-wrdata loop.txt v2p v2n resp resn t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 vdd ivdd vrefp ivrefp vrefn ivrefn vcm ivcm vcmi ivcmi
+wrdata loop.txt v2p v2n resp resn t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 vdd ivdd vrefp ivrefp vrefn ivrefn vcm ivcm vcmi ivcmi gatep1 gaten1 gatep30 gaten30
 .endc
 .end

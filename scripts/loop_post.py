@@ -6,7 +6,7 @@ import numpy as np
 
 PERIOD = 125e-9
 P1_FALL = 55e-9
-DECISION = 60e-9
+DECISION = 58.5e-9
 P2_FALL = 121e-9
 SAMPLE_RATE = 1 / PERIOD
 BAND = 500e3
@@ -14,7 +14,8 @@ SIGNAL = 125e3
 ELEMENTS = 30
 BACK_END_BITS = 12
 BACK_END_RANGE = 1.0
-VCM = 0.6
+HALF_STEP = 1 / (2 * ELEMENTS)
+GATED_COMPARATORS = (1, 30)
 SOURCES = ("vdd", "vrefp", "vrefn", "vcm", "vcmi")
 
 
@@ -74,9 +75,33 @@ def cycles(record, first, count):
     threshold = column(record, "vdd").mean() / 2
     decisions = np.array([sample(record, f"t{k}", start + P2_FALL) > threshold for k in range(1, ELEMENTS + 1)])
     v2 = sample(record, "v2p", start + P1_FALL) - sample(record, "v2n", start + P1_FALL)
-    common = (sample(record, "v2p", start + DECISION) + sample(record, "v2n", start + DECISION)) / 2
     residue = sample(record, "resp", start + P2_FALL) - sample(record, "resn", start + P2_FALL)
-    return {"v2": v2, "level": dac_level(decisions.sum(axis=0)), "residue": residue, "common": common}
+    return {"v2": v2, "level": dac_level(decisions.sum(axis=0)), "residue": residue,
+            "common": gate_common_mode(record, start + DECISION)}
+
+
+def gate_common_mode(record, instants):
+    """Common mode of each listed comparator's signal gates against VCM, one row a comparator."""
+    reference = sample(record, "vcm", instants)
+    rows = []
+    for k in GATED_COMPARATORS:
+        positive = sample(record, f"gatep{k}", instants)
+        negative = sample(record, f"gaten{k}", instants)
+        rows.append((positive + negative) / 2 - reference)
+    return np.array(rows)
+
+
+def worst(values):
+    """The entry of largest magnitude, with its sign."""
+    values = np.ravel(values)
+    if values.size == 0:
+        raise RecordError("nothing to pick a worst from")
+    return float(values[np.argmax(np.abs(values))])
+
+
+def flash_error(v2, level):
+    """How far the flash level strays from V2 beyond half a step, worst over the record."""
+    return float(np.max(np.abs(np.asarray(v2) - np.asarray(level)))) - HALF_STEP
 
 
 def residue_error(v2, level, residue):
@@ -122,7 +147,9 @@ def power_mw(record, first, count):
     for name in SOURCES:
         volts = np.interp(grid, time, column(record, name))
         amps = np.interp(grid, time, column(record, "i" + name))
-        total -= np.trapezoid(volts * amps, grid) / (stop - start)
+        # a source's current is positive into its plus terminal, and one that sinks on average delivers nothing
+        delivered = -np.trapezoid(volts * amps, grid) / (stop - start)
+        total += max(delivered, 0.0)
     return total * 1e3
 
 
@@ -164,20 +191,21 @@ def main(argv=None):
         first = args.reset_cycles + args.settle_cycles
         figures = cycles(record, first, args.cycles)
         output = cancel(figures["level"], figures["residue"])
-        measured = {name: values[2:] for name, values in figures.items()}
+        measured = {name: values[..., 2:] for name, values in figures.items()}
         error = residue_error(measured["v2"], measured["level"], measured["residue"])
         result = sndr(output, args.cycles)
         power = power_mw(record, first, args.cycles)
+        common = worst(measured["common"])
+        spread = flash_error(measured["v2"], measured["level"])
     except RecordError as error:
         print(f"loop_post: {error}", file=sys.stderr)
         return 1
 
-    common = measured["common"] - VCM
-    worst = common[np.argmax(np.abs(common))]
     print(f"residue_error_mv = {1e3 * error:.4f}")
     print(f"cancelled_sndr_db = {result:.2f}")
     print(f"power_mw = {power:.4f}")
-    print(f"v2_cm_mv = {1e3 * worst:.3f}")
+    print(f"v2_cm_mv = {1e3 * common:.3f}")
+    print(f"flash_error_mv = {1e3 * spread:.3f}")
     if args.plot:
         plot(measured, args.plot)
     return 0

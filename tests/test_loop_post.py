@@ -5,7 +5,11 @@ import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
+sys.path.insert(0, str(Path(__file__).resolve().parent / "cases"))
 import loop_post  # noqa: E402
+import make_loop_cases  # noqa: E402
+
+CASES = Path(__file__).resolve().parent / "cases"
 
 N = 128
 n = np.arange(N)
@@ -100,6 +104,8 @@ def synthetic_record(cycles):
     for name in ("vrefp", "vrefn", "vcm", "vcmi"):
         columns[name] = 0.5 * np.ones_like(time)
         columns["i" + name] = np.zeros_like(time)
+    for k in loop_post.GATED_COMPARATORS:
+        columns[f"gatep{k}"] = columns[f"gaten{k}"] = 0.5 * np.ones_like(time)
     return columns
 
 
@@ -114,12 +120,126 @@ def test_cycles_reads_each_figure_at_its_edge(tmp_path):
     assert loop_post.power_mw(record, 2, 8) == pytest.approx(1.2)
 
 
-def test_power_counts_a_reference_that_sinks(tmp_path):
+def test_power_gives_a_sinking_reference_no_credit(tmp_path):
     columns = synthetic_record(6)
     columns["ivrefp"] = 1e-3 * np.ones_like(columns["time"])
     path = tmp_path / "loop.txt"
     write_record(path, columns)
-    assert loop_post.power_mw(loop_post.read_record(path), 1, 4) == pytest.approx(1.2 - 0.5)
+    assert loop_post.power_mw(loop_post.read_record(path), 1, 4) == pytest.approx(1.2)
+
+
+def known():
+    return loop_post.read_record(CASES / "loop_known.txt")
+
+
+def test_known_record_figures_at_their_edges():
+    figures = loop_post.cycles(known(), 2, 6)
+    assert figures["v2"] == pytest.approx(make_loop_cases.V2, abs=1e-9)
+    assert figures["level"] == pytest.approx(loop_post.dac_level(make_loop_cases.COUNT), abs=1e-9)
+    assert figures["residue"] == pytest.approx(make_loop_cases.RESIDUE, abs=1e-9)
+    assert figures["common"][0] == pytest.approx(make_loop_cases.COMMON1, abs=1e-9)
+    assert figures["common"][1] == pytest.approx(make_loop_cases.COMMON30, abs=1e-9)
+
+
+def test_known_record_common_mode():
+    # comparator 30 at -4.5 mV in cycle 2; the dip on either side of PL + 0.5 ns would read about -50 mV
+    figures = loop_post.cycles(known(), 2, 6)
+    assert loop_post.worst(figures["common"]) == pytest.approx(-4.5e-3, abs=1e-9)
+
+
+def test_common_mode_worst_of_either_comparator():
+    record = known()
+    swapped = dict(record)
+    swapped["gatep1"], swapped["gatep30"] = record["gatep30"], record["gatep1"]
+    swapped["gaten1"], swapped["gaten30"] = record["gaten30"], record["gaten1"]
+    figures = loop_post.cycles(swapped, 2, 6)
+    assert figures["common"][0] == pytest.approx(make_loop_cases.COMMON30, abs=1e-9)
+    assert loop_post.worst(figures["common"]) == pytest.approx(-4.5e-3, abs=1e-9)
+
+
+def test_common_mode_against_the_record_vcm():
+    record = dict(known())
+    record["vcm"] = record["vcm"] + 2e-3
+    figures = loop_post.cycles(record, 2, 6)
+    assert loop_post.worst(figures["common"]) == pytest.approx(-6.5e-3, abs=1e-9)
+
+
+@pytest.mark.parametrize("values, expected", [
+    ([3e-3, -4.5e-3], -4.5e-3),
+    ([-4.5e-3, 3e-3], -4.5e-3),
+    ([4.5e-3, -3e-3], 4.5e-3),
+    ([-3e-3, 4.5e-3], 4.5e-3),
+    ([[1e-3, -2e-3], [0.5e-3, 2.5e-3]], 2.5e-3),
+])
+def test_worst_keeps_the_sign_in_either_order(values, expected):
+    assert loop_post.worst(np.array(values)) == pytest.approx(expected)
+
+
+def test_worst_of_nothing_fails():
+    with pytest.raises(loop_post.RecordError):
+        loop_post.worst(np.array([]))
+
+
+def test_known_record_flash_error():
+    # cycle 4: V2 -45 mV against a level of -66.7 mV, 21.7 mV off, 5 mV past half a step
+    figures = loop_post.cycles(known(), 2, 6)
+    assert loop_post.flash_error(figures["v2"], figures["level"]) == pytest.approx(5e-3, abs=1e-9)
+
+
+@pytest.mark.parametrize("v2, level, expected", [
+    ([0.02, -0.03], [0.0, 0.0], 0.03 - 1 / 60),
+    ([-0.03, 0.02], [0.0, 0.0], 0.03 - 1 / 60),
+    ([0.01, 0.06], [0.0, 1 / 30], 0.06 - 1 / 30 - 1 / 60),
+    ([0.0, 0.04], [0.0, 0.0], 0.04 - 1 / 60),
+])
+def test_flash_error_worst_in_either_order_and_sign(v2, level, expected):
+    assert loop_post.flash_error(np.array(v2), np.array(level)) == pytest.approx(expected)
+
+
+def test_known_record_power():
+    # 1.2 mW from VDD, none from VREFP, which sinks, 0.07 mW from VREFN, and 0.06 mW from VCM on average
+    assert loop_post.power_mw(known(), 2, 4) == pytest.approx(1.33, abs=1e-9)
+
+
+def test_power_counts_a_source_on_its_average():
+    # VCM delivers 0.18 mW and takes 0.06 mW by turns, so it counts 0.06 mW, not 0.09 mW
+    record = dict(known())
+    record["ivcm"] = np.zeros_like(record["ivcm"])
+    without = loop_post.power_mw(record, 2, 4)
+    assert loop_post.power_mw(known(), 2, 4) - without == pytest.approx(0.06, abs=1e-9)
+
+
+@pytest.mark.parametrize("case", ["loop_garbled.txt", "loop_truncated.txt", "none.txt"])
+def test_damaged_records_fail(case):
+    with pytest.raises(loop_post.RecordError):
+        loop_post.read_record(CASES / case)
+
+
+def test_a_missing_gate_column_fails():
+    record = loop_post.read_record(CASES / "loop_no_gate.txt")
+    with pytest.raises(loop_post.RecordError):
+        loop_post.cycles(record, 2, 6)
+
+
+def test_main_prints_every_figure(tmp_path, capsys):
+    # one cycle more than the figures read, so the power window ends inside the record
+    cycles = 4 + 16 + 64 + 1
+    x = 0.25 * np.sin(2 * np.pi * loop_post.SIGNAL / loop_post.SAMPLE_RATE * np.arange(cycles) + 0.2)
+    count = np.clip(np.round(30 * x + 15), 0, 30).astype(int)
+    level = loop_post.dac_level(count)
+    v2 = level + 0.01 * np.cos(2 * np.pi * np.arange(cycles) / 5)
+    common1 = np.full(cycles, 1e-3)
+    common30 = np.full(cycles, -2e-3)
+    common30[40] = -3.5e-3
+    path = tmp_path / "loop.txt"
+    make_loop_cases.write(path, make_loop_cases.record(v2, count, 8 * (v2 - level), common1, common30))
+    assert loop_post.main(["--data", str(path), "--cycles", "64"]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["residue_error_mv"]) == pytest.approx(0.0, abs=1e-4)
+    assert np.isfinite(float(printed["cancelled_sndr_db"]))
+    assert float(printed["power_mw"]) == pytest.approx(1.33, abs=1e-3)
+    assert float(printed["v2_cm_mv"]) == pytest.approx(-3.5, abs=1e-3)
+    assert float(printed["flash_error_mv"]) == pytest.approx(10 - 1e3 / 60, abs=1e-3)
 
 
 def test_read_record_fails_on_garbage(tmp_path):
