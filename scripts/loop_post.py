@@ -142,7 +142,9 @@ def power_mw(record, first, count):
     start, stop = first * PERIOD, (first + count) * PERIOD
     if start < time[0] or stop > time[-1]:
         raise RecordError("power window outside the record")
-    grid = np.linspace(start, stop, 20 * count + 1)
+    # integrate over the simulator's own points, so that no current spike falls between samples
+    inside = (time > start) & (time < stop)
+    grid = np.concatenate([[start], time[inside], [stop]])
     total = 0.0
     for name in SOURCES:
         volts = np.interp(grid, time, column(record, name))

@@ -209,6 +209,20 @@ def test_power_counts_a_source_on_its_average():
     assert loop_post.power_mw(known(), 2, 4) - without == pytest.approx(0.06, abs=1e-9)
 
 
+def test_power_counts_a_spike_between_record_points():
+    # 100 mA for 0.2 ns in every cycle adds 1.2 V x 100 mA x 0.2 / 125 = 0.192 mW
+    record = dict(known())
+    time = record["time"]
+    cycle = np.floor(time / loop_post.PERIOD) * loop_post.PERIOD
+    spike = np.array([0.0, 3.0, 3.001, 3.2, 3.201]) * 1e-9
+    added = np.unique(np.concatenate([time, (cycle[:, None] + spike[None, :]).ravel()]))
+    added = added[added <= time[-1]]
+    spiked = {name: np.interp(added, time, values) for name, values in record.items()}
+    phase = np.round((added - np.floor(added / loop_post.PERIOD) * loop_post.PERIOD) * 1e12)
+    spiked["ivdd"] = spiked["ivdd"] - np.where((phase >= 3001) & (phase <= 3200), 0.1, 0.0)
+    assert loop_post.power_mw(spiked, 2, 4) - loop_post.power_mw(known(), 2, 4) == pytest.approx(0.192, rel=0.01)
+
+
 @pytest.mark.parametrize("case", ["loop_garbled.txt", "loop_truncated.txt", "none.txt"])
 def test_damaged_records_fail(case):
     with pytest.raises(loop_post.RecordError):

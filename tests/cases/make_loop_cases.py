@@ -54,7 +54,7 @@ def record(v2, count, residue, common1, common30):
     columns["vrefn"] = np.full(time.size, 0.35)
     columns["ivrefn"] = np.full(time.size, -0.2e-3)
     columns["vcm"] = np.full(time.size, VCM)
-    # delivers 0.3 mA and sinks 0.1 mA by turns, changing at 62.5 ns, a point of the power grid
+    # delivers 0.3 mA and sinks 0.1 mA by turns, changing at 62.5 ns
     turn = np.where(picoseconds >= 62500, cycle, cycle - 1)
     columns["ivcm"] = np.where(turn % 2 == 0, -0.3e-3, 0.1e-3)
     columns["vcmi"] = np.full(time.size, 0.2)
