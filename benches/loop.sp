@@ -61,16 +61,17 @@ Xloadn resn 0 cap_cmim w=18.1u l=18.1u
 
 * The run starts from all nodes at zero with reset held, like a power-up. The operating point of the whole
 * circuit does not converge, and ngspice would silently replace it with a transient one.
-.options method=gear reltol=1e-3 rshunt=1e12 vntol=1e-5 abstol=1e-10
+* Keep trtol and chgtol at their defaults. Looser values let the step through the comparators' regeneration
+* grow to about 0.2 ns, where the Newton iteration diverges and the run ends with 'timestep too small'.
+.options method=trap reltol=1e-3 rshunt=1e12 vntol=1e-5 abstol=1e-10 klu
 .control
 set num_threads=1
 
-* signal gates of the outermost comparators, read for V2's common mode during the decision
-set gatep1 = xdut.xcore.xflash.xcomparator1.gatep
-set gaten1 = xdut.xcore.xflash.xcomparator1.gaten
-set gatep30 = xdut.xcore.xflash.xcomparator30.gatep
-set gaten30 = xdut.xcore.xflash.xcomparator30.gaten
-save v($gatep1) v($gaten1) v($gatep30) v($gaten30)
+* held gates of the outermost comparators, read for V2's common mode as they decide
+save v(xdut.xcore.xflash.xcomparator1.gatep) v(xdut.xcore.xflash.xcomparator1.gaten)
+save v(xdut.xcore.xflash.xcomparator1.gaterefp) v(xdut.xcore.xflash.xcomparator1.gaterefn)
+save v(xdut.xcore.xflash.xcomparator30.gatep) v(xdut.xcore.xflash.xcomparator30.gaten)
+save v(xdut.xcore.xflash.xcomparator30.gaterefp) v(xdut.xcore.xflash.xcomparator30.gaterefn)
 
 tran 5n 18.5u uic
 let v2p = v(xdut.xcore.v2p)
@@ -85,12 +86,16 @@ let vcm = v(vcm_source)
 let ivcm = i(vcm)
 let vcmi = v(vcmi_source)
 let ivcmi = i(vcmi)
-let gatep1 = v($gatep1)
-let gaten1 = v($gaten1)
-let gatep30 = v($gatep30)
-let gaten30 = v($gaten30)
+let gatep1 = v(xdut.xcore.xflash.xcomparator1.gatep)
+let gaten1 = v(xdut.xcore.xflash.xcomparator1.gaten)
+let gaterefp1 = v(xdut.xcore.xflash.xcomparator1.gaterefp)
+let gaterefn1 = v(xdut.xcore.xflash.xcomparator1.gaterefn)
+let gatep30 = v(xdut.xcore.xflash.xcomparator30.gatep)
+let gaten30 = v(xdut.xcore.xflash.xcomparator30.gaten)
+let gaterefp30 = v(xdut.xcore.xflash.xcomparator30.gaterefp)
+let gaterefn30 = v(xdut.xcore.xflash.xcomparator30.gaterefn)
 set wr_singlescale
 set wr_vecnames
-wrdata loop.txt v2p v2n resp resn t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 vdd ivdd vrefp ivrefp vrefn ivrefn vcm ivcm vcmi ivcmi gatep1 gaten1 gatep30 gaten30
+wrdata loop.txt v2p v2n resp resn t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 vdd ivdd vrefp ivrefp vrefn ivrefn vcm ivcm vcmi ivcmi gatep1 gaten1 gaterefp1 gaterefn1 gatep30 gaten30 gaterefp30 gaterefn30
 .endc
 .end

@@ -6,7 +6,7 @@ import numpy as np
 
 PERIOD = 125e-9
 P1_FALL = 55e-9
-DECISION = 58.5e-9
+DECISION = 58e-9
 P2_FALL = 121e-9
 SAMPLE_RATE = 1 / PERIOD
 BAND = 500e3
@@ -81,13 +81,16 @@ def cycles(record, first, count):
 
 
 def gate_common_mode(record, instants):
-    """Common mode of each listed comparator's signal gates against VCM, one row a comparator."""
-    reference = sample(record, "vcm", instants)
+    """Common mode of each listed comparator's held signal gates against its held reference gates.
+
+    The reference pair holds VCM from the ladder's centre through the same switches, so their charge, which
+    lifts all four gates alike and moves no threshold, cancels. One row a comparator.
+    """
     rows = []
     for k in GATED_COMPARATORS:
-        positive = sample(record, f"gatep{k}", instants)
-        negative = sample(record, f"gaten{k}", instants)
-        rows.append((positive + negative) / 2 - reference)
+        signal = sample(record, f"gatep{k}", instants) + sample(record, f"gaten{k}", instants)
+        reference = sample(record, f"gaterefp{k}", instants) + sample(record, f"gaterefn{k}", instants)
+        rows.append((signal - reference) / 2)
     return np.array(rows)
 
 

@@ -105,7 +105,8 @@ def synthetic_record(cycles):
         columns[name] = 0.5 * np.ones_like(time)
         columns["i" + name] = np.zeros_like(time)
     for k in loop_post.GATED_COMPARATORS:
-        columns[f"gatep{k}"] = columns[f"gaten{k}"] = 0.5 * np.ones_like(time)
+        for gate in ("gatep", "gaten", "gaterefp", "gaterefn"):
+            columns[f"{gate}{k}"] = 0.5 * np.ones_like(time)
     return columns
 
 
@@ -142,7 +143,7 @@ def test_known_record_figures_at_their_edges():
 
 
 def test_known_record_common_mode():
-    # comparator 30 at -4.5 mV in cycle 2; the dip on either side of PL + 0.5 ns would read about -50 mV
+    # comparator 30 at -4.5 mV in cycle 2; the dip on either side of PL's rise would read about -50 mV
     figures = loop_post.cycles(known(), 2, 6)
     assert loop_post.worst(figures["common"]) == pytest.approx(-4.5e-3, abs=1e-9)
 
@@ -157,9 +158,12 @@ def test_common_mode_worst_of_either_comparator():
     assert loop_post.worst(figures["common"]) == pytest.approx(-4.5e-3, abs=1e-9)
 
 
-def test_common_mode_against_the_record_vcm():
+def test_common_mode_against_the_reference_gates():
+    # the switches' lift on all four gates cancels, and a reference pair 2 mV higher reads 2 mV lower
     record = dict(known())
-    record["vcm"] = record["vcm"] + 2e-3
+    assert loop_post.worst(loop_post.cycles(record, 2, 6)["common"]) == pytest.approx(-4.5e-3, abs=1e-9)
+    record["gaterefp30"] = record["gaterefp30"] + 2e-3
+    record["gaterefn30"] = record["gaterefn30"] + 2e-3
     figures = loop_post.cycles(record, 2, 6)
     assert loop_post.worst(figures["common"]) == pytest.approx(-6.5e-3, abs=1e-9)
 

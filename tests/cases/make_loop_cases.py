@@ -7,7 +7,7 @@ PERIOD = 125e-9
 HERE = Path(__file__).resolve().parent
 VCM = 0.6
 
-# per cycle: V2 at the fall of P1, decisions at the fall of P2, residue, gate common modes at PL + 0.5 ns
+# per cycle: V2 at the fall of P1, decisions at the fall of P2, residue, gate common modes as PL rises
 V2 = [0.010, -0.020, 0.035, 0.000, -0.045, 0.015, 0.020, -0.005]
 COUNT = [15, 15, 16, 15, 13, 15, 15, 15]
 RESIDUE = [0.08, -0.16, 0.00, 0.00, 0.01, 0.13, 0.16, -0.04]
@@ -17,7 +17,7 @@ COMMON30 = [0.0, 0.0015, -0.0045, 0.002, 0.0, 0.001, -0.003, 0.0]
 
 def instants(cycles):
     """Corners of every piece of the waveforms, and a point each side of every step."""
-    marks = [0.0, 1e-9, 55.5e-9, 56.5e-9, 58e-9, 58.2e-9, 58.8e-9, 59e-9, 60e-9, 61e-9, 62.4e-9, 62.6e-9,
+    marks = [0.0, 1e-9, 55.5e-9, 56.5e-9, 57.5e-9, 57.7e-9, 58.3e-9, 58.5e-9, 60e-9, 61e-9, 62.4e-9, 62.6e-9,
              120.5e-9, 121.5e-9]
     times = [n * PERIOD + m for n in range(cycles) for m in marks]
     return np.array(times + [cycles * PERIOD - 1e-9])
@@ -60,13 +60,18 @@ def record(v2, count, residue, common1, common30):
     columns["vcmi"] = np.full(time.size, 0.2)
     columns["ivcmi"] = np.zeros(time.size)
 
-    # common mode held from 58.2 to 58.8 ns, 50 mV lower elsewhere in the decision
-    dip = (picoseconds > 58000) & (picoseconds < 58200) | (picoseconds > 58800) & (picoseconds < 61000)
+    # common mode held from 57.7 to 58.3 ns and 50 mV lower elsewhere in the decision, on all four gates
+    # lifted 8 mV by their switches; the reference pair takes the lift and the dip but not the common mode
+    dip = (picoseconds > 57500) & (picoseconds < 57700) | (picoseconds > 58300) & (picoseconds < 61000)
+    lift = 0.008 - np.where(dip, 0.05, 0.0)
     for k, common in ((1, common1), (30, common30)):
-        shift = held(common, 58200, 58800, 0.0) - np.where(dip, 0.05, 0.0)
+        shift = held(common, 57700, 58300, 0.0)
         signal = 0.1 * (k - 15.5) / 15
-        columns[f"gatep{k}"] = VCM + shift + signal / 2
-        columns[f"gaten{k}"] = VCM + shift - signal / 2
+        reference = 0.5 * (k - 15.5) / 15
+        columns[f"gatep{k}"] = VCM + lift + shift + signal / 2
+        columns[f"gaten{k}"] = VCM + lift + shift - signal / 2
+        columns[f"gaterefp{k}"] = VCM + lift + reference / 2
+        columns[f"gaterefn{k}"] = VCM + lift - reference / 2
     return columns
 
 
