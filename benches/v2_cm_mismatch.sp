@@ -104,21 +104,21 @@ Xloadp resp 0 cap_cmim w=18.1u l=18.1u
 Xloadn resn 0 cap_cmim w=18.1u l=18.1u
 
 * The run starts from all nodes at zero with reset held, as the loop bench does.
-.options method=gear reltol=1e-3 rshunt=1e12 vntol=1e-5 abstol=1e-10 klu
+.options method=trap reltol=1e-3 rshunt=1e12 vntol=1e-5 abstol=1e-10 klu
 .control
 set num_threads=1
 save v(pl) v(vcm_source)
 + v(xflash.xcomparator1.gatep) v(xflash.xcomparator1.gaten) v(xflash.xcomparator1.gaterefp) v(xflash.xcomparator1.gaterefn)
 + v(xflash.xcomparator30.gatep) v(xflash.xcomparator30.gaten) v(xflash.xcomparator30.gaterefp) v(xflash.xcomparator30.gaterefn)
-tran 1n 1.25u 0 5n uic
+tran 1n 1.75u 0 5n uic
 linearize
 
-* held inputs just before PL rises, over the last four cycles
+* held inputs just before PL rises, over the last four cycles, when the common mode has settled from reset
 * The signal pair's common mode is taken against that of the reference pair, which holds VCM from the
 * ladder's centre through identical switches, so that the switches' own charge (about 8 mV at typ) cancels.
 let worst = 0
-let k = 6
-while k < 10
+let k = 10
+while k < 14
   let index = k * 125 + 58
   let signal1 = (v(xflash.xcomparator1.gatep)[index] + v(xflash.xcomparator1.gaten)[index]) / 2
   let signal30 = (v(xflash.xcomparator30.gatep)[index] + v(xflash.xcomparator30.gaten)[index]) / 2
@@ -136,7 +136,7 @@ while k < 10
   end
   let k = k + 1
 end
-if length(time) gt 1249
+if length(time) gt 1749
   echo "v2_cm_mv = $&worst"
 end
 .endc
