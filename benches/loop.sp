@@ -61,7 +61,9 @@ Xloadn resn 0 cap_cmim w=18.1u l=18.1u
 
 * The run starts from all nodes at zero with reset held, like a power-up. The operating point of the whole
 * circuit does not converge, and ngspice would silently replace it with a transient one.
-.options method=gear reltol=1e-3 rshunt=1e12 vntol=1e-5 abstol=1e-10
+* Keep trtol and chgtol at their defaults. Looser values let the step through the comparators' regeneration
+* grow to about 0.2 ns, where the Newton iteration diverges to NaN and the run ends with 'timestep too small'.
+.options method=trap reltol=1e-3 rshunt=1e12 vntol=1e-5 abstol=1e-10 klu
 .control
 set num_threads=1
 
