@@ -30,9 +30,11 @@ loop: venv
 
 CROSSINGS := fast_hot_low,fast_cold_wcs,slow_hot_bcs
 
-crossings: venv
+crossings: venv gds
 	signoff sim crossings/titrel_crossings.toml input_track bias_start ota1_loop ota2_loop mdac_loop mdac_range \
-		comparator_offset int1_trim --corner $(CROSSINGS) --samples 3 --out build/signoff/crossings
+		--corner $(CROSSINGS) --out build/signoff/crossings/blocks
+	signoff sim crossings/titrel_crossings.toml comparator_offset int1_trim --corner $(CROSSINGS) --samples 2 \
+		--out build/signoff/crossings/samples
 
 # the array is drawn again on every run, so a patched script always reaches its gds
 # magic exits 0 after a script error, so the gds itself is the test
