@@ -147,11 +147,65 @@ Second review
        45 degrees).
      - ``mdac_loop`` (cm_pm_deg)
 
+Review of the first transistor cut
+----------------------------------
+
+After the first circuit landed, it was reviewed by a reviewer who had no part in it, working from the
+specification, the plan, every leaf and level, the benches and the run records. The findings and their fixes:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - The signal inputs of all 30 comparators hung on one floating held node, which their kick pulled down while
+       the tap inputs recovered from the ladder, so the outer thresholds moved outward with the signal.
+     - serious
+     - Each comparator holds its own four inputs through a transmission gate per input that opens at the fall of
+       P1. The shared hold switch is gone.
+     - ``comparator_offset``, rebuilt on the flash level with the real clock buffer: comparator 30 (offset_mv)
+       and comparator 1 (offset_low_mv, rows ``comparator1_offset`` and ``comparator1_threshold``)
+   * - D2
+     - ``comparator_offset`` assumed V2's common mode 3 mV high, while the loop read it off by up to 9 mV, and on
+       nodes the comparators no longer saw.
+     - serious
+     - The threshold bench runs comparator 30 with V2's common mode 3 mV above VCM and comparator 1 with it 3 mV
+       below. The loop bench reads the common mode on the comparators' held gate nodes just before PL rises,
+       against the held reference pair. OTA2's common-mode feedback has 200 fF sense and refresh capacitors that
+       share in phase 1.
+     - ``comparator_offset``; ``loop`` (v2_cm_mv); ``v2_cm_mismatch`` (row ``v2_common_mode_mismatch``)
+   * - D3
+     - The cancelled SNDR was 61.4 dB at slow_cold with no device noise, with the third harmonic at -61.6 dBc. The
+       input transmission gates passed 0.6 V with almost no overdrive at 1.14 V and -40 C.
+     - serious
+     - Each side's input switches are NMOS whose gates a bootstrap circuit drives to the input plus about 0.87
+       VDD.
+     - ``input_track`` (row ``input_lag_spread``); ``loop`` (row ``loop_clean``, at least 76 dB)
+   * - D4
+     - The MDAC's feedback capacitor gave a gain of exactly 8 only at typ, and ``mdac_range`` read 0.71 mV at
+       fast_hot.
+     - moderate
+     - OTA2's sink cascodes were in triode at every corner. Their bias now leaves them 0.11 to 0.14 V, and the
+       last feedback piece centres the gain between slow_cold and fast_hot.
+     - ``mdac_range`` at most 0.5 mV at every corner, ``mdac_loop``
+   * - D5
+     - ``ota2_loop`` loaded OTA2 with comparators wired straight to V2, a flash that no longer existed.
+     - moderate
+     - ``ota1_loop``, ``ota2_loop`` and ``mdac_loop`` instantiate the int1, int2, mdac and flash levels. The int1
+       level brings its amplifier inputs out as ports, so that ``ota1_loop`` can open the loop between them and
+       the virtual grounds; the level above ties them together.
+     - ``ota1_loop``, ``ota2_loop``, ``mdac_loop``
+
 Changes since the reviews
 -------------------------
 
-The first transistor cut changed the plan in the places below. They have not yet had a review of their own by
-reviewers outside the design, which the next change of the architecture must include.
+The changes below were made to fix the findings above and have not yet had a review of their own by a reviewer
+outside the design. They are listed in ``signoff/pending`` under ``design_change_review``.
 
 .. list-table::
    :header-rows: 1
@@ -160,19 +214,23 @@ reviewers outside the design, which the next change of the architecture must inc
    * - Change
      - Reason
      - Shown by
-   * - Each comparator input reaches its gate through 20 kOhm rppd with 75 fF to ground.
-     - Without it the kick of 30 comparators moved the ladder taps by up to 330 mV and the codes by up to eight
-       levels.
-     - ``comparator_offset``; ``loop``
-   * - The flash sees V2 through a transmission gate that opens at the fall of P1.
-     - The comparators' kick pulled V2's common mode down 270 mV through phase 2.
-     - ``loop`` (v2_cm_mv)
-   * - RST also ties both integrators' virtual grounds to VCMI.
-     - Nothing else sets the common-mode charge of the integrating capacitors after power-up, and OTA2's input
-       common mode drifted below 0 V in the whole circuit.
-     - ``loop``
-   * - The MDAC samples with its top plates on VCMI and stores OTA2's offset on a 2 pF series capacitor, with a
-       1 pF level-shift capacitor closing the loop in phase 1. Its feedback capacitor is 3.62 units.
-     - The planned level-shift scheme moved the amplifier's input by each cycle's change of V2, and OTA2's finite
-       gain left the gain 3.5 % low with 3.75 units.
+   * - The first integrator's input switches are 2 um NMOS, one bootstrap circuit a side (leaf ``bootstrap``).
+     - D3
+     - ``input_track``
+   * - Each comparator holds its own four inputs behind its 20 kOhm resistors from the fall of P1.
+     - D1
+     - ``comparator_offset``
+   * - OTA2's common-mode feedback has 200 fF sense and refresh capacitors, and shares in phase 1 in both stages.
+     - D2; with the refresh in phase 2 the MDAC no longer settled at slow_cold
+     - ``v2_cm_mismatch``, ``mdac_range``, ``ota2_loop``, ``mdac_loop``
+   * - OTA2's sink-cascode and folding-node bias devices were resized; the MDAC's feedback capacitor is 3.61
+       units.
+     - D4
      - ``mdac_range``, ``mdac_loop``
+   * - The int1 level has ports for its amplifier inputs.
+     - D5
+     - ``ota1_loop``
+
+The changes of the first cut, which the review above covered, were: comparator inputs behind 20 kOhm rppd with
+75 fF, a shared V2 hold switch (since removed by D1), the reset tying both integrators' virtual grounds to VCMI,
+and the MDAC sampling with its top plates on VCMI and storing OTA2's offset on a 2 pF series capacitor.
