@@ -19,9 +19,9 @@ ELEMENTS = 30
 EDGE = 0.3e-9
 MAX_STEP = 5e-9
 NEIGHBOUR_LIMIT = 0.002
-# Against gear at reltol 1e-4 and a 2.5 ns step, KLU and chgtol=1e-13 moved both gain errors by less than
-# 0.005 % at typ and cut the run time by a third. chgtol=1e-12 moved them by 0.14 %.
-OPTIONS = "method=trap reltol=1e-3 rshunt=1e12 klu chgtol=1e-13"
+# chgtol stays at its default: with the bootstrapped input switches chgtol=1e-13 stopped the run with
+# 'timestep too small' on the input node in the second cycle.
+OPTIONS = "method=trap reltol=1e-3 rshunt=1e12 klu"
 
 
 def stimulus(cycles):
