@@ -97,11 +97,15 @@ Time step too small in the loop bench
   decouples them as a board would (1 nF on VDD, 100 pF on each reference).
 
 Loop bench stopping at a comparator decision
-  With the trapezoidal method the whole-circuit transient stopped with "timestep too small" at the moment the
-  flash outputs switched, once in about 20 to 130 cycles depending on corner and tolerances. Raising the Newton
-  iteration limit did not move the failure, and neither did dropping the KLU solver. The loop bench runs with
-  gear integration, reltol 1e-3, vntol 10 uV and abstol 0.1 nA, which finished the record where the same deck with
-  trap did not. The cause inside the device models was not found.
+  With the trapezoidal method the whole-circuit transient stops with "timestep too small" ("trouble with node
+  vdd", a step of 6e-21 s). In the first cut this happened at a comparator decision, once in about 20 to 130
+  cycles. Raising the Newton iteration limit, dropping KLU, a smaller xmu and a looser trtol or chgtol did not
+  remove it, and a looser trtol or chgtol made it come sooner. A trapezoidal run with KLU of the circuit before the
+  flash and input-switch changes finished all 148 cycles at typ in 44 CPU minutes. After those changes the clean-clone
+  run stopped at 4.31 us at typ (63.8 ns into the cycle, 6 ns after PL rises) and at 3.62 us at slow_cold (117.8 ns
+  into the cycle, late in phase 2). Gear integration finishes the record but takes more than
+  the bench's 60 minutes on this machine. The device or node behind the failure has not been found, and the loop
+  rows are in signoff/pending until it is.
 
 Start-up fault not caught as a failure
   The start-up measure printed nothing for a bias that never ran, and signoff counts a run with no value as an

@@ -9,20 +9,21 @@ Instead of the amplifier gain that exact cancellation would need, the first inte
 integrating capacitor (0.5 % steps, -4 % to +3.5 %), set by pins.
 
 Every block is a hand-written SPICE subcircuit on the kit's sg13_lv MOS, cap_cmim and rppd devices and its standard
-cells. Clocks, references and the back end come from the testbench.
+cells. The first integrator's capacitor array is drawn by a Magic script from the kit's generators and simulated
+extracted wherever it appears. Clocks, references and the back end come from the testbench.
 
 ```
-            VREFP VREFN VCM VCMI                         P1 P1D P2 P2D PL RSTN
-                  |                                              |
-              +-------+   +-----------+                 +-----------------+
-              | bias  |   | TRIM[3:0] |                 |  clock_buffer   |
-              +-------+   +-----------+                 +-----------------+
+            VREFP VREFN VCM VCMI                                    P1 P1D P2 P2D PL RSTN
+                  |                                                          |
+              +-------+   +-----------+                             +-----------------+
+              | bias  |   | TRIM[3:0] |                             |  clock_buffer   |
+              +-------+   +-----------+                             +-----------------+
                   |             |
- INP/INN -->[ int1: ota1 + int1_array ]--V1-->[ int2: ota2 + int2_array ]--V2--+-->[ flash: ladder + 30 comparators ]--> T[30:1]
-                  ^                                   ^                        |                 |
-                  |                                   |                        +-->[ mdac: ota2 + mdac_array ]--> RESP/RESN
-                  |                                   |                                          ^
-                  +---------------- 30 x dac_driver (S = T until the rotation logic) ------------+
+ INP/INN -->[ int1: bootstrap + ota1 + int1_array ]--V1-->[ int2: ota2 + int2_array ]--V2--+-->[ flash: ladder + 30 comparators ]--> T[30:1]
+                  ^                                            ^                           |                 |
+                  |                                            |                           +-->[ mdac: ota2 + mdac_array ]--> RESP/RESN
+                  |                                            |                                             ^
+                  +---------------------- 30 x dac_driver (S = T until the rotation logic) ------------------+
 ```
 
 ## Ports
