@@ -42,48 +42,53 @@ extracted wherever it appears. Clocks, references and the back end come from the
 
 ## Results
 
-Every figure comes from the schematic in ngspice 45 with the kit's models, from `signoff sim signoff/titrel.toml
-BENCH --corner CORNER` runs on 2026-12-19 that `doc/runs.rst` lists with their CPU times. Nothing is drawn or
-extracted yet, and the model is not built. Each CI run repeats all of them through `signoff run` and prints the
-figures it measured.
+Every figure below comes from the `signoff run` inside `.ci/run` on a clean clone of commit 9fa1316 on
+2026-12-20 (57 minutes of wall time on 8 cores), in ngspice 45 with the kit's models. The first integrator's array
+is the extracted layout wherever it appears (int1_trim, ota1_loop, input_track); every other block is the
+schematic. `doc/runs.rst` lists the block runs behind the design changes and the crossed corners.
 
 | Row | Figure | typ | slow_cold | fast_hot | Limit |
 | --- | --- | --- | --- | --- | --- |
-| int1_gain_untrimmed | first-integrator gain error at word 0 (%) | -0.398 | -0.332 | -0.546 | reported |
-| int1_gain_trimmed | after trim (%) | +0.101 | +0.158 | -0.048 | within 0.3 |
-| ota1_pm, ota1_hold_pm, ota1_cm_pm | OTA1 margins (deg) | 91 / 85 / 72 | 92 / 95 / 87 | 91 / 81 / 74 | 60 / 45 / 45 |
-| ota2_pm, ota2_hold_pm, ota2_cm_pm | OTA2 margins in INT2 (deg) | 90 / 84 / 93 | 92 / 85 / 92 | 90 / 81 / 93 | 60 / 45 / 45 |
-| mdac_pm, mdac_az_pm, mdac_cm_pm | OTA2 margins in the MDAC (deg) | 86 / 71 / 86 | 87 / 74 / 81 | 86 / 69 / 90 | 60 / 45 / 45 |
-| residue_redundancy | residue check over the redundancy (mV rms) | 0.047 | 0.39 | 0.71 | 1.0 |
-| comparator_offset | offset sigma, 20 samples (mV) | 3.58 | 3.64 | 3.64 | 8 |
-| comparator_threshold | mean - 3 sigma / mean + 3 sigma (mV) | -17.3 / 4.2 | -17.6 / 4.3 | -17.4 / 4.5 | 30 |
+| int1_gain_untrimmed | first-integrator gain error at word 0, 3 samples (%) | -1.10 to -0.91 | -0.76 to -0.64 | -1.24 to -1.16 | reported |
+| int1_gain_trimmed | after trim, 3 samples (%) | -0.10 to +0.11 | -0.17 to +0.24 | -0.23 (1 of 3) | within 0.3 |
+| ota1_pm, ota1_hold_pm, ota1_cm_pm | OTA1 margins (deg) | 86 / 78 / 67 | 88 / 85 / 70 | 85 / 75 / 72 | 60 / 45 / 45 |
+| ota2_pm, ota2_hold_pm, ota2_cm_pm | OTA2 margins in INT2 (deg) | 75 / 91 / 86 | 76 / 94 / 85 | 74 / 89 / 87 | 60 / 45 / 45 |
+| mdac_pm, mdac_az_pm, mdac_cm_pm | OTA2 margins in the MDAC (deg) | 87 / 77 / 82 | 86 / 75 / 81 | 88 / 77 / 83 | 60 / 45 / 45 |
+| residue_redundancy | residue check over the redundancy (mV rms) | 0.227 | 0.441 | 0.474 | 1.0 |
+| comparator_offset | offset sigma of comparator 30, 20 samples (mV) | 5.37 | 5.26 | 5.64 | 8 |
+| comparator_threshold | mean - 3 sigma / mean + 3 sigma (mV) | -24.2 / 8.0 | -23.8 / 7.7 | -25.0 / 8.8 | 30 |
+| comparator1_offset, comparator1_threshold | the same for comparator 1 (mV) | 5.07, -22.1 / 8.3 | 4.99, -21.8 / 8.2 | 5.13, -22.4 / 8.3 | 8, 30 |
 | bias_startup | start after ramps of 0 / 0.1 / 10 us (us) | 0.03 / 0.04 / 0 | 0.05 / 0.07 / 0 | 0.02 / 0 / 0 | 5 |
-| residue_typical, residue | residue / 8 + level - V2 over 128 cycles at -6 dBFS (mV rms) | 0.214 | 0.348 | 0.247 | 1.0 |
-| loop_typical, loop | cancelled output SNDR in 500 kHz (dB), no device noise | 86.9 | 61.4 | 82.5 | 60 |
-| power | supply and references (mW) | 2.05 | 1.18 | 3.32 | 3.6 at typ |
-| v2_common_mode | V2's common mode against VCM while the flash decides (mV) | -3.8 | +1.2 | -9.0 | within 3 |
+| input_lag_spread | spread of the input tracking lag (ns) | 0.006 | 0.011 | 0.006 | 0.25 |
+| v2_common_mode_mismatch | V2's common mode at the held gates, 3 samples at typ (mV) | +3.1 / -5.3 / +0.6 | | | within 3 |
+| sampling_ratio | sampling over integrating capacitance at word 0, extracted (int1_array configuration) | 0.4977 | 0.4979 | 0.4974 | 0.495 to 0.505 |
 
-The loop figures come from the `signoff run` of a clean clone on 2026-12-19 (39 minutes of wall time for the
-whole run on 8 cores). The typ run is plotted in `doc/loop_residue.png` (made by `scripts/loop_post.py --plot`
-from the same deck's record). In that run the ota1_loop bench gave no margin at typ because its .ac operating
-point failed. The OTA1 figures above are from the bench with that fixed, run at each corner on its own. The cancelled SNDR is far above the 60 dB row because the transient has no
-device noise and the record is short; the 70 dB requirement with noise and mismatch belongs to the model, which is
-not built yet.
-The trim rows above are without mismatch, except that three mismatch samples at typ gave -0.431 to -0.403 %
-before and +0.068 to +0.095 % after trim. Rows that are not met, and parts of the specification not built yet, are
-listed in `signoff/pending`, which CI prints.
+The loop bench gave no figure in that run. On trapezoidal integration it stopped with "timestep too small" at
+4.31 us at typ, 3.62 us at slow_cold and 8.31 us at fast_hot, so residue, cancelled SNDR, power, V2's common mode
+and the flash error are not measured on the present circuit. The two fast_hot trim samples that have no figure
+stopped the same way. These rows, V2's common mode with mismatch (-5.3 mV in one sample) and every part of the
+specification not built yet (the model, the rotation logic and its benches, the datasheet, two planted faults)
+are listed in `signoff/pending`, which CI prints. The int1_array configuration passes DRC, LVS and its row, and
+its planted fault (a trim unit left unconnected) fails LVS as it should.
+
+The loop bench's power_mw is the average power that VDD and each reference deliver over the measured cycles,
+integrated over the record's own time points. A source whose average current flows into it counts zero, so a
+reference that sinks current earns no credit.
 
 ## Tools
 
-The project needs ngspice 45, the IHP SG13G2 kit under `PDK_ROOT`, Python 3 and `signoff`, the project's sign-off
-tool, which must be installed on the machine. `signoff run signoff/titrel.toml` judges every locked row at the
+The project needs ngspice 45, the IHP SG13G2 kit under `PDK_ROOT`, Magic (the array is drawn on every run),
+Python 3 and `signoff`, the project's sign-off tool, which must be installed on the machine. KLayout draws the
+array's picture. `signoff run signoff/titrel.toml` judges every locked row at the
 typical, slow and fast corners. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN`
 means that every failing item is listed in `signoff/pending`.
 
 ## Use
 
-    make loop     # the whole circuit at typ: residue_error_mv, cancelled_sndr_db, power_mw and a plot
-    make check    # pytest, then signoff run on each configuration in signoff/
+    make loop       # the whole circuit at typ: residue_error_mv, cancelled_sndr_db, power_mw and a plot
+    make check      # pytest, the array drawn, then signoff run on each configuration in signoff/
+    make layout     # the array drawn and doc/int1_array.png
+    make crossings  # each block's bench at the crossed corners, outside CI
 
 `.ci/run` installs what is missing, prints `signoff/pending` and runs `make check`.
 
@@ -92,6 +97,8 @@ means that every failing item is listed in `signoff/pending`.
 | spice/ | one leaf block a file, and the levels int1, int2, mdac, flash, titrel_core and titrel |
 | benches/ | ngspice decks and the trim-search bench |
 | scripts/ | measurement code used by the benches |
-| signoff/ | the locked limits, the configuration and the pending list |
+| layout/ | the Magic script that draws int1_array and the script that pictures it |
+| signoff/ | the locked limits, the configurations and the pending list |
+| crossings/ | the configuration of the crossed corners |
 | tests/ | pytest tests, cases and planted faults |
 | doc/ | design review, design failures and run records |
