@@ -1,160 +1,256 @@
 Run records
 ===========
 
-Every figure below is from the schematic, simulated in ngspice 45 with the kit's models, and came from
-``signoff sim signoff/titrel.toml BENCH --corner CORNER`` on 2026-12-19 unless a line says otherwise. Mismatch
-samples are named where they were run. CPU time is one ngspice thread on this machine.
+The figures below come from ngspice 45 with the kit's models on one machine with 8 cores (``nproc`` 8, Intel
+Xeon Processor at 2.00 GHz), on 2026-12-20. Block runs are ``signoff sim signoff/titrel.toml BENCH --corner
+CORNER``, one bench at one corner, on the schematic unless a line says that the first integrator's array was the
+extracted layout. CPU time is the user time of one ngspice thread.
 
-Amplifier loops
----------------
+Fixes of the first cut's review
+-------------------------------
 
-.. list-table::
-   :header-rows: 1
+Input tracking (D3)
+~~~~~~~~~~~~~~~~~~~
 
-   * - Bench
-     - Figure
-     - typ
-     - slow_cold
-     - fast_hot
-     - Row
-   * - ota1_loop
-     - pm_deg / hold_pm_deg / cm_pm_deg
-     - 91.4 / 84.6 / 72.1
-     - 92.5 / 95.4 / 87.2
-     - 90.5 / 81.4 / 73.8
-     - 60 / 45 / 45 at least
-   * - ota2_loop
-     - pm_deg / hold_pm_deg / cm_pm_deg
-     - 90.4 / 83.6 / 92.5
-     - 91.5 / 85.1 / 91.9
-     - 89.6 / 81.4 / 93.3
-     - 60 / 45 / 45 at least
-   * - mdac_loop
-     - pm_deg / az_pm_deg / cm_pm_deg
-     - 86.1 / 70.9 / 86.2
-     - 86.9 / 73.5 / 80.8
-     - 85.8 / 68.9 / 90.1
-     - 60 / 45 / 45 at least
-
-The mdac_loop run at slow_cold and the ota2_loop run at fast_hot came before the last change of the MDAC's
-feedback capacitor. At typ that change moved every margin by less than 0.3 degrees. Each loop bench takes under
-two minutes.
-
-Residue stage, flash and bias
------------------------------
+``input_track`` holds phase 1 on and ramps the input at 0.15 mV/ns, about the fastest slope of the -6 dBFS
+sine. The lag is the input minus the bottom plate of unit 1 over the slope.
 
 .. list-table::
    :header-rows: 1
 
-   * - Bench
-     - Figure
+   * - Input switch
+     - Corner
+     - Lag at 0.475 / 0.6 / 0.725 V (ns)
+     - lag_spread_ns
+   * - transmission gate, 1 um NMOS and 2 um PMOS (first cut)
+     - slow_cold
+     - 0.97 / 3.27 / 0.49
+     - 2.78
+   * - bootstrapped 2 um NMOS
+     - slow_cold
+     - 0.044 / 0.047 / 0.049
+     - 0.005
+   * - bootstrapped 2 um NMOS
+     - typ
+     - 0.034 / 0.036 / 0.037
+     - 0.003
+   * - bootstrapped 2 um NMOS
+     - fast_hot
+     - 0.031 / 0.032 / 0.034
+     - 0.003
+
+The boosted gate sits at 1.63 V for a 0.6 V input at slow_cold, 0.49 V above the supply. A run takes 47 s.
+
+Flash thresholds (D1, D2)
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``comparator_offset`` on the flash level with no mismatch (offset_mv of comparator 30 with V2's common mode 3 mV
+high, offset_low_mv of comparator 1 with it 3 mV low). The first cut's flash and comparator were run on the same
+bench for comparison.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Flash
      - typ
      - slow_cold
      - fast_hot
-     - Row
-   * - mdac_range
-     - error_mv
+   * - shared hold switch (first cut)
+     - +0.02 / -11.74
+     - +0.02 / -10.61
+     - +1.62 / -13.65
+   * - each comparator holds its own inputs
+     - -6.35 / -5.72
+     - -6.31 / -5.72
+     - -6.39 / -5.68
+
+With 20 mismatch samples at typ the new flash gave a sigma of 5.37 mV and mean - 3 sigma / mean + 3 sigma of
+-24.2 / +8.0 mV for comparator 30, and 5.07 mV and -22.1 / +8.3 mV for comparator 1. A run costs 90 to 120 s.
+
+``v2_cm_mismatch`` (int2, mdac and flash levels, the real clock buffer and element drivers, V1 a 1 MHz sine)
+reads the held signal gates against the held reference gates of comparators 1 and 30 just before PL rises. With no
+mismatch at typ it read -26.1 mV with the first cut's OTA2 and the new flash (cycles 6 to 9 after reset), -8.8 mV
+with 200 fF common-mode capacitors sharing in phase 2, and -4.3 to 0.0 mV with them sharing in phase 1. Over cycles
+10 to 13 the committed bench reads -0.49 to +1.00 mV (272 s).
+
+Residue stage (D4)
+~~~~~~~~~~~~~~~~~~
+
+``mdac_range``, error_mv and the fitted gain of the residue stage (ideal 1):
+
+.. list-table::
+   :header-rows: 1
+
+   * - OTA2 and feedback capacitor
+     - typ
+     - slow_cold
+     - fast_hot
+   * - first cut (3.62 units)
      - 0.047
      - 0.39
      - 0.71
-     - 1.0 at most
-   * - comparator_offset, 20 samples
-     - sigma of offset_mv
-     - 3.58
-     - 3.64
-     - 3.64
-     - 8 at most
-   * - comparator_offset, 20 samples
-     - mean - 3 sigma / mean + 3 sigma (mV)
-     - -17.3 / 4.2
-     - -17.6 / 4.3
-     - -17.4 / 4.5
-     - within -30 and 30
-   * - bias_start, ramps 0 / 0.1 / 10 us
-     - start_us
-     - 0.028 / 0.042 / 0
-     - 0.048 / 0.068 / 0
-     - 0.017 / 0 / 0
-     - 5 at most
+   * - sink cascodes in saturation (3.62 units)
+     - 0.159 (1.0048)
+     - 0.425 (1.0128)
+     - 0.536 (0.9841)
+   * - the same with 200 fF common-mode capacitors sharing in phase 2
+     - 0.076 (0.9982)
+     - 0.539 (0.9839)
+     - 0.578 (0.9828)
+   * - sharing in phase 1
+     - 0.129 (1.0039)
+     - 0.342 (1.0103)
+     - 0.543 (0.9839)
+   * - sharing in phase 1, 3.61 units
+     - 0.230 (1.0070)
+     - 0.443 (1.0134)
+     - 0.450 (0.9868)
 
-The comparator's offset with no mismatch is about -6.3 mV at every corner. The bench holds V2's common mode 3 mV
-high, which moves the outermost threshold about 2 mV for each mV. A 5 mV decision takes 0.99, 1.15 and 0.93 ns.
-mdac_range takes 2 to 3 minutes a corner.
+With the cap corners set to typical the gain moved by 0.33 % at fast_hot and 0.05 % at slow_cold, so the spread
+comes from OTA2, not from the capacitors. A 2 ns step cap in place of 0.5 ns moved error_mv at typ from 0.220 to
+0.227 mV and cut the run from 233 to 169 s. The bench now starts from zero in reset (``uic``), so its operating
+point no longer falls back to a transient one.
 
-With the start-up device removed (the planted fault, applied to a copy), bias_start gave 5.75 us at typ and no
-value at slow_cold, and 0.19 us at fast_hot, where leakage starts the core.
-
-First-integrator trim
----------------------
-
-.. list-table::
-   :header-rows: 1
-
-   * - Corner
-     - Samples
-     - gain_error_untrimmed_pct
-     - word
-     - gain_error_trimmed_pct
-   * - typ
-     - no mismatch
-     - -0.398
-     - -1
-     - +0.101
-   * - typ
-     - 3 mismatch samples
-     - -0.431 to -0.403
-     - -1
-     - +0.068 to +0.095
-   * - slow_cold
-     - no mismatch
-     - -0.332
-     - -1
-     - +0.158
-   * - fast_hot
-     - no mismatch
-     - -0.546
-     - -1
-     - -0.048
-
-A trim search is two transients of about two minutes each at typ and four minutes at slow_cold. The mismatch
-samples at slow_cold and fast_hot were first run in CI.
-
-Clean-clone run
+Crossed corners
 ---------------
 
-``bash .ci/run`` in a fresh clone on 2026-12-19 took 39 minutes of wall time on 8 cores. Its ``signoff run``
-gave these loop figures (schematic, no device noise):
+``make crossings`` runs each block's bench at the crossings that the specification's ranges allow, outside CI:
+``fast_hot_low`` (ff, 1.14 V, 85 C, passives bcs), ``fast_cold_wcs`` (ff, 1.14 V, -40 C, passives wcs, the lowest
+bias current) and ``slow_hot_bcs`` (ss, 1.14 V, 85 C, passives bcs).
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
-     - typ
-     - slow_cold
-     - fast_hot
-   * - residue_error_mv
-     - 0.214
-     - 0.348
-     - 0.247
-   * - cancelled_sndr_db
-     - 86.9
-     - 61.4
-     - 82.5
-   * - power_mw
-     - 2.05
-     - 1.18
-     - 3.32
-   * - v2_cm_mv
-     - -3.8
-     - +1.2
-     - -9.0
+     - fast_hot_low
+     - fast_cold_wcs
+     - slow_hot_bcs
+   * - ota1_loop pm / hold / cm (deg), extracted array
+     - 84.8 / 74.3 / 69.2
+     - 89.0 / 81.4 / 69.9
+     - 84.2 / 74.7 / 64.9
+   * - ota2_loop pm / hold / cm (deg)
+     - 74.5 / 89.3 / 87.3
+     - 74.5 / 90.5 / 85.2
+     - 76.0 / 92.5 / 87.4
+   * - mdac_loop pm / az / cm (deg)
+     - 87.7 / 77.6 / 82.9
+     - 87.2 / 78.1 / 81.4
+     - 86.9 / 75.0 / 82.1
+   * - mdac_range error_mv
+     - 0.592
+     - 0.472
+     - 0.380
+   * - input_track lag_spread_ns
+     - 0.009
+     - 0.007
+     - 0.010
+   * - bias_start start_us, ramps 0 / 0.1 / 10 us
+     - 0.019 / 0 / 0
+     - 0.033 / 0.046 / 0
+     - 0.026 / 0.039 / 0
+   * - comparator_offset, two samples: offset_mv
+     - sigma 8.37
+     - sigma 7.43
+     - sigma 7.60
+   * - comparator_offset, two samples: offset_low_mv
+     - sigma 6.63
+     - sigma 6.74
+     - sigma 6.91
 
-The loop bench took 32 minutes of CPU at typ with gear integration. The same run gave 9 int1_trim samples from
--0.586 to -0.334 % untrimmed and -0.091 to +0.161 % trimmed (word -1 in every sample), and repeated the other
-figures above. It failed two checks, which the commits after it addressed. ota1_loop printed no margin at typ
-because its .ac operating point failed, and the start-up fault was not counted as caught because the dead bias
-printed no value. Those commits were not run through the whole of CI again. ota1_loop with its new shunt option
-was run at each corner on its own (91.4 / 84.6 / 72.1, 92.5 / 95.5 / 87.2 and 90.5 / 81.4 / 73.8 deg for pm,
-hold and common mode at typ, slow_cold and fast_hot). The start-up measure was run on the bias_start bench alone,
-with the fault applied to a copy (20.0 us at slow_cold and 5.75 us at typ, both failing) and without it (met at
-slow_cold).
+Every row holds at the crossings. mdac_range at fast_hot_low reads 0.59 mV, inside the row's 1.0 mV but above the
+0.5 mV that the three locked corners keep. The comparator figures are from two samples only, so their sigma is the
+spread of one pair of draws (the same two draws gave 7.0 mV at typ), not an estimate. int1_trim was not run at the
+crossings: a sample costs about 17 CPU minutes, and the session ran out of time for it.
+
+Clean-clone run
+---------------
+
+``command time -v bash .ci/run`` in a fresh clone of commit 9fa1316, with an empty HOME and ``CI=true``, on
+2026-12-20: 56 minutes 42 seconds of wall time and 21,709 s (362 CPU minutes) of user time on the machine above.
+Two ngspice runs of another worktree shared the machine for the first ten minutes and one more for about two
+minutes later. pytest passed 62 tests, the int1_array configuration gave SIGNOFF PASS, and titrel gave SIGNOFF
+FAIL on the rows that ``signoff/pending`` now lists. Its figures are in the README's table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - CPU a run
+     - Note
+   * - loop
+     - 3
+     - about 16, 14 and 27 min to the failure (typ, slow_cold, fast_hot)
+     - stopped with "timestep too small" at 4.31, 3.62 and 8.31 us
+   * - int1_trim
+     - 9
+     - 12 to 28 min (two or three fits of 6 to 9 min)
+     - fast_hot samples 2 and 3 stopped at word -2 ("trouble with node inp")
+   * - comparator_offset
+     - 60
+     - 90 to 120 s
+     -
+   * - v2_cm_mismatch
+     - 3
+     - about 270 s
+     -
+   * - mdac_range
+     - 3
+     - about 170 s
+     -
+   * - ota1_loop, ota2_loop, mdac_loop, input_track, bias_start
+     - 3 each, bias_start 9
+     - 0.3 to 2.5 min
+     -
+
+The whole run used 362 CPU minutes against the 150 that CI may use, and the loop bench would take about 44 CPU
+minutes a corner on trapezoidal integration (a full trapezoidal run of the circuit before the flash and input
+switch changes took 2,617 s at typ), against 20. Neither is met. comparator_offset alone costs about 100 CPU
+minutes, because each of its 60 runs bisects two comparators with the whole flash switching at every decision.
+
+Accuracy of the loop bench's settings
+-------------------------------------
+
+On the circuit before the flash and input-switch changes, at typ, trapezoidal integration with KLU at reltol 1e-3
+(2,617 s) against gear at reltol 1e-4 with a 2.5 ns step cap and KLU (8,316 s):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - trap, reltol 1e-3
+     - gear, reltol 1e-4
+     - a tenth of the margin
+   * - residue_error_mv
+     - 0.1973
+     - 0.1950
+     - 0.08
+   * - cancelled_sndr_db
+     - 84.66
+     - 83.65
+     - 0.77 (loop_clean)
+   * - power_mw
+     - 2.147
+     - 2.146
+     - 0.145
+   * - v2_cm_mv, read 0.5 ns after PL against VCM
+     - -38.99
+     - -36.71
+     - 0.3
+   * - flash_error_mv
+     - 14.87
+     - 14.28
+     - 1.0
+
+cancelled_sndr_db and v2_cm_mv moved by more than a tenth of their margins, so the trapezoidal setting does not
+pass that test either. The V2 figures of this comparison were read in the middle of the comparators' kick on the
+old flash; the bench now reads the held gates as PL rises, against the held reference pair. Gear at reltol 1e-3
+without KLU gave 86.9 dB in the first cut's run. On 24 cycles the same circuit took 713 s with gear, 460 s with
+trapezoidal integration and KLU, and 401 s with the Newton iteration limit raised to 30.
+
+The trim search on trapezoidal integration with KLU gave the same gain errors as before to 0.0001 % at typ
+(529 s against 571 s a fit). A looser charge tolerance (chgtol=1e-13) cut a fit to 370 s and moved the errors by
+0.005 %, but with the bootstrapped input switches it stopped with "timestep too small" on the input node, so the
+committed setting keeps the default. With gear the fast_hot trim also stopped on the input node (sample 1, word 0,
+10.3 us), so that failure is not the integration method's alone.
