@@ -160,3 +160,10 @@ Drawn array failing DRC around the kit's MOS generator
 
 Top-plate switches at twice their width in LVS
   The kit's MOS generator takes w per finger. The layout script passes w / nf.
+
+Trim search stopping at the input node
+  With the bootstrapped input switches and the extracted array, two of the three fast_hot mismatch samples of
+  int1_trim stopped with "timestep too small" ("trouble with node inp") at word -2 on trapezoidal integration,
+  and sample 1 stopped the same way at word 0 with gear. The bootstrap's 1.2 pF capacitor takes its charge from the
+  input at every rise of P1D, through the bench's 100 Ohm source. The device behind the failure has not been found,
+  and int1_gain_trimmed is in signoff/pending until it is.
