@@ -10,12 +10,12 @@ xmdiode vbn vbn VSS VSS sg13_lv_nmos w=16u l=2u ng=4
 xmbiasc vbsc IBIAS VDD VDD sg13_lv_pmos w=5u l=0.5u ng=1
 * same density as the sink cascodes
 xmscdiode vbsc vbsc scbot VSS sg13_lv_nmos w=16u l=0.5u ng=8
-* triode under the diode holds the sinks near 0.15 V
+* triode under the diode holds the sinks near 0.13 V, so the cascodes keep 0.11 to 0.14 V
 xmsctri scbot vbsc VSS VSS sg13_lv_nmos w=2u l=1u ng=1
 xmbiasf vbfc IBIAS VDD VDD sg13_lv_pmos w=5u l=0.5u ng=1
 * same density as the folding cascodes
 xmfcdiode vbfc vbfc fcbot VSS sg13_lv_nmos w=20u l=1u ng=10
-* triode under the diode puts the folding nodes near 0.25 V
+* triode under the diode puts the folding nodes near 0.26 V
 xmfctri fcbot vbfc VSS VSS sg13_lv_nmos w=0.8u l=1u ng=1
 * wide diode puts about 0.2 V under the top sources
 xmcasp vbpc vbpc VDD VDD sg13_lv_pmos w=2u l=1u ng=1
