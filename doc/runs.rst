@@ -169,7 +169,8 @@ Clean-clone run
 ``command time -v bash .ci/run`` in a fresh clone of commit 9fa1316, with an empty HOME and ``CI=true``, on
 2026-12-20: 56 minutes 42 seconds of wall time and 21,709 s (362 CPU minutes) of user time on the machine above.
 Two ngspice runs of another worktree shared the machine for the first ten minutes and one more for about two
-minutes later. pytest passed 62 tests, the int1_array configuration gave SIGNOFF PASS, and titrel gave SIGNOFF
+minutes later. A second run of the loop bench at typ after the clean-clone run stopped at the same instant
+(4.31384 us), so the failure repeats. pytest passed 62 tests, the int1_array configuration gave SIGNOFF PASS, and titrel gave SIGNOFF
 FAIL on the rows that ``signoff/pending`` now lists. Its figures are in the README's table.
 
 .. list-table::
