@@ -103,9 +103,10 @@ Loop bench stopping at a comparator decision
   remove it, and a looser trtol or chgtol made it come sooner. A trapezoidal run with KLU of the circuit before the
   flash and input-switch changes finished all 148 cycles at typ in 44 CPU minutes. After those changes the clean-clone
   run stopped at 4.31 us at typ (63.8 ns into the cycle, 6 ns after PL rises) and at 3.62 us at slow_cold (117.8 ns
-  into the cycle, late in phase 2). Gear integration finishes the record but takes more than
-  the bench's 60 minutes on this machine. The device or node behind the failure has not been found, and the loop
-  rows are in signoff/pending until it is.
+  into the cycle, late in phase 2). A second run stopped at the same instant. Gear integration with KLU, which
+  finished the first cut's record, stopped the same way at 8.19 us at typ after 48 CPU minutes. The trim search
+  stops on the input node with either method too, so the bootstrapped input switches are the first suspect. The
+  device or node behind the failure has not been found, and the loop rows are in signoff/pending until it is.
 
 Start-up fault not caught as a failure
   The start-up measure printed nothing for a bias that never ran, and signoff counts a run with no value as an

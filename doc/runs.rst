@@ -170,7 +170,8 @@ Clean-clone run
 2026-12-20: 56 minutes 42 seconds of wall time and 21,709 s (362 CPU minutes) of user time on the machine above.
 Two ngspice runs of another worktree shared the machine for the first ten minutes and one more for about two
 minutes later. A second run of the loop bench at typ after the clean-clone run stopped at the same instant
-(4.31384 us), so the failure repeats. pytest passed 62 tests, the int1_array configuration gave SIGNOFF PASS, and titrel gave SIGNOFF
+(4.31384 us), so the failure repeats. A run of the same deck on gear integration with KLU stopped at 8.19 us at
+typ after 2,890 s. pytest passed 62 tests, the int1_array configuration gave SIGNOFF PASS, and titrel gave SIGNOFF
 FAIL on the rows that ``signoff/pending`` now lists. Its figures are in the README's table.
 
 .. list-table::

@@ -64,7 +64,7 @@ schematic. `doc/runs.rst` lists the block runs behind the design changes and the
 | sampling_ratio | sampling over integrating capacitance at word 0, extracted (int1_array configuration) | 0.4977 | 0.4979 | 0.4974 | 0.495 to 0.505 |
 
 The loop bench gave no figure in that run. On trapezoidal integration it stopped with "timestep too small" at
-4.31 us at typ, 3.62 us at slow_cold and 8.31 us at fast_hot, so residue, cancelled SNDR, power, V2's common mode
+4.31 us at typ, 3.62 us at slow_cold and 8.31 us at fast_hot (and on gear, in a run of its own, at 8.19 us at typ), so residue, cancelled SNDR, power, V2's common mode
 and the flash error are not measured on the present circuit. The two fast_hot trim samples that have no figure
 stopped the same way. These rows, V2's common mode with mismatch (-5.3 mV in one sample) and every part of the
 specification not built yet (the model, the rotation logic and its benches, the datasheet, two planted faults)
