@@ -276,3 +276,11 @@ def test_main_fails_on_a_short_record(tmp_path, capsys):
     path = tmp_path / "loop.txt"
     write_record(path, synthetic_record(12))
     assert loop_post.main(["--data", str(path)]) == 1
+
+
+def test_committed_known_record_matches_its_generator(tmp_path):
+    path = tmp_path / "loop_known.txt"
+    columns = make_loop_cases.record(make_loop_cases.V2, make_loop_cases.COUNT, make_loop_cases.RESIDUE,
+                                     make_loop_cases.COMMON1, make_loop_cases.COMMON30)
+    make_loop_cases.write(path, columns)
+    assert path.read_text() == (CASES / "loop_known.txt").read_text()
