@@ -57,6 +57,8 @@ save time v(vdd) v(pl) v(t1) v(tb1) v(t30) v(tb30)
 let track = 30n
 let cycle = 41n
 let ideal = 29 / 60
+* nine halvings of the 160 mV range leave the threshold within 0.16 mV, against rows in whole mV
+let steps = 9
 
 * comparator 30 with V2's common mode 3 mV above VCM, then comparator 1 with it 3 mV below
 * One transient a comparator, paused just after each rise of P1 to set V2 for the next decision, so that its
@@ -81,7 +83,7 @@ while case < 2
   let pause = cycle + 0.5n
   delete all
   stop when time = $&pause
-  let stop_time = 13 * cycle
+  let stop_time = (steps + 1) * cycle
   tran 4n $&stop_time
 
   let low = centre - 80m
@@ -89,9 +91,9 @@ while case < 2
   let clean = 1
   let half = v(vdd)[0] / 2
 
-  * 12 decisions, each from a reset latch
+  * one decision a step, each from a reset latch
   let step = 0
-  while step < 12
+  while step < steps
     let middle = (low + high) / 2
     let points = length(time)
     let opening = step * cycle + track
@@ -116,7 +118,7 @@ while case < 2
     end
     let step = step + 1
     let next = (low + high) / 2
-    if step eq 12
+    if step eq steps
       let next = (low + high) / 2 + 5m
     end
     let plus = common + next / 2
@@ -125,7 +127,7 @@ while case < 2
     alter vv2n dc = $&minus
     let pause = (step + 1) * cycle + 0.5n
     stop when time = $&pause
-    if step lt 12 or case eq 0
+    if step lt steps or case eq 0
       resume
     end
   end
@@ -143,7 +145,7 @@ while case < 2
 
   * decision of comparator 30 for 5 mV past its threshold, from PL to T
   if case eq 0
-    let later = time ge 12 * cycle + track
+    let later = time ge steps * cycle + track
     let clock_edge = vecmin(time + (v(pl) le half) + 1 - later)
     let output_edge = vecmin(time + (v(t30) le half) + 1 - later)
     let decision = (output_edge - clock_edge) * 1e9

@@ -96,17 +96,20 @@ Time step too small in the loop bench
   with picosecond time constants under every clock edge. The runs stopped at 0.9 to 10.6 us. The bench now
   decouples them as a board would (1 nF on VDD, 100 pF on each reference).
 
-Loop bench stopping at a comparator decision
-  With the trapezoidal method the whole-circuit transient stops with "timestep too small" ("trouble with node
-  vdd", a step of 6e-21 s). In the first cut this happened at a comparator decision, once in about 20 to 130
-  cycles. Raising the Newton iteration limit, dropping KLU, a smaller xmu and a looser trtol or chgtol did not
-  remove it, and a looser trtol or chgtol made it come sooner. A trapezoidal run with KLU of the circuit before the
-  flash and input-switch changes finished all 148 cycles at typ in 44 CPU minutes. After those changes the clean-clone
-  run stopped at 4.31 us at typ (63.8 ns into the cycle, 6 ns after PL rises) and at 3.62 us at slow_cold (117.8 ns
-  into the cycle, late in phase 2). A second run stopped at the same instant. Gear integration with KLU, which
-  finished the first cut's record, stopped the same way at 8.19 us at typ after 48 CPU minutes. The trim search
-  stops on the input node with either method too, so the bootstrapped input switches are the first suspect. The
-  device or node behind the failure has not been found, and the loop rows are in signoff/pending until it is.
+Loop bench stopping with "trouble with node vdd"
+  With the trapezoidal method the whole-circuit transient stopped with "timestep too small" ("trouble with node
+  vdd", a step of 6e-21 s): at 4.31 us at typ, 3.62 us at slow_cold and 8.31 us at fast_hot, and on gear at
+  8.19 us at typ. A run saving every node over the last 60 ns before the typ failure showed both bootstrap
+  circuits of the first integrator still in their turn-off 6.8 ns after P1D fell: the top plates at 0.76 to
+  0.81 V, 0.4 V below VDD, and the top switches' gates at -0.17 V. At the fall of the clock the top switch
+  (``xmtop``) stayed on, because its gate node floated and was kicked below ground, so the gate discharge pulled
+  the top plate down with the gate. The precharge switch's well is the top plate, so its source junction to VDD
+  was forward biased, and the Newton iteration at VDD failed there. The same circuit alone with 15 switches,
+  on gear with a 5 ps step, showed the top plate at 0.70 V, the gates falling 1.6 ns late and 63 uA of
+  crowbar current from VDD a bootstrap. A PMOS (``xmrelease``) now pulls the top switch's gate to VDD while the
+  clock is low. The top plate then dips only to 1.14 V, the gate falls 0.27 ns after the clock, and the
+  bootstrap draws 3.2 uA. Before the bootstrap existed, first-cut runs with trtol=25 had stopped the same way at
+  a comparator decision; that case was not examined again.
 
 Start-up fault not caught as a failure
   The start-up measure printed nothing for a bias that never ran, and signoff counts a run with no value as an
