@@ -201,11 +201,98 @@ specification, the plan, every leaf and level, the benches and the run records. 
        the virtual grounds; the level above ties them together.
      - ``ota1_loop``, ``ota2_loop``, ``mdac_loop``
 
-Changes since the reviews
--------------------------
+The changes of the first cut, which the review of the first transistor cut covered, were: comparator inputs behind
+20 kOhm rppd with 75 fF, a shared V2 hold switch (since removed by D1), the reset tying both integrators' virtual
+grounds to VCMI, and the MDAC sampling with its top plates on VCMI and storing OTA2's offset on a 2 pF series
+capacitor.
 
-The changes below were made to fix the findings above and have not yet had a review of their own by a reviewer
-outside the design. They are listed in ``signoff/pending`` under ``design_change_review``.
+Review of the changes since the first cut
+-----------------------------------------
+
+The changes made for D1 to D5 were reviewed by a reviewer who had no part in them, working from the same documents
+and the committed circuit. The changes under review were the bootstrapped input switches, the held inputs of each
+comparator, OTA2's common-mode feedback (200 fF capacitors, sharing in phase 1), OTA2's bias and the MDAC's
+feedback capacitor, and the int1 level's amplifier ports. The reviewer simulated E1, E2, E4, E7 and E8 and found
+E3, E5 and E6 by reading and arithmetic. The stress bound of 1.32 V is the reviewer's assumption (the 1.2 V class
+plus 10 %), since the kit's model files give none.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E1
+     - The bootstrap pulled the top switch's gate to VSS through phase 1 while the top plate sat at the input
+       plus about 0.8 VDD, so the top switch's oxide saw 1.85 V at fast_hot with a 0.85 V input, and more than
+       1.32 V at typ for any input above about 0.35 V.
+     - serious
+     - The turn-on device pulls the top switch's gate to the bottom plate, which is the input during phase 1.
+       At fast_hot with inputs of 0.85 and 0.35 V no gate-source, gate-drain or drain-source voltage of a
+       bootstrap device exceeds VDD outside the clock edges. Within 0.3 ns of an edge up to 1.56 V remains
+       (``xmon`` at the rise of the clock, as the bottom plate undershoots).
+     - a bootstrap testbench of the design's own at the three corners (doc/runs.rst); no row yet
+   * - E2
+     - At the fall of PH1D the bottom-plate switch pulled the bottom plate to VSS while the input device was still
+       on, so the input pin dipped by 63 mV at fast_hot behind 50 Ohm and the bottom plate undershot to -0.26 V.
+       The sample is not affected, because the top plates open 2 ns earlier.
+     - moderate
+     - The bottom-plate switch is 1 um instead of 4 um, which halves the dip (32 mV at fast_hot, 26 mV at typ).
+       The undershoot (-0.30 V) remains. Discharging the gate before the bottom plate is released would remove
+       both and is open.
+     - the same testbench; open in ``signoff/pending`` under ``design_review_findings``
+   * - E3
+     - ``input_track`` holds PH1 high and raises PH1D once, so it never exercises the bootstrap's turn-off,
+       recharge, stress or input kick, and it ramps only between 0.45 and 0.75 V.
+     - moderate
+     - A clocked bootstrap bench at full scale with stress and kick figures. It exists only as a scratch run so
+       far and is open.
+     - open in ``signoff/pending`` under ``design_review_findings``
+   * - E4
+     - V2's common mode under mismatch comes mainly from OTA2's common-mode replica. Its output branch carries
+       the 3 uA difference of a 13 uA sink and a 10 uA tail, so their mismatch reaches the bias about 4.3 times
+       over, and the switched-capacitor feedback passes the replica's error to V2 one to one. Sample 2 at typ
+       read -5.3 mV with the replica's mismatch and +0.3 to +1.3 mV without it (cycle 12 apart).
+     - moderate
+     - A larger replica or a common-mode sense with gain. A replica of four times the area brought sample 2 to
+       -1.2 mV but moved sample 1 from +3.1 to +4.8 mV at cycle 12 (see E8), so it was not kept. Open.
+     - ``v2_cm_mismatch`` (row ``v2_common_mode_mismatch``, pending)
+   * - E5
+     - ``v2_common_mode`` had no value at any corner while the loop bench stopped, and ``v2_cm_mismatch`` runs at
+       typ only.
+     - moderate
+     - The loop bench runs to its end again at every corner, so ``v2_common_mode`` is read at all three.
+     - ``loop``
+   * - E6
+     - OTA2's gain of at least 56 dB at every corner, which the plan requires, is printed by no row. The MDAC's
+       loop gain at 100 kHz in ``mdac_loop`` is 37.1, 40.1 and 32.7 dB (typ, slow_cold, fast_hot), which at a
+       feedback factor near 0.105 puts OTA2 near 52 dB at fast_hot, and the feedback capacitor of 3.61 units
+       instead of 3.75 makes up for it.
+     - moderate
+     - Raise OTA2's gain (longer cascodes or gain boosting), return the feedback capacitor to its ratio value,
+       and print the gain as a row. Open.
+     - open in ``signoff/pending`` under ``design_review_findings``
+   * - E7
+     - At the bootstrap's turn-off the top plate fell below VDD (to 0.99 V at fast_hot), forward-biasing the
+       sources of the devices whose well is the top plate.
+     - minor
+     - Not fixed. With E1's fix the top plate still falls 0.33 V below VDD at fast_hot with a 0.85 V input,
+       for under 2 ns.
+     - open in ``signoff/pending`` under ``design_review_findings``
+   * - E8
+     - In ``v2_cm_mismatch`` cycle 12 stands apart in every run (+3.1 mV against +0.6 to +1.0 mV in sample 1),
+       and only the signal gates move. The bench saves no V2 node, so it cannot tell whether V2 moves or the
+       hold switches inject charge that depends on V2, and it reads cycles where V2 is far from the outer
+       thresholds.
+     - moderate
+     - Save V2 and the common-mode control in the bench and find the source. Open.
+     - ``v2_cm_mismatch``; open in ``signoff/pending``
+
+Changes after the second review
+-------------------------------
 
 .. list-table::
    :header-rows: 1
@@ -214,23 +301,14 @@ outside the design. They are listed in ``signoff/pending`` under ``design_change
    * - Change
      - Reason
      - Shown by
-   * - The first integrator's input switches are 2 um NMOS, one bootstrap circuit a side (leaf ``bootstrap``).
-     - D3
-     - ``input_track``
-   * - Each comparator holds its own four inputs behind its 20 kOhm resistors from the fall of P1.
-     - D1
+   * - A PMOS releases the bootstrap's top switch gate to VDD while the clock is low.
+     - The top plate followed the gate down at turn-off and the loop bench stopped (doc/failures.rst).
+     - ``loop`` at every corner; bootstrap testbench
+   * - The bootstrap's turn-on device pulls to the bottom plate; the bottom-plate switch is 1 um.
+     - E1, E2
+     - bootstrap testbench; ``input_track``; ``loop``
+   * - ``comparator_offset`` bisects in nine steps instead of twelve.
+     - cost; the threshold stays within 0.16 mV
      - ``comparator_offset``
-   * - OTA2's common-mode feedback has 200 fF sense and refresh capacitors, and shares in phase 1 in both stages.
-     - D2; with the refresh in phase 2 the MDAC no longer settled at slow_cold
-     - ``v2_cm_mismatch``, ``mdac_range``, ``ota2_loop``, ``mdac_loop``
-   * - OTA2's sink-cascode and folding-node bias devices were resized; the MDAC's feedback capacitor is 3.61
-       units.
-     - D4
-     - ``mdac_range``, ``mdac_loop``
-   * - The int1 level has ports for its amplifier inputs.
-     - D5
-     - ``ota1_loop``
 
-The changes of the first cut, which the review above covered, were: comparator inputs behind 20 kOhm rppd with
-75 fF, a shared V2 hold switch (since removed by D1), the reset tying both integrators' virtual grounds to VCMI,
-and the MDAC sampling with its top plates on VCMI and storing OTA2's offset on a 2 pF series capacitor.
+These changes are small repairs inside the reviewed blocks and have had no review of their own.
