@@ -41,10 +41,10 @@ Rpl pl_source pl 50
 Vrstn rstn_source 0 pwl(0 0 {reset_cycles*period-2n} 0 {reset_cycles*period-2n+edge} {vdd})
 Rrstn rstn_source rstn 50
 
-* trim word 0
-Rtrim3 trim3 0 1k
-Rtrim2 trim2 0 1k
-Rtrim1 trim1 0 1k
+* trim word -2 (1110), the word that int1_trim chooses at every corner and sample
+Rtrim3 trim3 vdd 1k
+Rtrim2 trim2 vdd 1k
+Rtrim1 trim1 vdd 1k
 Rtrim0 trim0 0 1k
 
 Xdut vdd 0 inp inn vrefp vrefn vcm vcmi p1 p1d p2 p2d pl rstn trim3 trim2 trim1 trim0 resp resn
@@ -61,8 +61,9 @@ Xloadn resn 0 cap_cmim w=18.1u l=18.1u
 
 * The run starts from all nodes at zero with reset held, like a power-up. The operating point of the whole
 * circuit does not converge, and ngspice would silently replace it with a transient one.
-* Keep trtol and chgtol at their defaults. Looser values let the step through the comparators' regeneration
-* grow to about 0.2 ns, where the Newton iteration diverges and the run ends with 'timestep too small'.
+* Keep trtol and chgtol at their defaults. With trtol at 15 or 25, or chgtol at 1e-13, the step through the
+* comparators' regeneration grows to about 0.15 ns, where the Newton iteration fails and the run ends with
+* 'timestep too small'.
 .options method=trap reltol=1e-3 rshunt=1e12 vntol=1e-5 abstol=1e-10 klu
 .control
 set num_threads=1

@@ -288,7 +288,10 @@ plus 10 %), since the kit's model files give none.
        hold switches inject charge that depends on V2, and it reads cycles where V2 is far from the outer
        thresholds.
      - moderate
-     - Save V2 and the common-mode control in the bench and find the source. Open.
+     - A run of the bench with V2 saved (samples 1 and 2 at typ) showed V2's own common mode, read at 54 ns
+       before the hold opens, 1.8 to 2.0 mV higher in cycle 12 than in the cycles beside it. Cycle 12 follows a
+       differential step of V2 of 440 to 500 mV, and the held gates follow V2, so the hold switches add nothing
+       that depends on the cycle. OTA2's common-mode recovery after a large differential step is left open.
      - ``v2_cm_mismatch``; open in ``signoff/pending``
 
 Changes after the second review

@@ -111,6 +111,21 @@ Loop bench stopping with "trouble with node vdd"
   bootstrap draws 3.2 uA. Before the bootstrap existed, first-cut runs with trtol=25 had stopped the same way at
   a comparator decision; that case was not examined again.
 
+Loop bench stopping at a decision with a looser step control
+  With the bootstrap repaired, the loop bench at typ stopped with "timestep too small" at 2.18 us with
+  trtol=25 and at 18.06 us with trtol=15, and at slow_cold at 0.81 us with chgtol=1e-13. Each stop came within
+  a nanosecond after PL rose, with the comparators' drains falling and steps of about 0.15 ns. The loop bench
+  keeps trtol and chgtol at their defaults. The device behind the failing Newton iteration in the regeneration
+  was not found.
+
+Loop bench over its time-out
+  On the repaired circuit the loop bench took more than 60 minutes at typ and slow_cold while seven other runs
+  shared the eight cores, and 57 minutes at typ before the bootstrap's turn-on was moved to the bottom plate. A
+  tenth of the cycles at typ with a looser charge tolerance cut the time points by a third and the time by a
+  quarter, but that setting stopped at slow_cold (above). A raised Newton iteration limit and 1 ns clock edges
+  in the bench changed the Newton iterations by less than 2 %. The bench's time-out is now 120 minutes, so that
+  it runs at half its time-out, and the plan's 20 CPU minutes a corner is not met.
+
 Start-up fault not caught as a failure
   The start-up measure printed nothing for a bias that never ran, and signoff counts a run with no value as an
   error, not as a failed row, so the planted fault was not caught. A bias that never reaches half its nominal

@@ -41,6 +41,65 @@ sine. The lag is the input minus the bottom plate of unit 1 over the slope.
 
 The boosted gate sits at 1.63 V for a 0.6 V input at slow_cold, 0.49 V above the supply. A run takes 47 s.
 
+Bootstrap turn-off and stress (loop failure, E1, E2)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A scratch deck outside the repository holds two bootstrap leaves with 30 input switches each on 3 pF, inputs of
+0.85 and 0.35 V behind 50 Ohm and PH1D/PH1DB at the real timing from 20 Ohm, on gear at reltol 1e-4 with a 10 ps
+step, for four cycles. Figures are from the third and fourth. "Outside edges" leaves out 1.5 ns after each clock
+edge.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bootstrap
+     - Corner
+     - Top plate min (V)
+     - Gate falls after clock (ns)
+     - Input dip (mV)
+     - Largest terminal-pair voltage, outside edges / anywhere (V)
+   * - as reviewed, 0.725 V input
+     - typ
+     - 0.70
+     - 1.88
+     -
+     -
+   * - with ``xmrelease``, 0.725 V input
+     - typ
+     - 1.14
+     - 0.27
+     -
+     -
+   * - with ``xmrelease``
+     - fast_hot
+     - 1.00
+     - 0.33
+     - 63
+     - 1.98 (``xmtop``, through phase 1)
+   * - turn-on to the bottom plate, 1 um bottom switch (committed)
+     - fast_hot
+     - 0.93
+     - 0.35
+     - 32
+     - 1.26 / 1.56
+   * - the same
+     - typ
+     - 0.83
+     - 0.40
+     - 26
+     - 1.20
+   * - the same
+     - slow_cold
+     - 0.73
+     - 0.50
+     - 19
+     - 1.17
+
+With ``xmrelease`` the average supply current of one bootstrap fell from 63 uA to 3.2 uA at typ. The top plate's
+lowest point in the committed circuit is at the rise of the clock, where the top plate shares its charge with the
+gate while the bottom plate is still kicked below ground. ``input_track`` with the committed bootstrap gives
+lag_spread_ns of 0.0070, 0.0128 and 0.0062 (typ, slow_cold, fast_hot).
+
 Flash thresholds (D1, D2)
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
@@ -66,6 +125,9 @@ bench for comparison.
 
 With 20 mismatch samples at typ the new flash gave a sigma of 5.37 mV and mean - 3 sigma / mean + 3 sigma of
 -24.2 / +8.0 mV for comparator 30, and 5.07 mV and -22.1 / +8.3 mV for comparator 1. A run costs 90 to 120 s.
+Nine bisection steps in place of twelve leave the threshold within 0.16 mV. Two samples at typ read -6.09 and
++3.91 mV (comparator 30) and -12.66 and -3.59 mV (comparator 1), a two-sample sigma of 7.07 mV against 7.0 mV with
+twelve steps.
 
 ``v2_cm_mismatch`` (int2, mdac and flash levels, the real clock buffer and element drivers, V1 a 1 MHz sine)
 reads the held signal gates against the held reference gates of comparators 1 and 30 just before PL rises. With no
