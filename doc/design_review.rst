@@ -230,18 +230,19 @@ plus 10 %), since the kit's model files give none.
        plus about 0.8 VDD, so the top switch's oxide saw 1.85 V at fast_hot with a 0.85 V input, and more than
        1.32 V at typ for any input above about 0.35 V.
      - serious
-     - The turn-on device pulls the top switch's gate to the bottom plate, which is the input during phase 1.
-       At fast_hot with inputs of 0.85 and 0.35 V no gate-source, gate-drain or drain-source voltage of a
-       bootstrap device exceeds VDD outside the clock edges. Within 0.3 ns of an edge up to 1.56 V remains
-       (``xmon`` at the rise of the clock, as the bottom plate undershoots).
-     - a bootstrap testbench of the design's own at the three corners (doc/runs.rst); no row yet
+     - Pulling the top switch's gate to the bottom plate, which is the input during phase 1, kept every
+       gate-source, gate-drain and drain-source voltage within VDD outside the clock edges at fast_hot. But at
+       the crossed corner slow_hot_bcs ``input_track`` then found the minus input drawing about 20 uA and its
+       units lagging by 1.79 ns, so the change was reverted. Open.
+     - a scratch bootstrap testbench at the three corners (doc/runs.rst); open in ``signoff/pending`` under
+       ``design_review_findings``
    * - E2
      - At the fall of PH1D the bottom-plate switch pulled the bottom plate to VSS while the input device was still
        on, so the input pin dipped by 63 mV at fast_hot behind 50 Ohm and the bottom plate undershot to -0.26 V.
        The sample is not affected, because the top plates open 2 ns earlier.
      - moderate
      - The bottom-plate switch is 1 um instead of 4 um, which halves the dip (32 mV at fast_hot, 26 mV at typ).
-       The undershoot (-0.30 V) remains. Discharging the gate before the bottom plate is released would remove
+       The undershoot (-0.26 V) remains. Discharging the gate before the bottom plate is released would remove
        both and is open.
      - the same testbench; open in ``signoff/pending`` under ``design_review_findings``
    * - E3
@@ -279,7 +280,7 @@ plus 10 %), since the kit's model files give none.
      - At the bootstrap's turn-off the top plate fell below VDD (to 0.99 V at fast_hot), forward-biasing the
        sources of the devices whose well is the top plate.
      - minor
-     - Not fixed. With E1's fix the top plate still falls 0.33 V below VDD at fast_hot with a 0.85 V input,
+     - Not fixed. The top plate falls to 0.94, 0.88 and 1.00 V (typ, slow_cold, fast_hot) with a 0.85 V input,
        for under 2 ns.
      - open in ``signoff/pending`` under ``design_review_findings``
    * - E8
@@ -307,9 +308,9 @@ Changes after the second review
    * - A PMOS releases the bootstrap's top switch gate to VDD while the clock is low.
      - The top plate followed the gate down at turn-off and the loop bench stopped (doc/failures.rst).
      - ``loop`` at every corner; bootstrap testbench
-   * - The bootstrap's turn-on device pulls to the bottom plate; the bottom-plate switch is 1 um.
-     - E1, E2
-     - bootstrap testbench; ``input_track``; ``loop``
+   * - The bootstrap's bottom-plate switch is 1 um.
+     - E2
+     - scratch bootstrap testbench; ``input_track``; ``loop``
    * - ``comparator_offset`` bisects in nine steps instead of twelve.
      - cost; the threshold stays within 0.16 mV
      - ``comparator_offset``

@@ -111,6 +111,13 @@ Loop bench stopping with "trouble with node vdd"
   bootstrap draws 3.2 uA. Before the bootstrap existed, first-cut runs with trtol=25 had stopped the same way at
   a comparator decision; that case was not examined again.
 
+Bootstrap drawing current from the input with its turn-on on the bottom plate
+  To keep the top switch's oxide within VDD (review finding E1), the turn-on device was taken to the bottom
+  plate instead of VSS. At the crossed corner slow_hot_bcs, with phase 1 held for 2 us, ``input_track`` then
+  found the minus input 1.06 mV above its source (about 20 uA into 50 Ohm) and its units lagging by 1.79 ns,
+  against 0.092 ns before. The same change with a looser charge tolerance stopped the trim search on the input
+  node. The change was reverted and E1 is open.
+
 Loop bench stopping at a decision with a looser step control
   With the bootstrap repaired, the loop bench at typ stopped with "timestep too small" at 2.18 us with
   trtol=25 and at 18.06 us with trtol=15, and at slow_cold at 0.81 us with chgtol=1e-13. Each stop came within

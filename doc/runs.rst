@@ -76,7 +76,25 @@ edge.
      - 0.33
      - 63
      - 1.98 (``xmtop``, through phase 1)
-   * - turn-on to the bottom plate, 1 um bottom switch (committed)
+   * - ``xmrelease`` and a 1 um bottom switch (committed)
+     - typ
+     - 0.94
+     - 0.42
+     - 26
+     - 1.92 (``xmtop``)
+   * - the same
+     - slow_cold
+     - 0.88
+     - 0.53
+     - 19
+     - 1.87 (``xmtop``)
+   * - the same
+     - fast_hot
+     - 1.00
+     - 0.37
+     - 32
+     - 1.97 (``xmtop``)
+   * - turn-on pulled to the bottom plate as well (tried for E1, reverted)
      - fast_hot
      - 0.93
      - 0.35
@@ -95,10 +113,13 @@ edge.
      - 19
      - 1.17
 
-With ``xmrelease`` the average supply current of one bootstrap fell from 63 uA to 3.2 uA at typ. The top plate's
-lowest point in the committed circuit is at the rise of the clock, where the top plate shares its charge with the
-gate while the bottom plate is still kicked below ground. ``input_track`` with the committed bootstrap gives
-lag_spread_ns of 0.0070, 0.0128 and 0.0062 (typ, slow_cold, fast_hot).
+With ``xmrelease`` the average supply current of one bootstrap fell from 63 uA to 3.2 uA at typ. Pulling the top
+switch's gate to the bottom plate removed the oxide stress of E1 outside the clock edges, and the top plate's
+lowest point moved to the rise of the clock, where it shares its charge with the gate while the bottom plate is
+still kicked below ground. But in ``input_track`` at the crossed corner slow_hot_bcs the minus input then sat
+1.06 mV above its source after 2 us (about 20 uA into the 50 Ohm source), and the minus side lagged by 1.79 ns
+against 0.092 ns without that change. A trim run with that change and chgtol=1e-13 stopped on the input node at
+fast_hot (7.4 us). The change was reverted, and E1 is open.
 
 Flash thresholds (D1, D2)
 ~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -25,9 +25,7 @@ xminput bottom GATE VIN VSS sg13_lv_nmos w=4u l=0.13u ng=2
 * pulled to the top plate while the gate is low, so the top switch stays off
 xmhold turnon GATE top top sg13_lv_pmos w=0.5u l=0.13u ng=1
 xmoncas turnon VDD onmid VSS sg13_lv_nmos w=2u l=0.13u ng=1
-* Pulled to the bottom plate, not to VSS, so the top switch's oxide sees the capacitor's voltage and not
-* VIN + VDD through the whole phase.
-xmon onmid CLK bottom VSS sg13_lv_nmos w=2u l=0.13u ng=1
+xmon onmid CLK VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
 * released to VDD as the clock falls, so the top switch opens while the bottom plate drops and the gate
 * discharges alone; without it the top plate followed the gate down to 0.70 V, forward-biasing the well of
 * the precharge switch, and the gate fell 1.6 ns later
