@@ -228,6 +228,10 @@ bias current) and ``slow_hot_bcs`` (ss, 1.14 V, 85 C, passives bcs).
      - 0.009
      - 0.007
      - 0.010
+   * - input_track lag_ns, with ``xmrelease`` and the 1 um bottom switch
+     - 0.081
+     - 0.061
+     - 0.093
    * - bias_start start_us, ramps 0 / 0.1 / 10 us
      - 0.019 / 0 / 0
      - 0.033 / 0.046 / 0
@@ -244,7 +248,14 @@ bias current) and ``slow_hot_bcs`` (ss, 1.14 V, 85 C, passives bcs).
 Every row holds at the crossings. mdac_range at fast_hot_low reads 0.59 mV, inside the row's 1.0 mV but above the
 0.5 mV that the three locked corners keep. The comparator figures are from two samples only, so their sigma is the
 spread of one pair of draws (the same two draws gave 7.0 mV at typ), not an estimate. int1_trim was not run at the
-crossings: a sample costs about 17 CPU minutes, and the session ran out of time for it.
+crossings.
+
+After the bootstrap's repairs, ``input_track`` and ``ota1_loop`` were run again at the three crossings: the
+margins repeat the table to 0.1 degree, and lag_ns (either side, at 0.6 V) is in the row above. A version of the
+bootstrap whose turn-on pulled to the bottom plate failed there: at slow_hot_bcs its minus side lagged by 1.79 ns
+(doc/failures.rst). That case stays in the project as the row ``input_lag_hot`` (lag_ns at most 0.25 ns, at 85 C
+at every corner), which reads 0.078, 0.093 and 0.059 ns (typ, slow_cold, fast_hot at 85 C) on the committed
+circuit.
 
 Clean-clone run
 ---------------
