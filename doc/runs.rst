@@ -194,6 +194,59 @@ comes from OTA2, not from the capacitors. A 2 ns step cap in place of 0.5 ns mov
 0.227 mV and cut the run from 233 to 169 s. The bench now starts from zero in reset (``uic``), so its operating
 point no longer falls back to a transient one.
 
+Loop bench on the repaired circuit
+----------------------------------
+
+``signoff sim signoff/titrel.toml loop --corner CORNER`` at commit c6610fa's circuit and settings (trapezoidal
+integration with KLU, reltol 1e-3, trtol and chgtol at their defaults, trim word -2), the three corners run at
+once beside up to five other single-thread runs:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - typ
+     - slow_cold
+     - fast_hot
+     - Row
+   * - residue_error_mv
+     - 0.300
+     - 0.582
+     - 0.365
+     - at most 1
+   * - cancelled_sndr_db
+     - 72.9
+     - 70.2
+     - 66.9
+     - at least 60 (loop), 76 (loop_clean)
+   * - power_mw
+     - 2.132
+     - 1.257
+     - 3.405
+     - at most 3.6 at typ
+   * - v2_cm_mv
+     - -1.12
+     - -8.46
+     - -0.42
+     - within 3
+   * - flash_error_mv
+     - 0.32
+     - 13.0
+     - 0.45
+     - at most 10
+   * - minutes (wall, about the same in CPU)
+     - 59.2
+     - 66.0
+     - 56.0
+     - time-out 120
+
+Before the bootstrap's bottom switch was narrowed, a run at typ with word 0 gave 0.294 mV, 76.7 dB, 2.132 mW,
+-0.87 mV and 0.43 mV in 57 minutes. At every corner the in-band error of the cancelled output is the second and
+third harmonic: -75.4 and -77.1 dBc at typ, -74.3 and -73.2 dBc at slow_cold, -68.0 and -74.1 dBc at fast_hot.
+The earlier run at word 0 had them at -82.2 and -82.5 dBc at typ, so the trim word or the narrower bottom switch
+brings them, and no run has yet told which. At slow_cold V2's common mode at the held gates is 8.5 mV low, and
+the flash error follows it.
+
 Crossed corners
 ---------------
 
@@ -308,45 +361,49 @@ minutes, because each of its 60 runs bisects two comparators with the whole flas
 Accuracy of the loop bench's settings
 -------------------------------------
 
-On the circuit before the flash and input-switch changes, at typ, trapezoidal integration with KLU at reltol 1e-3
-(2,617 s) against gear at reltol 1e-4 with a 2.5 ns step cap and KLU (8,316 s):
+The committed setting (trapezoidal integration with KLU, reltol 1e-3, trtol and chgtol at their defaults) against
+the same deck at reltol 3e-4, both at typ and trim word -2 on the repaired circuit. The tighter run took 97.7
+minutes against 59.2.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
-     - trap, reltol 1e-3
-     - gear, reltol 1e-4
+     - reltol 1e-3
+     - reltol 3e-4
      - a tenth of the margin
    * - residue_error_mv
-     - 0.1973
-     - 0.1950
-     - 0.08
+     - 0.3003
+     - 0.3435
+     - 0.070
    * - cancelled_sndr_db
-     - 84.66
-     - 83.65
-     - 0.77 (loop_clean)
+     - 72.90
+     - 72.95
+     - 1.29 (loop); loop_clean is not met
    * - power_mw
-     - 2.147
-     - 2.146
-     - 0.145
-   * - v2_cm_mv, read 0.5 ns after PL against VCM
-     - -38.99
-     - -36.71
-     - 0.3
+     - 2.1323
+     - 2.1320
+     - 0.147
+   * - v2_cm_mv
+     - -1.118
+     - -1.312
+     - 0.188
    * - flash_error_mv
-     - 14.87
-     - 14.28
-     - 1.0
+     - 0.315
+     - -0.564
+     - 0.97
 
-cancelled_sndr_db and v2_cm_mv moved by more than a tenth of their margins, so the trapezoidal setting does not
-pass that test either. The V2 figures of this comparison were read in the middle of the comparators' kick on the
-old flash; the bench now reads the held gates as PL rises, against the held reference pair. Gear at reltol 1e-3
-without KLU gave 86.9 dB in the first cut's run. On 24 cycles the same circuit took 713 s with gear, 460 s with
-trapezoidal integration and KLU, and 401 s with the Newton iteration limit raised to 30.
+Every figure moves by less than a tenth of its margin except v2_cm_mv, which moves by 0.194 mV against 0.188 mV, so
+the committed setting just misses that test on V2's common mode. The looser settings that would cut the cost
+(trtol 15 or 25, chgtol 1e-13) stop at a comparator decision and give no figure.
+
+The first comparison, on the circuit before the flash and input-switch changes at typ, compared trapezoidal
+integration with KLU at reltol 1e-3 (2,617 s) against gear at reltol 1e-4 with a 2.5 ns step cap and KLU (8,316 s):
+residue_error_mv 0.1973 against 0.1950, cancelled_sndr_db 84.66 against 83.65, power_mw 2.147 against 2.146,
+v2_cm_mv (then read 0.5 ns after PL against VCM) -38.99 against -36.71 and flash_error_mv 14.87 against 14.28.
 
 The trim search on trapezoidal integration with KLU gave the same gain errors as before to 0.0001 % at typ
 (529 s against 571 s a fit). A looser charge tolerance (chgtol=1e-13) cut a fit to 370 s and moved the errors by
 0.005 %, but with the bootstrapped input switches it stopped with "timestep too small" on the input node, so the
 committed setting keeps the default. With gear the fast_hot trim also stopped on the input node (sample 1, word 0,
-10.3 us), so that failure is not the integration method's alone.
+10.3 us). With the bootstrap repaired every sample finishes on the committed setting.
