@@ -313,50 +313,16 @@ circuit.
 Clean-clone run
 ---------------
 
-``command time -v bash .ci/run`` in a fresh clone of commit 9fa1316, with an empty HOME and ``CI=true``, on
-2026-12-20: 56 minutes 42 seconds of wall time and 21,709 s (362 CPU minutes) of user time on the machine above.
-Two ngspice runs of another worktree shared the machine for the first ten minutes and one more for about two
-minutes later. A second run of the loop bench at typ after the clean-clone run stopped at the same instant
-(4.31384 us), so the failure repeats. A run of the same deck on gear integration with KLU stopped at 8.19 us at
-typ after 2,890 s. pytest passed 62 tests, the int1_array configuration gave SIGNOFF PASS, and titrel gave SIGNOFF
-FAIL on the rows that ``signoff/pending`` now lists. Its figures are in the README's table.
+``command time -v bash .ci/run`` in a fresh clone of commit c6610fa, with an empty HOME and ``CI=true``, on
+2026-12-20: 69 minutes 20 seconds of wall time and 24,664 s (411 CPU minutes) of user time on the machine above.
+One scratch loop run (the reltol comparison below) shared the machine for the first 30 minutes. pytest passed 63
+tests, the int1_array configuration gave SIGNOFF PASS, and titrel gave SIGNOFF OPEN: every failing row is in
+``signoff/pending``. Its figures are in the README's table, and the loop figures repeat those of the run above to
+the last digit.
 
-.. list-table::
-   :header-rows: 1
-
-   * - Bench
-     - Runs
-     - CPU a run
-     - Note
-   * - loop
-     - 3
-     - about 16, 14 and 27 min to the failure (typ, slow_cold, fast_hot)
-     - stopped with "timestep too small" at 4.31, 3.62 and 8.31 us
-   * - int1_trim
-     - 9
-     - 12 to 28 min (two or three fits of 6 to 9 min)
-     - fast_hot samples 2 and 3 stopped at word -2 ("trouble with node inp")
-   * - comparator_offset
-     - 60
-     - 90 to 120 s
-     -
-   * - v2_cm_mismatch
-     - 3
-     - about 270 s
-     -
-   * - mdac_range
-     - 3
-     - about 170 s
-     -
-   * - ota1_loop, ota2_loop, mdac_loop, input_track, bias_start
-     - 3 each, bias_start 9
-     - 0.3 to 2.5 min
-     -
-
-The whole run used 362 CPU minutes against the 150 that CI may use, and the loop bench would take about 44 CPU
-minutes a corner on trapezoidal integration (a full trapezoidal run of the circuit before the flash and input
-switch changes took 2,617 s at typ), against 20. Neither is met. comparator_offset alone costs about 100 CPU
-minutes, because each of its 60 runs bisects two comparators with the whole flash switching at every decision.
+The loop bench took 56 to 66 minutes a corner against the plan's 20, and the whole run 411 CPU minutes against the
+150 that CI may use. Neither is met. comparator_offset (60 runs of nine bisection steps) and int1_trim (nine
+samples of two fits) take most of the rest.
 
 Accuracy of the loop bench's settings
 -------------------------------------
