@@ -44,7 +44,7 @@ The boosted gate sits at 1.63 V for a 0.6 V input at slow_cold, 0.49 V above the
 Bootstrap turn-off and stress (loop failure, E1, E2)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-A scratch deck outside the repository holds two bootstrap leaves with 30 input switches each on 3 pF, inputs of
+A scratch deck outside the repository (schematic) holds two bootstrap leaves with 30 input switches each on 3 pF, inputs of
 0.85 and 0.35 V behind 50 Ohm and PH1D/PH1DB at the real timing from 20 Ohm, on gear at reltol 1e-4 with a 10 ps
 step, for four cycles. Figures are from the third and fourth. "Outside edges" leaves out 1.5 ns after each clock
 edge.
@@ -198,8 +198,8 @@ Loop bench on the repaired circuit
 ----------------------------------
 
 ``signoff sim signoff/titrel.toml loop --corner CORNER`` at commit c6610fa's circuit and settings (trapezoidal
-integration with KLU, reltol 1e-3, trtol and chgtol at their defaults, trim word -2), the three corners run at
-once beside up to five other single-thread runs:
+integration with KLU, reltol 1e-3, trtol and chgtol at their defaults, trim word -2), schematic with the
+extracted int1_array, the three corners run at once beside up to five other single-thread runs:
 
 .. list-table::
    :header-rows: 1
