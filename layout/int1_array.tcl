@@ -423,11 +423,16 @@ proc pack {region} {
 set array_low [expr {-$unit_side / 2.0 - 0.6}]
 set array_high [expr {($rows + 1) * $pitch_y + $unit_side / 2.0 + 0.6}]
 array set bus_y {}
+# the ground bus goes farthest from the array, between the top-plate buses and the bottom-plate stack beyond
+# it: a top-plate bus beside the stack coupled up to 1.9 fF into some units' bottom plates, which made the
+# thermometer-coded DAC nonlinear
 proc place_buses {region start direction} {
     global bus_y bus_pitch
     lassign [pack $region] items count
+    set ground [lindex [lsearch -inline -index 0 $items VSS] 3]
     foreach item $items {
         lassign $item net a b t
+        if {$t == $ground} { set t 0 } elseif {$t == 0} { set t $ground }
         set bus_y($region,$net) [list [expr {$start + $direction * ($count - 1 - $t) * $bus_pitch}] $a $b]
     }
     return [expr {$start + $direction * ($count - 1) * $bus_pitch}]
