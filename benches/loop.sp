@@ -41,10 +41,10 @@ Rpl pl_source pl 50
 Vrstn rstn_source 0 pwl(0 0 {reset_cycles*period-2n} 0 {reset_cycles*period-2n+edge} {vdd})
 Rrstn rstn_source rstn 50
 
-* trim word -2 (1110), the word that int1_trim chooses at every corner and sample
-* It brings the first integrator alone to its nominal gain. Cancellation needs the product of both integrators'
-* gains, whose word the code-record fit will choose: at typ this word gave 72.9 dB of cancelled SNDR, and word 0
-* gave 76.7 dB before the bootstrap's bottom switch was narrowed.
+* trim word -2 (1110), int1_trim's choice at typ
+* One word serves every corner, although int1_trim picks -3 at fast_hot. A word brings the first integrator alone
+* to its nominal gain, while cancellation needs the product of both integrators' gains, whose word the code-record
+* fit will choose.
 Rtrim3 trim3 vdd 1k
 Rtrim2 trim2 vdd 1k
 Rtrim1 trim1 vdd 1k

@@ -184,6 +184,25 @@ Drawn array failing DRC around the kit's MOS generator
   apart (M1.b). The script keeps both gate contacts, edits each generated cell's Metal2, and fills Metal1 between
   the pads.
 
+Thermometer DAC made nonlinear by the array's buses
+  The loop's cancelled output carried the second and third harmonic at every corner (-68.0 and -74.1 dBc at
+  fast_hot). In the extracted int1_array, five units a side coupled 1.4 to 2.9 fF into their own top plate against
+  about 1.0 fF for the rest, because the top-plate bus was the outermost bus, 1.4 um from the bottom-plate stack in
+  which those units' tracks ran beside it for up to 60 um. Without rotation the thermometer-coded DAC turns such
+  a spread into harmonics. The DAC error computed from the extracted capacitances and the recorded codes, two
+  cycles late, explained all but 15.5 uV of the 80.0 uV of in-band error at fast_hot. The ground bus now lies
+  between the top-plate buses and the stack, which brought the spread of the units' coupling from 0.93 to
+  0.28 fF.
+
+Virtual grounds with unequal parasitics in the array
+  With the DAC's coupling evened out, the loop at typ still gave 73.9 dB, held by a second harmonic at -72.9 dBc.
+  The same loop at slow_cold on the array's schematic gave 76.5 dB with the second harmonic at -93.7 dBc, against
+  70.2 dB and -74.3 dBc extracted. Each column's tracks ran topp, VGP, topn, VGN, VSS, so VGP lay beside the
+  minus top plates (149 fF against 10.5 fF for VGN beside topp) and VGN beside ground (374 fF against 121 fF).
+  The plus and minus feedback factors then differed, so a common-mode movement at the virtual grounds can reach
+  the differential signal. That path was inferred from the capacitances and was not isolated in a run. The tracks
+  now run ground, VGP, topp, topn, VGN, ground, which leaves 23 fF against 24 fF and 375 fF against 409 fF.
+
 Top-plate switches at twice their width in LVS
   The kit's MOS generator takes w per finger. The layout script passes w / nf.
 
