@@ -2,7 +2,7 @@ Design failures
 ===============
 
 Each entry is a failure met while the blocks were designed, with its cause and the fix that went into the
-circuit. All were found in ngspice runs of the schematic.
+circuit. All were found in ngspice runs, of the schematic unless an entry names the extracted array.
 
 Comparator outputs both pulsed high
   With a strong tail and a weak PMOS latch, the losing latch node fell to 0.52 V and its output inverter glitched
@@ -202,6 +202,24 @@ Virtual grounds with unequal parasitics in the array
   The plus and minus feedback factors then differed, so a common-mode movement at the virtual grounds can reach
   the differential signal. That path was inferred from the capacitances and was not isolated in a run. The tracks
   now run ground, VGP, topp, topn, VGN, ground, which leaves 23 fF against 24 fF and 375 fF against 409 fF.
+
+Second integrator's input short of V1 near mid-rail at slow_cold
+  With the array's schematic the loop at slow_cold still carried a third harmonic at -76.9 dBc. A deck of INT2
+  with the flash and residue stage, V1 held at DC, left the bottom plates of units 1 and 30 2.3 to 3.1 mV below V1
+  at the end of phase 1 with V1 at 0.6 V on both sides, against a few microvolts with 0.27 V across V1. The
+  minimum input gates (0.5 um NMOS, 1 um PMOS) barely conduct there, as the first integrator's did. At 2/4 um
+  they leave 2 to 38 uV, the same on both sides.
+
+V2 common mode at slow_cold, common-mode feedback variants
+  v2_cm_mismatch without mismatch reads -13.8 mV at slow_cold against +1.0 mV at typ and -0.2 mV at fast_hot.
+  OTA2's refresh switches do not finish charging the 200 fF refresh capacitors near mid-rail at slow_cold, so the
+  error follows the signal. At four times their width they settle, but their charge on the then floating
+  refresh capacitor moved typ to -3.9 mV and fast_hot to -5.5 mV (slow_cold -7.9 mV). Twice the width gave
+  -8.9 mV at slow_cold, equal NMOS and PMOS widths +10.7 mV, refresh and share phases swapped -7.3 to -12.3 mV,
+  400 fF capacitors -8.7 mV, and half the density in the PMOS tail and bias mirrors -9.8 mV. With a complete
+  refresh, the control voltage that phase 1 needs after a large differential step of V2 still differs by up to
+  10 mV from the one sampled in phase 2, and about 1 pF of top-source gate against 400 fF of sense capacitance
+  multiplies that by 3.5 at V2. No variant was kept, and v2_common_mode stays open at slow_cold.
 
 Top-plate switches at twice their width in LVS
   The kit's MOS generator takes w per finger. The layout script passes w / nf.

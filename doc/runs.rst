@@ -247,6 +247,58 @@ The earlier run at word 0 had them at -82.2 and -82.5 dBc at typ, so the trim wo
 brings them, and no run has yet told which. At slow_cold V2's common mode at the held gates is 8.5 mV low, and
 the flash error follows it.
 
+Harmonics of the cancelled output
+---------------------------------
+
+The second and third harmonic that held loop_clean below 76 dB were traced from the loop records of the
+clean-clone run at c6610fa (the table above) and from the extracted int1_array (``signoff extract
+signoff/int1_array.toml int1_array``), with scratch scripts that were not committed.
+
+The DAC part. Each unit's coupling from its bottom plates into its own side's top plate and virtual ground, less
+that into the other side's, was read from the extracted netlist. It spread over 0.93 fF (standard deviation
+0.26 fF) against a 74.6 fF unit, five units a side being 0.4 to 1.9 fF above the rest. The feedback error that
+follows from those capacitances and the recorded thermometer codes, fitted to the in-band error of the
+cancelled output with one scale factor and a delay of two cycles, left 15.5 of 80.0 uV rms at fast_hot (factor
+-0.94), 15.7 of 39.9 uV at typ (-0.47) and 54.3 of 54.4 uV at slow_cold (-0.05). Moving the ground bus between
+the top-plate buses and the bottom-plate stack brought the spread to 0.28 fF (standard deviation 0.09 fF). A
+loop run at typ on that layout gave 73.87 dB (0.3076 mV, 2.1323 mW, v2_cm_mv -0.953, flash_error_mv 0.353), and
+the DAC error computed from its netlist fell to -91 dBc at the second harmonic, but the second harmonic of the
+output stayed at -72.9 dBc, at the same phase as before.
+
+The virtual grounds. The same loop at slow_cold on the array's schematic (``--schematic``) gave 76.46 dB with the
+second harmonic at -93.7 dBc and the third at -76.9 dBc, against 70.22 dB and -74.3 and -73.2 dBc extracted
+(residue_error_mv 0.5838, v2_cm_mv -8.302, flash_error_mv 12.057). The extracted array had 149 fF between VGP and
+the minus top plates against 10.5 fF between VGN and the plus top plates, and 374 fF from VGN to ground against
+121 fF from VGP, because each column's tracks ran topp, VGP, topn, VGN, VSS. With the tracks mirrored about the
+top plates (VSS, VGP, topp, topn, VGN, VSS) these pairs read 23 against 24 fF and 375 against 409 fF, and the
+DAC coupling spread 0.27 fF. int1_array still passes DRC and LVS, and its sampling ratio reads 0.4962, 0.4969 and
+0.4966 at typ, slow_cold and fast_hot (0.4974 to 0.4979 before). On the layout with only the bus moved, which
+reads within 0.0002 of these ratios, int1_trim without mismatch chose word -2 at typ (-0.196 %) and slow_cold
+(-0.062 %) and word -3 at fast_hot (+0.059 %).
+
+The second integrator's input. The third harmonic that remains on the schematic at slow_cold points at a
+sampling error that is largest near mid-rail. A scratch deck of INT2 with the flash and the residue stage at
+slow_cold, V1 held at DC for five cycles, read each unit's bottom plate against V1 just before the fall of PH1D:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Input gates
+     - V1 0.6 V both sides
+     - V1 0.27 V differential
+   * - 0.5 um NMOS, 1 um PMOS
+     - -2,330 to -3,150 uV
+     - -9 to +23 uV
+   * - 2 um NMOS, 4 um PMOS
+     - +2 to +38 uV
+     - not run
+   * - 4 um NMOS, 8 um PMOS
+     - +5 to +7 uV
+     - -4 to +3 uV
+
+INT2's input gates are now 2/4 um. ota2_loop at slow_cold gives 75.6, 94.2 and 85.3 degrees (pm, hold, cm) on
+the new gates.
+
 Crossed corners
 ---------------
 
