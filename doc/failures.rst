@@ -200,8 +200,11 @@ Virtual grounds with unequal parasitics in the array
   70.2 dB and -74.3 dBc extracted. Each column's tracks ran topp, VGP, topn, VGN, VSS, so VGP lay beside the
   minus top plates (149 fF against 10.5 fF for VGN beside topp) and VGN beside ground (374 fF against 121 fF).
   The plus and minus feedback factors then differed, so a common-mode movement at the virtual grounds can reach
-  the differential signal. That path was inferred from the capacitances and was not isolated in a run. The tracks
-  now run ground, VGP, topp, topn, VGN, ground, which leaves 23 fF against 24 fF and 375 fF against 409 fF.
+  the differential signal. That path was inferred from the capacitances and was not isolated in a run. With the
+  tracks run ground, VGP, topp, topn, VGN, ground (23 fF against 24 fF, 375 fF against 409 fF) the loop met 76 dB
+  at every corner, but input_track at ss and 85 C found the minus input's units lagging 1.35 ns against 0.093 ns,
+  on that layout alone. The cause was not found in the time left, so the mirrored tracks were reverted and
+  loop_clean is open again.
 
 Second integrator's input short of V1 near mid-rail at slow_cold
   With the array's schematic the loop at slow_cold still carried a third harmonic at -76.9 dBc. A deck of INT2

@@ -243,8 +243,9 @@ extracted int1_array, the three corners run at once beside up to five other sing
 Before the bootstrap's bottom switch was narrowed, a run at typ with word 0 gave 0.294 mV, 76.7 dB, 2.132 mW,
 -0.87 mV and 0.43 mV in 57 minutes. At every corner the in-band error of the cancelled output is the second and
 third harmonic: -75.4 and -77.1 dBc at typ, -74.3 and -73.2 dBc at slow_cold, -68.0 and -74.1 dBc at fast_hot.
-The earlier run at word 0 had them at -82.2 and -82.5 dBc at typ, so the trim word or the narrower bottom switch
-brings them, and no run has yet told which. At slow_cold V2's common mode at the held gates is 8.5 mV low, and
+The earlier run at word 0 had them at -82.2 and -82.5 dBc at typ. Neither the trim word nor the bottom switch
+brought them: the section on harmonics below traces them to the drawn array, whose two errors partly cancelled
+in the word-0 run. At slow_cold V2's common mode at the held gates is 8.5 mV low, and
 the flash error follows it.
 
 Harmonics of the cancelled output
@@ -263,7 +264,8 @@ cancelled output with one scale factor and a delay of two cycles, left 15.5 of 8
 the top-plate buses and the bottom-plate stack brought the spread to 0.28 fF (standard deviation 0.09 fF). A
 loop run at typ on that layout gave 73.87 dB (0.3076 mV, 2.1323 mW, v2_cm_mv -0.953, flash_error_mv 0.353), and
 the DAC error computed from its netlist fell to -91 dBc at the second harmonic, but the second harmonic of the
-output stayed at -72.9 dBc, at the same phase as before.
+output stayed at -72.9 dBc, at the same phase as before. In the earlier word-0 run at typ that second harmonic
+(-72.0 dBc) and the DAC's (-69.8 dBc) lay 185 degrees apart, which is why that run showed only -82 dBc.
 
 The virtual grounds. The same loop at slow_cold on the array's schematic (``--schematic``) gave 76.46 dB with the
 second harmonic at -93.7 dBc and the third at -76.9 dBc, against 70.22 dB and -74.3 and -73.2 dBc extracted
@@ -298,6 +300,65 @@ slow_cold, V1 held at DC for five cycles, read each unit's bottom plate against 
 
 INT2's input gates are now 2/4 um. ota2_loop at slow_cold gives 75.6, 94.2 and 85.3 degrees (pm, hold, cm) on
 the new gates.
+
+The loop bench on the circuit of commit dcaaf89 (mirrored tracks, 2/4 um input gates in INT2, trim word -2,
+extracted int1_array), the three corners run at once beside up to two other single-thread runs. That layout was
+reverted afterwards (below), so these figures are not those of main:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - typ
+     - slow_cold
+     - fast_hot
+     - Row
+   * - residue_error_mv
+     - 0.295
+     - 0.589
+     - 0.368
+     - at most 1
+   * - cancelled_sndr_db
+     - 86.14
+     - 81.86
+     - 87.75
+     - at least 60 (loop), 76 (loop_clean)
+   * - second and third harmonic (dBc)
+     - -89.4, -96.7
+     - -84.4, -90.9
+     - -96.0, -92.8
+     -
+   * - power_mw
+     - 2.136
+     - 1.260
+     - 3.409
+     - at most 3.6 at typ
+   * - v2_cm_mv
+     - -1.01
+     - -8.38
+     - -0.52
+     - within 3
+   * - flash_error_mv
+     - 0.61
+     - 12.88
+     - 0.55
+     - at most 10
+   * - minutes (wall)
+     - 55
+     - 59
+     - 53
+     - time-out 120
+
+loop_clean is met at every corner there. v2_common_mode and flash_error still miss at slow_cold, where OTA2's
+common-mode feedback leaves V2 8.4 mV low (doc/failures.rst).
+
+The clean-clone CI run of that commit (e7f5847) failed on the row input_lag_hot: at ss and 85 C the minus input's
+units lagged 1.35 ns (lagn_mid) against 0.093 ns before, with boost_mid 1.5645 against 1.5757 V, while the plus
+side read 0.068 to 0.078 ns. ``signoff sim signoff/titrel.toml input_track --corner slow_cold --at temp=85`` gave
+1.352 ns on that layout with INT2's old or new input gates, and 0.0933 ns on the layout with only the bus moved.
+The extracted couplings of INP, INN, BOOTP and BOOTN are the same on both layouts to 0.01 fF; the largest
+differences are between the top plates (17.5 against 123.5 fF, now side by side) and the virtual grounds' own
+loads. The mirrored tracks were reverted, and main carries the layout with only the bus moved.
 
 Crossed corners
 ---------------
