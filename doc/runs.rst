@@ -358,7 +358,13 @@ side read 0.068 to 0.078 ns. ``signoff sim signoff/titrel.toml input_track --cor
 1.352 ns on that layout with INT2's old or new input gates, and 0.0933 ns on the layout with only the bus moved.
 The extracted couplings of INP, INN, BOOTP and BOOTN are the same on both layouts to 0.01 fF; the largest
 differences are between the top plates (17.5 against 123.5 fF, now side by side) and the virtual grounds' own
-loads. The mirrored tracks were reverted, and main carries the layout with only the bus moved.
+loads. The same bench with more nodes saved showed the minus bottom plates 0.2 mV above INN and the lag growing
+through the ramp (0.86, 1.47 and 2.47 ns at 0.6, 1.2 and 1.8 us), while on the other layout it stayed at 0.09 to
+0.10 ns. OTA1 also sat in another state: its outputs at 0.068 V against 0.172 V, its virtual grounds at 0.221 V
+against 0.197 V, and the supply drawing 571 uA against 790 uA. The bench holds phase 1 for 2 us, so OTA1's
+switched-capacitor common-mode feedback is never refreshed, and its operating point converged only through
+ngspice's transient fallback. How that state reaches the minus input was not found. The mirrored tracks were
+reverted, and main carries the layout with only the bus moved.
 
 Crossed corners
 ---------------
