@@ -195,14 +195,15 @@ for {set j 0} {$j < $trim_columns + 2} {incr j} {
     }
 }
 
-# tracks beside each column, top plates nearest, a ground track between them and the bottom plates
-set track_order {topp VGP topn VGN VSS OUTP OUTN}
+# tracks beside each column, mirrored about the two top-plate tracks, with a ground track on either side
+# The plus and minus virtual grounds then see the same neighbours, so their parasitics stay matched.
+set track_order {shield VGP topp topn VGN VSS OUTP OUTN}
 array set column_nets {}
 array set column_x {}
 foreach cap $caps {
     lassign $cap column cx cy side top bottom
     set column_x($column) [list $cx [expr {$side / 2.0 + 0.6}]]
-    foreach net [list $top $bottom VSS] {
+    foreach net [list $top $bottom VSS shield] {
         if {![info exists column_nets($column)] || [lsearch -exact $column_nets($column) $net] < 0} {
             lappend column_nets($column) $net
         }
@@ -344,7 +345,7 @@ foreach side {-1 1} {
 foreach name [array names track_x] {
     lassign [split $name ,] column net
     set side [net_side $net]
-    if {$net eq "VSS"} {
+    if {$net in {VSS shield}} {
         request bus-1 VSS $track_x($name)
         request bus1 VSS $track_x($name)
     } elseif {[regexp {^(bp|bn|gp|gn)} $net]} {
@@ -519,11 +520,11 @@ foreach cap $caps {
 foreach name [array names track_x] {
     lassign [split $name ,] column net
     set x $track_x($name)
-    set ys $strap_points($name)
-    if {$net eq "VSS"} {
+    if {$net in {VSS shield}} {
         lassign $bus_y(bus-1,VSS) low
         lassign $bus_y(bus1,VSS) high
     } else {
+        set ys $strap_points($name)
         set side [net_side $net]
         set region [expr {[regexp {^(bp|bn|gp|gn)} $net] ? "stack$side" : "bus$side"}]
         lassign $bus_y($region,$net) end
@@ -534,7 +535,7 @@ foreach name [array names track_x] {
         }
         via via3 $x $end
     }
-    if {$net eq "VSS"} { via via3 $x $low; via via3 $x $high }
+    if {$net in {VSS shield}} { via via3 $x $low; via via3 $x $high }
     rect m3 [expr {$x - 0.1}] [expr {$low - 0.2}] [expr {$x + 0.1}] [expr {$high + 0.2}]
 }
 
