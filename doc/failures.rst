@@ -203,8 +203,10 @@ Virtual grounds with unequal parasitics in the array
   the differential signal. That path was inferred from the capacitances and was not isolated in a run. With the
   tracks run ground, VGP, topp, topn, VGN, ground (23 fF against 24 fF, 375 fF against 409 fF) the loop met 76 dB
   at every corner, but input_track at ss and 85 C found the minus input's units lagging 1.35 ns against 0.093 ns,
-  on that layout alone. The cause was not found in the time left, so the mirrored tracks were reverted and
-  loop_clean is open again.
+  on that layout alone. The cause was not found. Reverting to the layout with only the bus moved, together with
+  INT2's wider input gates, stopped the typ loop in CI with "timestep too small" ("trouble with node vdd") at
+  14.3 us, a combination that had not been run through the loop before. The mirrored tracks are back, and
+  input_lag_hot is open.
 
 Second integrator's input short of V1 near mid-rail at slow_cold
   With the array's schematic the loop at slow_cold still carried a third harmonic at -76.9 dBc. A deck of INT2
