@@ -42,53 +42,53 @@ extracted wherever it appears. Clocks, references and the back end come from the
 
 ## Results
 
-Every figure below comes from the `signoff run` inside `.ci/run` on a clean clone of commit c6610fa on
-2026-12-20, in ngspice 45 with the kit's models. The first integrator's array is the extracted layout wherever it
+Every figure below comes from the `signoff run` inside `.ci/run` on a clean clone of commit e7f5847, whose circuit
+main carries, on 2026-12-21, in ngspice 45 with the kit's models. The first integrator's array is the extracted layout wherever it
 appears (int1_trim, ota1_loop, input_track, loop); every other block is the schematic. `doc/runs.rst` lists the
 block runs behind the design changes, the crossed corners and the loop bench's settings.
 
 | Row | Figure | typ | slow_cold | fast_hot | Limit |
 | --- | --- | --- | --- | --- | --- |
-| residue_typical, residue | residue check over 128 cycles of the loop (mV rms) | 0.300 | 0.582 | 0.365 | 1.0 |
-| loop_typical, loop | cancelled SNDR, 128 cycles, no device noise (dB) | 72.9 | 70.2 | 66.9 | 60 |
-| loop_clean | the same against the project's margin (dB) | 72.9 | 70.2 | 66.9 | 76 |
-| power | supply and references as delivered (mW) | 2.132 |  |  | 3.6 at typ |
-| v2_common_mode | V2's common mode at the held gates as PL rises (mV) | -1.12 | -8.46 | -0.42 | within 3 |
-| flash_error | V2 against its flash level beyond half a step (mV) | 0.32 | 13.00 | 0.45 | 10 |
-| int1_gain_untrimmed | first-integrator gain error at word 0, 3 samples (%) | -0.99 to -0.87 | -0.92 to -0.84 | -1.26 to -1.18 | reported |
-| int1_gain_trimmed | after trim (word -2 in every sample), 3 samples (%) | +0.01 to +0.14 | +0.08 to +0.16 | -0.25 to -0.18 | within 0.3 |
-| ota1_pm, ota1_hold_pm, ota1_cm_pm | OTA1 margins (deg) | 86 / 78 / 67 | 88 / 85 / 70 | 85 / 75 / 72 | 60 / 45 / 45 |
+| residue_typical, residue | residue check over 128 cycles of the loop (mV rms) | 0.295 | 0.589 | 0.368 | 1.0 |
+| loop_typical, loop | cancelled SNDR, 128 cycles, no device noise (dB) | 86.1 | 81.9 | 87.8 | 60 |
+| loop_clean | the same against the project's margin (dB) | 86.1 | 81.9 | 87.8 | 76 |
+| power | supply and references as delivered (mW) | 2.136 |  |  | 3.6 at typ |
+| v2_common_mode | V2's common mode at the held gates as PL rises (mV) | -1.01 | -8.38 | -0.52 | within 3 |
+| flash_error | V2 against its flash level beyond half a step (mV) | 0.61 | 12.88 | 0.55 | 10 |
+| int1_gain_untrimmed | first-integrator gain error at word 0, 3 samples (%) | -1.23 to -1.22 | -1.11 to -1.07 | -1.54 to -1.45 | reported |
+| int1_gain_trimmed | after trim, 3 samples (%) | -0.23 to -0.21 | -0.14 to -0.08 | -0.02 to 0.06 | within 0.3 |
+| ota1_pm, ota1_hold_pm, ota1_cm_pm | OTA1 margins (deg) | 86 / 75 / 67 | 87 / 77 / 70 | 85 / 73 / 72 | 60 / 45 / 45 |
 | ota2_pm, ota2_hold_pm, ota2_cm_pm | OTA2 margins in INT2 (deg) | 75 / 91 / 86 | 76 / 94 / 85 | 74 / 89 / 87 | 60 / 45 / 45 |
 | mdac_pm, mdac_az_pm, mdac_cm_pm | OTA2 margins in the MDAC (deg) | 87 / 77 / 82 | 86 / 75 / 81 | 88 / 77 / 83 | 60 / 45 / 45 |
 | residue_redundancy | residue check over the redundancy (mV rms) | 0.227 | 0.441 | 0.474 | 1.0 |
 | comparator_offset | offset sigma of comparator 30, 20 samples (mV) | 5.40 | 5.23 | 5.65 | 8 |
 | comparator_threshold | mean - 3 sigma / mean + 3 sigma (mV) | -24.2 to 8.1 | -23.7 to 7.7 | -25.0 to 8.8 | 30 |
 | comparator1_offset | the same for comparator 1 (mV) | 5.07 | 4.99 | 5.12 | 8 |
-| comparator1_threshold | mean - 3 sigma / mean + 3 sigma, comparator 1 (mV) | -22.1 to 8.3 | -21.7 to 8.2 | -22.4 to 8.3 | 30 |
+| comparator1_threshold | (mV) | -22.1 to 8.3 | -21.7 to 8.2 | -22.4 to 8.3 | 30 |
 | bias_startup | start after a 0 us ramp (us) | 0.028 | 0.048 | 0.017 | 5 |
 | bias_startup | start after a 0.1 us ramp (us) | 0.042 | 0.068 | 0.000 | 5 |
 | bias_startup | start after a 10 us ramp (us) | 0.000 | 0.000 | 0.000 | 5 |
-| input_lag_spread | spread of the input tracking lag (ns) | 0.0065 | 0.0113 | 0.0061 | 0.25 |
-| input_lag_hot | largest tracking lag of either side at 85 C (ns) | 0.078 | 0.093 | 0.059 | 0.25 |
-| v2_common_mode_mismatch | V2's common mode with mismatch, sample 1, typ (mV) | 3.10 |  |  | within 3 |
-| v2_common_mode_mismatch | V2's common mode with mismatch, sample 2, typ (mV) | -5.32 |  |  | within 3 |
-| v2_common_mode_mismatch | V2's common mode with mismatch, sample 3, typ (mV) | 0.64 |  |  | within 3 |
-| sampling_ratio | sampling over integrating capacitance at word 0, extracted (int1_array configuration) | 0.4977 | 0.4979 | 0.4974 | 0.495 to 0.505 |
+| input_lag_spread | spread of the input tracking lag (ns) | 0.0065 | 0.0114 | 0.0061 | 0.25 |
+| input_lag_hot | largest tracking lag of either side at 85 C (ns) | 0.078 | 1.352 | 0.059 | 0.25 |
+| v2_common_mode_mismatch | V2's common mode with mismatch, sample 1, typ (mV) | 3.12 |  |  | within 3 |
+| v2_common_mode_mismatch | V2's common mode with mismatch, sample 2, typ (mV) | -5.81 |  |  | within 3 |
+| v2_common_mode_mismatch | V2's common mode with mismatch, sample 3, typ (mV) | 0.63 |  |  | within 3 |
+| sampling_ratio | sampling over integrating capacitance at word 0, extracted (int1_array configuration) | 0.4962 | 0.4969 | 0.4966 | 0.495 to 0.505 |
 
 The rows still missed are listed in `signoff/pending`, which CI prints: V2's common mode at slow_cold and the flash
-error that follows it, the loop's cancelled SNDR against the project's 76 dB (second and third harmonics at every
-corner), V2's common mode with mismatch, and the findings of the second design review left open (the bootstrap's
-oxide stress among them). So are the parts of the specification not built yet (the model, the rotation logic and
+error that follows it, the minus input's tracking lag at ss and 85 C since the array's tracks were mirrored, V2's
+common mode with mismatch, and the findings of the second design review left open (the bootstrap's oxide stress
+among them). So are the parts of the specification not built yet (the model, the rotation logic and
 its benches, the datasheet, two planted faults). The int1_array configuration passes DRC, LVS and its row, and its
 planted fault (a trim unit left unconnected) fails LVS as it should.
 
-The loop bench runs at trim word -2, the word that int1_trim chooses at every corner and sample. Its power_mw is
-the average power that VDD and each reference deliver over the measured cycles, integrated over the record's own
-time points. A source whose average current flows into it counts zero, so a reference that sinks current earns no
+The loop bench runs at trim word -2, which int1_trim chooses at typ and slow_cold (it chooses -3 at fast_hot).
+Its power_mw is the average power that VDD and each reference deliver over the measured cycles, integrated over
+the record's own time points. A source whose average current flows into it counts zero, so a reference that sinks current earns no
 credit.
 
 The loop bench takes about an hour a corner, against the 20 minutes that the plan aims at, and its time-out is 120
-minutes. The whole `.ci/run` took 69 minutes of wall time and 411 CPU minutes on 8 cores, against the 150 CPU
+minutes. The whole `.ci/run` took 66 minutes of wall time and 401 CPU minutes on 8 cores, against the 150 CPU
 minutes that CI should use, so a slower machine or one with fewer cores may not finish it in CI's time.
 
 ## Tools
