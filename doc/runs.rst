@@ -435,13 +435,14 @@ Clean-clone run
 ``command time -v bash .ci/run`` in a fresh clone, with an empty HOME and ``CI=true``, on the machine above.
 
 Commit e7f5847 (the mirrored tracks), on 2026-12-21: 65 minutes 57 seconds of wall time and 24,056 s (401 CPU
-minutes) of user time, with up to two scratch input_track runs beside it. It failed: titrel gave SIGNOFF FAIL on
+minutes) of user time, with one scratch loop run (a tighter-tolerance run, stopped later) beside it. It failed: titrel gave SIGNOFF FAIL on
 the row input_lag_hot (1.352 ns at ss and 85 C, above), every other failing row being in ``signoff/pending``.
 The loop took 59, 64 and 57 minutes (typ, slow_cold, fast_hot), and the benches' wall times summed to 182 minutes
 for the loop, 120 for int1_trim's nine samples, 95 for comparator_offset's 60 runs and 49 for the rest.
 
 Commit 744d895 (the mirrored tracks reverted), on 2026-12-21: 61 minutes 18 seconds of wall time and 23,678 s
-(395 CPU minutes) of user time. It failed: the loop at typ stopped with "timestep too small" ("trouble with node
+(395 CPU minutes) of user time, with single input_track runs beside it for its first 15 minutes. It failed: the
+loop at typ stopped with "timestep too small" ("trouble with node
 vdd") at 14.3 us, so residue_typical, residue, loop_typical, loop and power gave no value there. fast_hot gave
 81.36 dB. main then took back the circuit of e7f5847, with input_lag_hot listed in ``signoff/pending``; CI was
 not run again on it, so its expected verdict (OPEN) rests on the e7f5847 run and on the runs being deterministic
@@ -450,7 +451,8 @@ on this machine.
 The loop bench takes about an hour a corner against the plan's 20 minutes, and the whole run about 400 CPU minutes
 against the 150 that CI may use. Neither is met. A loop corner costs about 29,000 time points at about 0.12 s
 each for some 2,000 MOS devices, and the tolerance settings that would cut the points stop at a comparator
-decision (doc/failures.rst).
+decision (doc/failures.rst). A loop corner runs at about half its 120-minute time-out (59 to 64 minutes here),
+so on a machine twice as slow it would time out.
 
 Accuracy of the loop bench's settings
 -------------------------------------
