@@ -4,6 +4,9 @@ import sys
 
 import numpy as np
 
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+from model.spectrum import RecordError, sndr  # noqa: E402
+
 PERIOD = 125e-9
 P1_FALL = 55e-9
 DECISION = 58e-9
@@ -17,10 +20,6 @@ BACK_END_RANGE = 1.0
 HALF_STEP = 1 / (2 * ELEMENTS)
 GATED_COMPARATORS = (1, 30)
 SOURCES = ("vdd", "vrefp", "vrefn", "vcm", "vcmi")
-
-
-class RecordError(Exception):
-    pass
 
 
 def read_record(path):
@@ -116,28 +115,6 @@ def cancel(level, residue):
     estimate = quantize(residue) / 8
     shaped = estimate[2:] - 2 * estimate[1:-1] + estimate[:-2]
     return level[2:] + shaped
-
-
-def sndr(record, length, sample_rate=SAMPLE_RATE, signal=SIGNAL, band=BAND):
-    record = np.asarray(record, dtype=float)
-    if record.ndim != 1 or record.size != length:
-        raise RecordError(f"record of {record.size} samples, {length} expected")
-    if not np.all(np.isfinite(record)):
-        raise RecordError("record holds a value that is not finite")
-    signal_bin = signal * length / sample_rate
-    if abs(signal_bin - round(signal_bin)) > 1e-9:
-        raise RecordError("the record does not hold whole periods of the signal")
-    signal_bin = int(round(signal_bin))
-    last_bin = int(np.floor(band * length / sample_rate))
-    power = np.abs(np.fft.rfft(record)) ** 2
-    in_band = power[1:last_bin + 1]
-    signal_power = power[signal_bin]
-    error_power = in_band.sum() - signal_power
-    if signal_power <= 0:
-        raise RecordError("no signal in the record")
-    if error_power <= 0:
-        return float("inf")
-    return float(10 * np.log10(signal_power / error_power))
 
 
 def power_mw(record, first, count):
