@@ -10,7 +10,10 @@ class RecordError(ValueError):
 
 
 def checked(record, length):
-    record = np.asarray(record, dtype=float)
+    try:
+        record = np.asarray(record, dtype=float)
+    except (TypeError, ValueError) as error:
+        raise RecordError(f"record holds a value that is not a number: {error}") from error
     if record.ndim != 1 or record.size != length:
         raise RecordError(f"record of {record.size} samples, {length} expected")
     if not np.all(np.isfinite(record)):
