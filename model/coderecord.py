@@ -53,14 +53,15 @@ class LoopFit:
 
 
 def checked(x, code, residue_code, back_end_bits):
-    x = np.asarray(x, dtype=float)
-    code = np.asarray(code)
-    residue_code = np.asarray(residue_code)
+    try:
+        x, code, residue_code = (np.asarray(values, dtype=float) for values in (x, code, residue_code))
+    except (TypeError, ValueError) as error:
+        raise CodeRecordError(f"the record holds a value that is not a number: {error}") from error
     if x.ndim != 1 or code.shape != x.shape or residue_code.shape != x.shape:
         raise CodeRecordError(f"x, code and residue_code differ in shape: {x.shape}, {code.shape}, "
                               f"{residue_code.shape}")
-    if x.size < SHORTEST:
-        raise CodeRecordError(f"a record of {x.size} cycles is too short to fit, {SHORTEST} at least")
+    if x.size == 0:
+        raise CodeRecordError("the record is empty")
     if not np.all(np.isfinite(x)):
         raise CodeRecordError("x holds a value that is not finite")
     for name, values, low, high in (("code", code, 0, loop.ELEMENTS),
@@ -73,6 +74,8 @@ def checked(x, code, residue_code, back_end_bits):
 
 
 def back_end_range(bits):
+    if not 1 <= bits <= 24:
+        raise CodeRecordError(f"a back end of {bits} bits")
     return -(2 ** (bits - 1)), 2 ** (bits - 1) - 1
 
 
@@ -117,6 +120,8 @@ def linear_estimate(x, level, residue, rows):
 
 def fit_code_record(x, code, residue_code, back_end_bits=12, back_end_span=1.0):
     x, code, residue_code = checked(x, code, residue_code, back_end_bits)
+    if x.size < SHORTEST:
+        raise CodeRecordError(f"a record of {x.size} cycles is too short to fit, {SHORTEST} at least")
     level = loop.level(code)
     residue = residue_code * loop.back_end_step(back_end_bits, back_end_span)
 
@@ -189,7 +194,6 @@ def read_code_record(path):
         raise CodeRecordError(f"{path}: unreadable header value: {error}") from error
     if cycles < 1 or not 1 <= bits <= 24 or not (np.isfinite(span) and span > 0):
         raise CodeRecordError(f"{path}: header declares {cycles} cycles, {bits} bits and a span of {span:g}")
-
     low, high = back_end_range(bits)
     x, code, residue_code = [], [], []
     for number, line in enumerate(lines[number:], start=number + 1):
