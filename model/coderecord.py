@@ -100,8 +100,8 @@ def equation_jacobian(parameters, x, level, residue):
 
 
 def linear_estimate(x, level, residue, rows):
-    # V2 = level + s r, with V1 eliminated:
-    # V2[n+2] = (p1 + p2) V2[n+1] - p1 p2 V2[n] - b D[n+1] + (p1 - a) b D[n] + a b x[n] + c
+    # V2 = L + s r, with V1 eliminated and the DAC at its nominal level L:
+    # V2[n+2] = (p1 + p2) V2[n+1] - p1 p2 V2[n] - b L[n+1] + (p1 - a) b L[n] + a b x[n] + c
     regressors = np.column_stack([residue[2:], level[1:-1], residue[1:-1], level[:-2], residue[:-2], x[:-2],
                                   np.ones(x.size - 2)])[rows]
     if np.linalg.matrix_rank(regressors) < regressors.shape[1]:
@@ -114,6 +114,8 @@ def linear_estimate(x, level, residue, rows):
     pole_product = -solution[4] / scale
     b = pole_sum - solution[1]
     ab = solution[5]
+    if not np.isfinite(b) or b <= 0 or ab <= 0:
+        raise CodeRecordError(f"the fit finds b = {b:.4g} and a b = {ab:.4g}, not a working loop")
     keep1 = (solution[3] + pole_product + ab) / b
     return np.array([ab / b, b, keep1, pole_sum - keep1, scale, solution[6]])
 
@@ -135,9 +137,11 @@ def fit_code_record(x, code, residue_code, back_end_bits=12, back_end_span=1.0):
     for _ in range(GAUSS_NEWTON_STEPS):
         error = equation_error(parameters, x, level, residue)[rows]
         jacobian = equation_jacobian(parameters, x, level, residue)[rows]
+        if not (np.all(np.isfinite(error)) and np.all(np.isfinite(jacobian))):
+            raise CodeRecordError("the fit did not converge")
         step, *_ = np.linalg.lstsq(jacobian, -error, rcond=None)
         parameters = parameters + step
-    if not np.all(np.isfinite(parameters)):
+    if not np.all(np.isfinite(parameters)) or parameters[0] * parameters[1] <= 0 or parameters[4] <= 0:
         raise CodeRecordError("the fit did not converge")
 
     a, b, keep1, keep2, scale, constant = parameters

@@ -252,3 +252,21 @@ def test_command_fails_on_bad_arguments(arguments, capsys):
         coderecord.main(arguments)
     assert stop.value.code == 1
     assert capsys.readouterr().err.count("\n") == 1
+
+
+@pytest.mark.parametrize("change", [
+    lambda x, code, residue: (x, code, -residue),
+    lambda x, code, residue: (x, code, np.roll(residue, 1)),
+    lambda x, code, residue: (x, np.random.default_rng(4).integers(0, 31, code.size), residue),
+])
+def test_fit_refuses_a_swapped_or_shifted_residue(change):
+    with pytest.raises(coderecord.CodeRecordError):
+        coderecord.fit_code_record(*change(*record(loop.LoopParameters(), 4096)))
+
+
+def test_an_input_a_cycle_late_shows_in_the_residual():
+    x, code, residue_code = record(loop.LoopParameters(), 4096)
+    aligned = coderecord.fit_code_record(x, code, residue_code)
+    late = coderecord.fit_code_record(np.roll(x, 1), code, residue_code)
+    assert aligned.residual < 30e-6
+    assert late.residual > 100 * aligned.residual
