@@ -76,20 +76,19 @@ def test_without_rotation_the_first_elements_are_used():
     assert use[0] == CYCLES and use[-1] == 0
 
 
-def dac_error(units, rotation):
-    x = loop.sine(CYCLES)
-    result = loop.simulate(loop.LoopParameters(units=units, rotation=rotation), x)
-    error = loop.cancelled(result["code"], result["residue_code"]) - units.mean() * x[:-2]
-    return spectrum.in_band_power(error, CYCLES - 2)
+def cancelled_sndr(units, rotation):
+    # two cycles more than the output's whole periods, to prime the cancellation
+    result = loop.simulate(loop.LoopParameters(units=units, rotation=rotation), loop.sine(CYCLES + 2))
+    return spectrum.sndr(loop.cancelled(result["code"], result["residue_code"]), CYCLES)
 
 
 def test_rotation_lowers_the_in_band_dac_error():
-    # five draws of 0.3% unit mismatch, because a single draw without rotation can land its harmonics out of band
+    # five draws of 0.3% unit mismatch; the SNDR leaves out the gain error that the units' mean brings
     draws = 1 + 0.003 * np.random.default_rng(11).standard_normal((5, 30))
-    rotated = np.mean([dac_error(units, True) for units in draws])
-    fixed = np.mean([dac_error(units, False) for units in draws])
-    assert 10 * np.log10(fixed / rotated) > 3
-    assert dac_error(np.ones(30), True) < rotated / 100
+    for units in draws:
+        rotated = cancelled_sndr(units, True)
+        assert rotated > cancelled_sndr(units, False) + 10
+        assert 80 < rotated < cancelled_sndr(np.ones(30), True) - 10
 
 
 @pytest.mark.parametrize("limit", [0.1, 0.05])
