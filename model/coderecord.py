@@ -233,7 +233,8 @@ def from_loop_record(path, reset_cycles=4, settle_cycles=16, cycles=128):
     try:
         figures = loop_post.cycles(loop_post.read_record(path), first, cycles)
     except loop_post.RecordError as error:
-        raise CodeRecordError(f"{path}: {error}") from error
+        message = str(error)
+        raise CodeRecordError(message if str(path) in message else f"{path}: {message}") from error
 
     # cycles() reads two cycles ahead of the first to prime the cancellation, which the fit does not need
     instants = (first + np.arange(cycles)) * loop_post.PERIOD + loop_post.P1_FALL
