@@ -31,7 +31,7 @@ loop: venv
 CROSSINGS := fast_hot_low,fast_cold_wcs,slow_hot_bcs
 
 crossings: venv gds
-	signoff sim crossings/titrel_crossings.toml input_track bias_start ota1_loop ota2_loop mdac_loop mdac_range \
+	signoff sim crossings/titrel_crossings.toml input_sample bias_start ota1_loop ota2_loop mdac_loop mdac_range \
 		--corner $(CROSSINGS) --out build/signoff/crossings/blocks
 	signoff sim crossings/titrel_crossings.toml comparator_offset int1_trim --corner $(CROSSINGS) --samples 2 \
 		--out build/signoff/crossings/samples
