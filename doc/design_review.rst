@@ -185,7 +185,7 @@ specification, the plan, every leaf and level, the benches and the run records. 
      - serious
      - Each side's input switches are NMOS whose gates a bootstrap circuit drives to the input plus about 0.87
        VDD.
-     - ``input_track`` (row ``input_lag_spread``); ``loop`` (row ``loop_clean``, at least 76 dB)
+     - ``input_sample`` (rows ``input_sampling_distortion`` and ``input_sampling_lag``, in place of the held-phase ``input_track``); ``loop`` (row ``loop_clean``, at least 76 dB)
    * - D4
      - The MDAC's feedback capacitor gave a gain of exactly 8 only at typ, and ``mdac_range`` read 0.71 mV at
        fast_hot.
@@ -233,9 +233,12 @@ plus 10 %), since the kit's model files give none.
      - Pulling the top switch's gate to the bottom plate, which is the input during phase 1, kept every
        gate-source, gate-drain and drain-source voltage within VDD outside the clock edges at fast_hot. But at
        the crossed corner slow_hot_bcs ``input_track`` then found the minus input drawing about 20 uA and its
-       units lagging by 1.79 ns, so the change was reverted. Open.
-     - a scratch bootstrap testbench at the three corners (doc/runs.rst); open in ``signoff/pending`` under
-       ``design_review_findings``
+       units lagging by 1.79 ns, so the change was reverted. That bench held phase 1 for 2 us (F3). The turn-on
+       node is now held on the bottom plate by an NMOS gated by the boosted gate and started through the bottom
+       plate, so nothing joins the input to VSS in phase 1. Every terminal pair stays within the supply outside
+       the clock edges and at most 1.58 V at them, at every corner and at slow_hot_bcs.
+     - ``input_sample`` (rows ``bootstrap_stress`` and ``bootstrap_stress_edges``) at 85 C at every corner and at
+       slow_hot_bcs
    * - E2
      - At the fall of PH1D the bottom-plate switch pulled the bottom plate to VSS while the input device was still
        on, so the input pin dipped by 63 mV at fast_hot behind 50 Ohm and the bottom plate undershot to -0.26 V.
@@ -249,9 +252,10 @@ plus 10 %), since the kit's model files give none.
      - ``input_track`` holds PH1 high and raises PH1D once, so it never exercises the bootstrap's turn-off,
        recharge, stress or input kick, and it ramps only between 0.45 and 0.75 V.
      - moderate
-     - A clocked bootstrap bench at full scale with stress and kick figures. It exists only as a scratch run so
-       far and is open.
-     - open in ``signoff/pending`` under ``design_review_findings``
+     - ``input_sample`` clocks the first integrator from reset with a full-scale 500 kHz input and prints the
+       sampling error's harmonics, each side's lag, the bootstrap's largest terminal pairs and the input kick at
+       turn-off.
+     - ``input_sample``
    * - E4
      - V2's common mode under mismatch comes mainly from OTA2's common-mode replica. Its output branch carries
        the 3 uA difference of a 13 uA sink and a 10 uA tail, so their mismatch reaches the bias about 4.3 times
@@ -316,3 +320,65 @@ Changes after the second review
      - ``comparator_offset``
 
 These changes are small repairs inside the reviewed blocks and have had no review of their own.
+
+Review of the second landing
+----------------------------
+
+After the corners work landed (bootstrapped input switches, each comparator holding its own inputs, OTA2's
+common-mode feedback in phase 1, the drawn and extracted int1_array), a reviewer who had no part in it read the
+specification, the plan, every leaf and level, the benches, the run records and the extracted array. It hunted
+faults where the work still to come (the model, the code-record fit, the rotation logic in the loop through
+d_cosim, the bootstrap's oxide stress) meets the landed circuit, by reading and hand calculation, including the
+installed Verilator shim of ngspice.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - titrel wires SB to the flash's TB. Once S is T rotated, code 20 at pointer 5 connects elements 21 to 25 to
+       both references and leaves elements 1 to 5 floating at the sampled input, a feedback error of Vin/6 that
+       is not shaped. Only pointer 0 is right.
+     - serious
+     - The rotation logic drives SB = ~S from the same latch, and titrel wires SB to it. Open until the logic
+       is built.
+     - ``signoff/pending`` under ``rotation_logic``
+   * - F2
+     - ngspice's Verilator shim writes input bit (msb - index), while Verilator stores a [30:1] port with bit 1
+       at bit 0, so T30 is lost and S1 never reaches SPICE. Icarus never goes through the shim.
+     - serious
+     - The module that d_cosim loads has zero-based ports, one input vector and one output vector, and its
+       bridges drive the supply. Open until the logic is built.
+     - ``signoff/pending`` under ``rotation_logic``
+   * - F3
+     - ``input_track`` held phase 1 for 2 us without a reset, 36 times a phase. At ss and 85 C it read OTA1's
+       outputs at 0.068 V on an operating point from the transient fallback, and a lag that grew with the hold.
+       On that state one layout and one bootstrap fix were reverted.
+     - serious
+     - ``input_sample`` replaces the held-phase bench: reset, the clock buffer's phases, the int2 level as load and
+       a full-scale 500 kHz input, read at the fall of PH1. Clocked, the circuit that the held bench failed lags
+       0.066 ns on the minus side at ss and 85 C. The held-phase rows went, and the bootstrap fix of E1 came back
+       in the classic form.
+     - ``input_sample`` at 85 C at every corner (rows ``input_sampling_distortion``,
+       ``input_sampling_side_distortion``, ``input_sampling_lag``, ``bootstrap_stress``,
+       ``bootstrap_stress_edges``) and at the crossing slow_hot_bcs (``make crossings``)
+   * - F4
+     - The residue's gain G enters the reconstructed V2, so a code-record fit that assumes G = 8 returns b
+       biased by about (8 - G)/8 and a by the opposite amount. At fast_hot (G 1.3 % low) the word for a alone
+       came out about three steps off.
+     - moderate
+     - The code-record fit carries the residue's scale as a coefficient of its own (``model/coderecord.py``).
+     - ``tests/test_coderecord.py``: a synthetic record with the residue gain 1.3 % low and 1.3 % high returns
+       the known a, b and leaks within 0.05 %
+   * - F5
+     - CODE registered at the fall of P2 is valid only at about 124 ns, after the bridges and the d_cosim step,
+       so a level read from it at 121 ns is one cycle old.
+     - moderate
+     - The loop bench reads the level as popcount(S) held at the fall of P2, or CODE once it has settled. Open
+       until the logic is built.
+     - ``signoff/pending`` under ``rotation_logic``

@@ -235,3 +235,20 @@ Trim search stopping at the input node
   and sample 1 stopped the same way at word 0 with gear. The bootstrap's 1.2 pF capacitor takes its charge from the
   input at every rise of P1D, through the bench's 100 Ohm source. The device behind the failure has not been found,
   and int1_gain_trimmed is in signoff/pending until it is.
+
+Held-phase input bench measuring a state the circuit never reaches
+  ``input_track`` held phase 1 for 2 us with no reset. At ss and 85 C it read a 1.35 ns lag on the minus side that
+  grew with the hold, while OTA1's unrefreshed common-mode feedback let its outputs drift to 0.07 V. Clocked, the
+  same circuit lags 0.066 ns. The clocked ``input_sample`` replaced it.
+
+Release device's gate against its boosted well
+  With the turn-on node held on the bottom plate, the release device's gate fell with the clock while its well,
+  the top plate, was still boosted, 1.70 V at typ. Its well is now on VDD.
+
+Boosted gate below VSS in long steps
+  On gear at reltol 1e-3 the boosted gate read 3.4 mV below VSS 2 ns after its fall at ss and 85 C, and 0.3 mV at
+  reltol 1e-4. The error is numerical, and ``input_sample`` runs at reltol 3e-4.
+
+Clock line lifted above the supply by the bootstrap's start devices
+  The bottom plate's rise coupled through 2 um start devices into PH1D and lifted it 0.66 mV above the chip's
+  supply node 1.4 ns after its edge. At 1 um it stays below.

@@ -429,6 +429,111 @@ bootstrap whose turn-on pulled to the bottom plate failed there: at slow_hot_bcs
 at every corner), which reads 0.078, 0.093 and 0.059 ns (typ, slow_cold, fast_hot at 85 C) on the committed
 circuit.
 
+Clocked input sampling and the bootstrap (F3, E1, E3)
+-----------------------------------------------------
+
+The runs of this section and the next were made on 2026-12-21 on another machine with 8 cores (``nproc`` 8,
+AMD EPYC), with up to nine single-thread runs sharing it. The int1_array is the extracted layout, every other
+block the schematic.
+
+``input_sample`` replaces the held-phase ``input_track``. It holds RSTN low for four cycles, then clocks the first
+integrator through the clock buffer (sources of 50 Ohm with 0.3 ns edges at the loop's timing), with the bias leaf
+and the int2 level as its load. The input is full scale (0.6 +- 0.25 V a side) at 500 kHz, one period in 16
+cycles, so harmonics 2 to 7 fall on separate bins. The element controls follow the input in thermometer order, so
+V1 stays within about 25 mV. The last 16 cycles of 2.75 us are read at each fall of PH1 on the bottom plates of
+unit 1 against the input pin. The deck runs on gear at reltol 3e-4 with KLU. At 1e-3 the boosted gate overshot
+VSS by 3 mV in long steps, which read as stress. At reltol 1e-4 with a 0.5 ns step cap (slow_cold, 583 s) every
+figure moved by less than a tenth of its margin, the supply ratio apart, whose margin is itself about 1e-4.
+
+Every run below is at 85 C (``signoff sim signoff/titrel.toml input_sample --corner CORNER --at temp=85``, and
+the crossing through ``crossings/titrel_crossings.toml``). CPU time is that of the whole ``signoff sim``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bootstrap
+     - Corner at 85 C
+     - distortion_db / side_distortion_db
+     - Lag plus / minus (ns)
+     - Stress outside the edges (ratio to supply) / anywhere (V)
+     - CPU (s)
+   * - e4b69fc (turn-on pulled to VSS)
+     - typ
+     - 125.3 / 99.1
+     - 0.040 / 0.048
+     - 1.534 / 1.842 (``xmtop``)
+     - 295
+   * - e4b69fc
+     - slow_cold
+     - 124.1 / 101.5
+     - 0.049 / 0.066
+     - 1.587 / 1.813
+     - 299
+   * - e4b69fc
+     - fast_hot
+     - 121.2 / 97.2
+     - 0.035 / 0.039
+     - 1.477 / 1.866
+     - 438
+   * - e4b69fc
+     - slow_hot_bcs
+     - 112.1 / 96.4
+     - 0.041 / 0.072
+     - 1.549 / 1.775
+     - 423
+   * - 2 um start devices
+     - slow_cold
+     - 115.0 / 93.0
+     - 0.057 / 0.076
+     - 1.0006 / 1.51
+     - 448
+   * - committed (23e665b)
+     - typ
+     - 119.4 / 94.1
+     - 0.045 / 0.053
+     - 0.99967 / 1.546
+     - 411
+   * - committed
+     - slow_cold
+     - 115.9 / 93.1
+     - 0.058 / 0.075
+     - 0.99992 / 1.509
+     - 405
+   * - committed
+     - fast_hot
+     - 126.6 / 97.1
+     - 0.037 / 0.041
+     - 0.99962 / 1.581
+     - 426
+   * - committed
+     - slow_hot_bcs
+     - 113.3 / 92.4
+     - 0.049 / 0.081
+     - 0.99983 / 1.501
+     - 419
+
+On main's circuit of e4b69fc, clocked, the minus side lags 0.066 ns at ss and 85 C and 0.072 ns at slow_hot_bcs.
+The 1.35 ns of the held-phase bench does not appear in a clocked state, and neither does a large input current
+(2.23 and 2.09 uA average at slow_hot_bcs, 2.40 and 2.27 uA with the repaired bootstrap).
+
+The repaired bootstrap holds the turn-on node on the bottom plate through a 1 um NMOS gated by the boosted gate,
+and starts it through the clocked pair, now returned to the bottom plate rather than to VSS, so nothing joins the
+input to VSS in phase 1. The input device and the follower sit in an isolated p-well on the bottom plate, the
+gate discharge cascode in one on its source, and the release device's well moved to VDD. The largest pair outside
+the clock edges is then a clock-driven gate against VSS, which equals the chip's supply node, so the ratio stays
+under 1 only by the drop across the bench's 0.5 Ohm supply resistor. The start devices' 2 um version lifted PH1D
+0.66 mV above the chip's supply node 1.4 ns after its edge (1.0006), and at 1 um it stays below. The turn-off is
+unchanged: the gate falls 0.56 to 0.78 ns after PH1D, and the top switch opens as the bottom plate drops. The
+turn-on kick is deeper than before: the bottom plate dips to -0.37 V (-0.25 V before) and the top plate to 0.74 V
+at slow_cold (E2, open).
+
+Wire loads were added to the comparator (latch nodes 2 fF, drains 3 fF, tail 4 fF), the ladder's odd taps that
+feed comparators (3 fF each, for about 20 um of metal2 with comparators k and 31 - k side by side) and the
+boosted gate's run to its 30 switches (20 fF). ``comparator_offset`` at slow_cold with two samples read the same
+offsets with and without them (-5.78 and 3.91 mV), with the decision time moved from 1.22 to 1.28 ns (201 and
+208 s). ``int1_trim`` at typ without mismatch on the repaired bootstrap chose word -2, with -1.206 % untrimmed and
+-0.196 % trimmed (836 s).
+
 Clean-clone run
 ---------------
 
