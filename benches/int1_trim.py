@@ -24,11 +24,12 @@ NEIGHBOUR_LIMIT = 0.002
 OPTIONS = "method=trap reltol=1e-3 rshunt=1e12 klu"
 
 
-def stimulus(cycles):
+def stimulus(cycles, x=None):
     """Input and element count a cycle, chosen on the ideal integrator so V1 stays within 0.2 V."""
     rng = np.random.default_rng(11)
     n = np.arange(cycles)
-    x = 0.3 * np.sin(2 * np.pi * n / 23.0) + 0.05 * np.sin(2 * np.pi * n / 7.0)
+    if x is None:
+        x = 0.3 * np.sin(2 * np.pi * n / 23.0) + 0.05 * np.sin(2 * np.pi * n / 7.0)
     target = rng.uniform(-0.2, 0.2, cycles)
     levels = np.arange(ELEMENTS + 1)
     dac = (2 * levels - ELEMENTS) / (2.0 * ELEMENTS)
@@ -67,7 +68,7 @@ def windowed(active, start, rise, fall, on, off):
     return times, values
 
 
-def deck(header, netlist, vdd, x, count):
+def deck(header, netlist, vdd, x, count, drive=None):
     cycles = len(x)
     start = RESET_CYCLES * PERIOD
     stop = start + cycles * PERIOD
@@ -90,10 +91,13 @@ def deck(header, netlist, vdd, x, count):
         "",
         "* input, changed after the sampling edge of the cycle before the one that samples it",
     ]
-    t, v = stepped(0.6 + xs / 2, 0.0, 62e-9 - PERIOD)
-    lines.append(f"vinp sinp 0 {pwl(t, v)}")
-    t, v = stepped(0.6 - xs / 2, 0.0, 62e-9 - PERIOD)
-    lines.append(f"vinn sinn 0 {pwl(t, v)}")
+    if drive is None:
+        t, v = stepped(0.6 + xs / 2, 0.0, 62e-9 - PERIOD)
+        lines.append(f"vinp sinp 0 {pwl(t, v)}")
+        t, v = stepped(0.6 - xs / 2, 0.0, 62e-9 - PERIOD)
+        lines.append(f"vinn sinn 0 {pwl(t, v)}")
+    else:
+        lines += drive
     lines += ["rinp sinp inp 100", "rinn sinn inn 100", ""]
 
     lines += [
@@ -229,7 +233,8 @@ class Session:
 FAILURES = ("timestep too small", "simulation(s) aborted", "error:", "singular matrix")
 
 
-def measure(session, word, stop, x, d):
+def record(session, word, stop):
+    """V1 at the fall of p1 of every cycle from the first fitted one, one transient at a trim word."""
     for bit, level in zip((3, 2, 1, 0), trimfit.trim_bits(word)):
         session.command(f"alterparam trim{bit}={level}")
     session.command("reset")
@@ -248,13 +253,18 @@ def measure(session, word, stop, x, d):
     start = RESET_CYCLES * PERIOD
     first = SKIP_CYCLES
     samples = start + (np.arange(first, first + FIT_CYCLES + 1)) * PERIOD + 55e-9
-    record = np.interp(samples, time, v1)
-    p, g, o, residual = trimfit.fit_integrator(record, x[first:first + FIT_CYCLES],
+    return np.interp(samples, time, v1), spent
+
+
+def measure(session, word, stop, x, d, full=False):
+    samples, spent = record(session, word, stop)
+    first = SKIP_CYCLES
+    p, g, o, residual = trimfit.fit_integrator(samples, x[first:first + FIT_CYCLES],
                                                d[first:first + FIT_CYCLES], cycles=FIT_CYCLES)
     error = trimfit.gain_error(g)
     print(f"word {word}: p {p:.6f} g {g:.6f} o {o * 1e3:.4f} mV fit rms {residual * 1e6:.2f} uV "
           f"gain error {100 * error:+.4f} %, {spent:.0f} s", file=sys.stderr)
-    return error
+    return (error, p, g) if full else error
 
 
 def main():

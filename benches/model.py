@@ -1,0 +1,497 @@
+import ctypes
+import json
+import os
+import re
+import sys
+import time as clock
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+# the project's root replaces this file's folder on the path, so that `model` is the package and not this bench
+sys.path[0] = str(ROOT)
+sys.path.append(str(ROOT / "benches"))
+sys.path.append(str(ROOT / "scripts"))
+import int1_trim  # noqa: E402
+import model_decks  # noqa: E402
+from model import loop, loopbench, noise, parameters  # noqa: E402
+
+OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
+FAILURES = ("timestep too small", "simulation(s) aborted", "error", "singular matrix", "no convergence")
+AC_POINT = 1e3
+INPUT_AMPLITUDE = 0.25
+INPUT_FREQUENCY = 125e3
+INPUT_PHASE = 30.0
+
+
+class Spice(int1_trim.Session):
+    """libngspice with checks on every command and access to complex and noise vectors."""
+
+    def __init__(self, log):
+        super().__init__(log)
+        self.lib.ngSpice_CurPlot.restype = ctypes.c_char_p
+        self.lib.ngSpice_AllVecs.restype = ctypes.POINTER(ctypes.c_char_p)
+        self.lib.ngSpice_AllVecs.argtypes = [ctypes.c_char_p]
+
+    def run(self, cmd):
+        out = self.command(cmd)
+        bad = [line for line in out if any(f in line.lower() for f in FAILURES)
+               and "warning" not in line.lower()]
+        if bad:
+            raise RuntimeError(f"'{cmd}' failed: {bad[0]}")
+        return out
+
+    def value(self, expression, name="probe"):
+        self.run(f"let {name} = {expression}")
+        info = self.lib.ngGet_Vec_Info(name.encode())
+        if not info or not info.contents.real or info.contents.length < 1:
+            raise RuntimeError(f"no value {name}")
+        return float(info.contents.real[0])
+
+    def complex(self, expression):
+        self.run(f"let probe_re = real({expression})")
+        self.run(f"let probe_im = imag({expression})")
+        return self.vector("probe_re") + 1j * self.vector("probe_im")
+
+    def frequency(self):
+        self.run("let probe_f = real(frequency)")
+        return self.vector("probe_f")
+
+    def names(self):
+        plot = self.lib.ngSpice_CurPlot()
+        array = self.lib.ngSpice_AllVecs(plot)
+        names, i = [], 0
+        while array[i]:
+            names.append(array[i].decode())
+            i += 1
+        return names
+
+    def noise(self, cmd):
+        """A noise analysis, leaving its spectral plot current."""
+        self.run(cmd)
+        integrated = self.lib.ngSpice_CurPlot().decode()
+        match = re.fullmatch(r"noise(\d+)", integrated)
+        if not match:
+            raise RuntimeError(f"noise analysis left plot {integrated}")
+        self.run(f"setplot noise{int(match.group(1)) - 1}")
+
+    def last(self, node):
+        return self.value(f"{node}[length({node}) - 1]")
+
+
+def device_noise(spice, pattern):
+    """Output noise density of each device (V/sqrt(Hz)) whose name matches, from the current spectral plot."""
+    names = spice.names()
+    known = set(names)
+    totals = {}
+    for name in names:
+        if not name.startswith("onoise_") or name == "onoise_spectrum" or " " in name:
+            continue
+        if any(name[:i] in known for i, c in enumerate(name) if c == "_" and i > 7):
+            continue
+        device = name[len("onoise_"):]
+        if re.search(pattern, device):
+            totals[device] = spice.vector(name)
+    if not totals:
+        raise RuntimeError(f"no noise contribution from devices matching {pattern}")
+    return totals
+
+
+def integrate(frequency, density_squared):
+    return float(np.trapezoid(density_squared, frequency))
+
+
+def open_deck(spice, text, path):
+    path.write_text(text)
+    out = spice.command(f"source {path}")
+    if any("error" in line.lower() for line in out):
+        raise RuntimeError(f"{path.name} did not load: {[l for l in out if 'error' in l.lower()][0]}")
+
+
+def hold_and_release(spice, vdd, holds):
+    for source, node in holds:
+        level = spice.last(f"v({node})")
+        spice.run(f"alter {source} dc = {level:.9g}")
+    for resistor in ("rholdcm", "rhold2", "rhp", "rhn", "rholdmd"):
+        spice.command(f"alter {resistor} r = 1")
+    spice.run("alter vrst dc = 0")
+    spice.run(f"alter vrstb dc = {vdd}")
+
+
+def set_phase(spice, vdd, phase):
+    levels = {"ph1": 0, "ph1b": vdd, "ph1d": 0, "ph1db": vdd, "ph2": vdd, "ph2b": 0}
+    if phase == 1:
+        levels = {k: (vdd - v if isinstance(v, (int, float)) else v) for k, v in levels.items()}
+    for name, level in levels.items():
+        spice.run(f"alter v{name} dc = {level}")
+    for k in range(1, parameters.ELEMENTS + 1):
+        on = k <= 15 and phase == 2
+        spice.run(f"alter vep{k} dc = {vdd if on else 0}")
+        spice.run(f"alter vepb{k} dc = {0 if on else vdd}")
+        spice.run(f"alter ven{k} dc = {vdd if (phase == 2 and not on) else 0}")
+        spice.run(f"alter venb{k} dc = {0 if (phase == 2 and not on) else vdd}")
+
+
+def first_amplifier(spice, folder, header, netlist, vdd, temp):
+    """OTA1's gain, input capacitance, unity-gain frequency and noise in the first integrator."""
+    open_deck(spice, model_decks.ota1_deck(header, netlist, vdd), folder / "ota1.sp")
+    result = {}
+    holds = [("vholdcm", "xint1.xota.sense"), ("vhold2", "xint2.xota.cmc")]
+
+    # integration phase
+    spice.run("tran 1n 400n")
+    hold_and_release(spice, vdd, holds)
+    spice.run("alter vtp ac = 0.5")
+    spice.run("alter vtn ac = -0.5")
+    spice.run(f"ac dec 20 {AC_POINT / 10:g} 3g")
+    f = spice.frequency()
+    gain = spice.complex("(v(v1p) - v(v1n)) / (v(ainp) - v(ainn))")
+    loop = spice.complex("-(v(vgp) - v(vgn)) / (v(ainn) - v(ainp))")
+    current = spice.complex("vtp#branch / (v(ainp) - v(ainn))")
+    at = int(np.argmin(np.abs(f - AC_POINT)))
+    result["ota1_gain"] = float(np.abs(gain[at]))
+    result["ota1_loop_gain"] = float(np.real(loop[at]))
+    result["ota1_input_capacitance"] = float(np.real(current[at] / (2j * np.pi * f[at])))
+    result["ota1_unity_hz"] = crossing(f, np.abs(gain))
+    result["ota1_loop_crossover_hz"] = crossing(f, np.abs(loop))
+
+    # the amplifier's noise charge left on the first integrator when phase 2 ends is that of its virtual grounds
+    spice.run("alter vtp ac = 1")
+    spice.run("alter vtn ac = 0")
+    spice.noise("noise v(vgp, vgn) vtp dec 20 1k 10g 1")
+    f = spice.vector("frequency")
+    ota = device_noise(spice, r"^n\.xint1\.xota\.")
+    total_ota = sum(v ** 2 for v in ota.values())
+    result["ota1_noise_variance"] = integrate(f, total_ota)
+    rppd = {k: v for k, v in ota.items() if re.search(r"\.xr(z)?\d+\.", k)}
+    result["ota1_rppd_noise_variance"] = integrate(f, sum(v ** 2 for v in rppd.values())) if rppd else 0.0
+    if len(rppd) != 4 or not all(integrate(f, v ** 2) > 0 for v in rppd.values()):
+        raise RuntimeError(f"OTA1's rppd resistors make no noise in .noise ({sorted(rppd)})")
+    transfer = spice.vector("inoise_spectrum") / spice.vector("onoise_spectrum")
+    at = int(np.argmin(np.abs(f - 1e6)))
+    result["ota1_input_noise_nv"] = float(np.sqrt(total_ota[at]) * transfer[at] * 1e9)
+    band = f <= 500e3
+    result["ota1_inband_noise_variance"] = integrate(f[band], (total_ota * transfer ** 2)[band])
+
+    # an rppd alone against 4kTR
+    spice.noise("noise v(rcheck) vrcheck dec 10 1k 1meg 1")
+    alone = device_noise(spice, r"^n\.xrcheck\.")
+    density = float(np.median(list(alone.values())[0]))
+    spice.run("setplot ac1")
+    spice.run("op")
+    level = spice.value("v(rcheck)")
+    resistance = (0.6 - level) / (level / 10e3)
+    expected = np.sqrt(4 * parameters.BOLTZMANN * (temp + 273.15) * resistance) * 10e3 / (resistance + 10e3)
+    result["rppd_noise_ratio"] = density / expected
+
+    # hold phase: OTA1's noise on V1 while the second integrator samples it
+    spice.run("alter vtp ac = 0")
+    for resistor in ("rholdcm", "rhold2", "rhp", "rhn"):
+        spice.command(f"alter {resistor} r = 1e15")
+    set_phase(spice, vdd, 1)
+    spice.run("tran 1n 400n")
+    hold_and_release(spice, vdd, holds)
+    spice.run("alter vtp ac = 1")
+    spice.noise("noise v(v1p, v1n) vtp dec 20 1k 10g 1")
+    f = spice.vector("frequency")
+    ota = device_noise(spice, r"^n\.xint1\.xota\.")
+    result["ota1_hold_noise_variance"] = integrate(f, sum(v ** 2 for v in ota.values()))
+    spice.command("remcirc")
+    spice.command("destroy all")
+    return result
+
+
+def second_amplifier(spice, folder, header, netlist, vdd):
+    """OTA2's gain and noise in the second integrator, the residue stage and the flash as load."""
+    open_deck(spice, model_decks.ota2_deck(header, netlist, vdd), folder / "ota2.sp")
+    result = {}
+    spice.run("tran 1n 200n")
+    result["v2_common_mode"] = (spice.last("v(v2p)") + spice.last("v(v2n)")) / 2 - 0.6
+    for source, node in (("vholdcm", "xint2.xota.cmc"), ("vholdmd", "xmdac.xota.cmc")):
+        spice.run(f"alter {source} dc = {spice.last(f'v({node})'):.9g}")
+    spice.command("alter rholdcm r = 1")
+    spice.command("alter rholdmd r = 1")
+
+    # closed loop: noise charge left on the second integrator, referred to its input
+    spice.run("alter vv1p ac = 1")
+    spice.noise("noise v(xint2.vgp, xint2.vgn) vv1p dec 20 1k 10g 1")
+    f = spice.vector("frequency")
+    ota = device_noise(spice, r"^n\.xint2\.xota\.")
+    result["ota2_noise_variance"] = integrate(f, sum(v ** 2 for v in ota.values()))
+    spice.run("alter vv1p ac = 0")
+
+    # open loop through 1 F at the inputs
+    spice.run("alter ctestp c = 1")
+    spice.run("alter ctestn c = 1")
+    spice.run(f"ac dec 20 {AC_POINT / 10:g} 3g")
+    f = spice.frequency()
+    gain = spice.complex("(v(v2p) - v(v2n)) / (v(xint2.vgp) - v(xint2.vgn))")
+    at = int(np.argmin(np.abs(f - AC_POINT)))
+    result["ota2_gain"] = float(np.abs(gain[at]))
+    result["ota2_unity_hz"] = crossing(f, np.abs(gain))
+    at_megahertz = float(np.interp(np.log(1e6), np.log(f), np.abs(gain)))
+    spice.noise("noise v(v2p, v2n) vtestp dec 20 1k 10g 1")
+    f = spice.vector("frequency")
+    ota = device_noise(spice, r"^n\.xint2\.xota\.")
+    density = np.sqrt(sum(v ** 2 for v in ota.values()))
+    result["ota2_input_noise_nv"] = float(np.interp(np.log(1e6), np.log(f), density) / at_megahertz * 1e9)
+    spice.command("remcirc")
+    spice.command("destroy all")
+    return result
+
+
+def crossing(frequency, magnitude):
+    """First frequency where a magnitude falls through 1, by log interpolation."""
+    below = np.nonzero(magnitude < 1)[0]
+    if not len(below) or below[0] == 0:
+        raise RuntimeError("gain never crosses unity in the sweep")
+    i = below[0]
+    ratio = np.log(magnitude[i - 1]) / (np.log(magnitude[i - 1]) - np.log(magnitude[i]))
+    return float(np.exp(np.log(frequency[i - 1]) + ratio * (np.log(frequency[i]) - np.log(frequency[i - 1]))))
+
+
+def first_integrator(spice, folder, header, netlist, vdd):
+    """Gain, leak and static nonlinearity of the first integrator at word 0, 64 cycles of a moving input.
+
+    The input is a continuous -6 dBFS 125 kHz sine, so one run gives both the gain and the distortion. Each
+    sample is the sine at the fall of P1, where the top plates open.
+    """
+    cycles = int1_trim.SKIP_CYCLES + int1_trim.FIT_CYCLES + 1
+    instants = int1_trim.RESET_CYCLES * int1_trim.PERIOD + np.arange(cycles) * int1_trim.PERIOD + 55e-9
+    phase = np.radians(INPUT_PHASE)
+    x = INPUT_AMPLITUDE * np.sin(2 * np.pi * INPUT_FREQUENCY * instants + phase)
+    x, count, d = int1_trim.stimulus(cycles, x)
+    drive = [f"vinp sinp 0 sin(0.6 {INPUT_AMPLITUDE / 2} {INPUT_FREQUENCY:g} 0 0 {INPUT_PHASE})",
+             f"vinn sinn 0 sin(0.6 {-INPUT_AMPLITUDE / 2} {INPUT_FREQUENCY:g} 0 0 {INPUT_PHASE})"]
+    text, stop = int1_trim.deck(header, netlist, vdd, x, count, drive)
+    open_deck(spice, text, folder / "int1.sp")
+    samples, spent = int1_trim.record(spice, 0, stop)
+    window = slice(int1_trim.SKIP_CYCLES, int1_trim.SKIP_CYCLES + int1_trim.FIT_CYCLES)
+    p, g, c2, c3, residual = parameters.fit_nonlinear(samples, x[window], d[window])
+    spice.command("remcirc")
+    spice.command("destroy all")
+    return {"a_fit": g, "pole_fit": p, "c2": c2, "c3": c3, "fit_residual": residual, "int1_seconds": spent}, x, count
+
+
+def predicted_gain(caps, gain, input_capacitance, x, count):
+    """The first integrator's gain that the capacitors and OTA1 give, fitted as the transistor record is."""
+    integrator = parameters.Integrator(caps, gain, input_capacitance)
+    record = integrator.run(x, parameters.thermometer(count))
+    d = (2 * np.asarray(count) - parameters.ELEMENTS) / (2.0 * parameters.ELEMENTS)
+    first = int1_trim.SKIP_CYCLES
+    window = slice(first, first + int1_trim.FIT_CYCLES)
+    p, g, _, _, _ = parameters.fit_nonlinear(record[first:first + int1_trim.FIT_CYCLES + 1], x[window], d[window])
+    return g, p
+
+
+def second_integrator(caps, gain):
+    """b and the second integrator's leak from the schematic array and OTA2's gain, on a random record."""
+    rng = np.random.default_rng(5)
+    cycles = 96
+    x = rng.uniform(-0.3, 0.3, cycles)
+    count = rng.integers(0, parameters.ELEMENTS + 1, cycles)
+    integrator = parameters.Integrator(caps, gain, 0.0, input_nets=("V1P", "V1N"))
+    record = integrator.run(x, parameters.thermometer(count))
+    d = (2 * count - parameters.ELEMENTS) / (2.0 * parameters.ELEMENTS)
+    p, g = parameters.fit_gain_leak(record[16:], x[16:-1], d[16:-1])
+    return g, 1 - p
+
+
+RESIDUE_RESET = 4
+RESIDUE_POINTS = ((15, 0.0), (15, 0.01), (15, -0.01), (15, 0.025), (15, -0.025), (15, 0.04), (15, -0.04),
+                  (4, 0.02), (4, -0.02), (26, 0.02), (26, -0.02), (15, 0.08), (15, -0.08), (15, 0.1), (15, -0.1))
+LINEAR_RESIDUE = 0.35
+
+
+def residue_stage(spice, folder, header, netlist, vdd):
+    """Residue gain and output range from a short run of the residue stage with forced codes."""
+    codes = [15] * RESIDUE_RESET + [c for c, _ in RESIDUE_POINTS]
+    levels = (2 * np.array(codes) - parameters.ELEMENTS) / 60.0
+    v2 = levels + np.array([0.0] * RESIDUE_RESET + [e for _, e in RESIDUE_POINTS])
+    text, stop = model_decks.mdac_deck(header, netlist, vdd, codes, v2, RESIDUE_RESET)
+    open_deck(spice, text, folder / "mdac.sp")
+    spice.run(f"tran 2n {stop:.6g} uic")
+    time = spice.vector("time")
+    if time[-1] < stop * 0.999:
+        raise RuntimeError("residue stage run stopped early")
+    v2_read = spice.vector("v(v2p)") - spice.vector("v(v2n)")
+    residue = spice.vector("v(resp)") - spice.vector("v(resn)")
+    cycles = np.arange(RESIDUE_RESET, len(codes))
+    sampled = np.interp(cycles * model_decks.PERIOD + 55e-9, time, v2_read)
+    output = np.interp(cycles * model_decks.PERIOD + 121e-9, time, residue)
+    error = sampled - levels[cycles]
+    linear = np.abs(error) * 8 <= LINEAR_RESIDUE
+    gain, offset = parameters.residue_fit(sampled[linear], levels[cycles][linear], output[linear])
+    extreme = np.abs(error) >= 0.099
+    limit = float(np.min(np.abs(output[extreme])))
+    spice.command("remcirc")
+    spice.command("destroy all")
+    return {"residue_gain": gain, "residue_offset": offset, "residue_limit": limit}
+
+
+FLASH_STEPS = 64
+
+
+def flash_thresholds(spice, folder, header, netlist, vdd, common):
+    """Systematic thresholds of the 30 comparators from a staircase of V2 across the whole range."""
+    span = 1.04
+    v2 = -span / 2 + (np.arange(FLASH_STEPS) + 0.5) * span / FLASH_STEPS
+    text, stop = model_decks.flash_deck(header, netlist, vdd, v2, 0.6 + common)
+    open_deck(spice, text, folder / "flash.sp")
+    spice.run(f"tran 4n {stop:.6g}")
+    time = spice.vector("time")
+    if time[-1] < stop * 0.999:
+        raise RuntimeError("flash run stopped early")
+    supply = spice.vector("v(vdd)")
+    instants = np.arange(FLASH_STEPS) * model_decks.FLASH_CYCLE + model_decks.FLASH_CYCLE - 1e-9
+    decisions = np.zeros((FLASH_STEPS, parameters.ELEMENTS), dtype=int)
+    for k in range(1, parameters.ELEMENTS + 1):
+        high = np.interp(instants, time, spice.vector(f"v(t{k})")) > np.interp(instants, time, supply) / 2
+        low = np.interp(instants, time, spice.vector(f"v(tb{k})")) > np.interp(instants, time, supply) / 2
+        if np.any(high == low):
+            raise RuntimeError(f"comparator {k} did not resolve in every decision")
+        decisions[:, k - 1] = high
+    nominal = (2 * np.arange(1, parameters.ELEMENTS + 1) - 31) / 60.0
+    slope, shift, centres, widths = parameters.threshold_law(v2, decisions, nominal)
+    spice.command("remcirc")
+    spice.command("destroy all")
+    return {"threshold_slope": slope, "threshold_shift": shift, "threshold_centres": centres.tolist(),
+            "threshold_bracket": float(np.max(widths))}
+
+
+def main():
+    began = clock.process_time()
+    header = Path(os.environ["SIGNOFF_HEADER"]).resolve()
+    netlist = Path(os.environ["SIGNOFF_NETLIST"]).resolve()
+    folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    temp = float(os.environ["SIGNOFF_TEMP"])
+    corner = os.environ.get("SIGNOFF_CORNER", "unknown")
+    folder.mkdir(parents=True, exist_ok=True)
+
+    # capacitors at the corner
+    cap_corner = parameters.cap_corner(header.read_text())
+    netlist_text = netlist.read_text()
+    caps1 = parameters.capacitors(parameters.subckt_lines(netlist_text, "int1_array"), cap_corner)
+    caps2 = parameters.capacitors(parameters.subckt_lines(netlist_text, "int2_array"), cap_corner)
+    summary1 = parameters.summarise(caps1)
+    summary2 = parameters.summarise(caps2)
+    found = {"corner": corner, "temp": temp, "vdd": vdd,
+             "sampling1_pf": [summary1.sampling_p * 1e12, summary1.sampling_n * 1e12],
+             "integrating1_pf": [summary1.integrating_p * 1e12, summary1.integrating_n * 1e12],
+             "sampling2_pf": [summary2.sampling_p * 1e12, summary2.sampling_n * 1e12]}
+
+    with open(folder / "ngspice.log", "w") as log:
+        spice = Spice(log)
+        spice.command("set num_threads=1")
+        spice.command("set ng_nomodcheck")
+        osdi = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
+        for library in OSDI:
+            spice.command(f"osdi {osdi / library}")
+
+        found.update(first_amplifier(spice, folder, header, netlist, vdd, temp))
+        found.update(second_amplifier(spice, folder, header, netlist, vdd))
+        found.update(residue_stage(spice, folder, header, netlist, vdd))
+        found.update(flash_thresholds(spice, folder, header, netlist, vdd, found["v2_common_mode"]))
+        fitted, x, count = first_integrator(spice, folder, header, netlist, vdd)
+        found.update(fitted)
+
+    # first integrator: the model's gain against the transistor fit
+    predicted, pole = predicted_gain(caps1, found["ota1_gain"], found["ota1_input_capacitance"], x, count)
+    found["a_predicted"] = predicted
+    found["pole_predicted"] = pole
+    found["gain_agreement_pct"] = 100 * (predicted / found["a_fit"] - 1)
+
+    # second integrator from its schematic array and OTA2
+    found["b"], found["leak2"] = second_integrator(caps2, found["ota2_gain"])
+
+    # noise estimate, each integrator referred to its own input
+    sampling1 = (summary1.sampling_p + summary1.sampling_n) / 2
+    sampling2 = (summary2.sampling_p + summary2.sampling_n) / 2
+    variances = noise.cycle_variances(temp, sampling1, sampling2, found["ota1_noise_variance"],
+                                      found["ota1_hold_noise_variance"], found["ota2_noise_variance"])
+    found["noise1_variance"], found["noise2_variance"] = variances
+    found["ktc1_variance"] = noise.ktc_variance(sampling1, temp)
+
+    nominal = (2 * np.arange(1, parameters.ELEMENTS + 1) - 31) / 60.0
+    thresholds = nominal * (1 + found["threshold_slope"]) + found["threshold_shift"]
+    found["thresholds"] = thresholds.tolist()
+    found["leak1"] = 1 - found["pole_fit"]
+    found["unit_sigma"] = parameters.UNIT_SIGMA
+    (folder / "params.json").write_text(json.dumps(found, indent=1))
+
+    base = loopbench.base_parameters(found)
+    results = loopbench.draws(base, found["a_fit"], variances, parameters.UNIT_SIGMA)
+    worst = min(results, key=lambda r: r[1])
+    dwa = loopbench.dwa_noise(base, loop_gain_at(found["a_fit"], worst[2]))
+    found["words_ab"] = [r[2] for r in results]
+    found["words_a"] = [r[3] for r in results]
+    found["sndr_draws"] = [r[1] for r in results]
+    (folder / "params.json").write_text(json.dumps(found, indent=1))
+
+    print_figures(found, worst, dwa, variances, clock.process_time() - began)
+
+
+def loop_gain_at(a_word0, word):
+    return loop.trimmed_gain(a_word0, 0, word)
+
+
+def print_figures(found, worst, dwa, variances, seconds):
+    def show(name, value, digits=4):
+        print(f"{name} = {value:.{digits}f}")
+
+    print("# noise is an estimate: kT/C computed, amplifier noise from .noise, no periodic noise analysis")
+    show("sndr_db", worst[1], 2)
+    show("dwa_noise_dbfs", dwa, 2)
+    show("gain_agreement_pct", found["gain_agreement_pct"], 4)
+    show("a_fit", found["a_fit"], 6)
+    show("a_predicted", found["a_predicted"], 6)
+    show("gain_error_untrimmed_pct", 100 * (found["a_fit"] / 0.5 - 1), 4)
+    show("leak1_pct", 100 * found["leak1"], 4)
+    show("leak1_predicted_pct", 100 * (1 - found["pole_predicted"]), 4)
+    show("distortion1_c2", found["c2"], 5)
+    show("distortion1_c3", found["c3"], 5)
+    show("hd3_dbc", 20 * np.log10(max(abs(found["c3"]) * INPUT_AMPLITUDE ** 2 / 4, 1e-12)), 1)
+    show("int1_fit_residual_uv", 1e6 * found["fit_residual"], 2)
+    show("b", found["b"], 5)
+    show("leak2_pct", 100 * found["leak2"], 4)
+    show("residue_gain", found["residue_gain"], 4)
+    show("residue_limit_v", found["residue_limit"], 3)
+    show("ota1_gain_db", 20 * np.log10(found["ota1_gain"]), 2)
+    show("ota1_loop_gain_db", 20 * np.log10(found["ota1_loop_gain"]), 2)
+    show("ota1_unity_mhz", found["ota1_unity_hz"] / 1e6, 1)
+    show("ota1_input_capacitance_ff", found["ota1_input_capacitance"] * 1e15, 1)
+    show("ota1_input_noise_nv", found["ota1_input_noise_nv"], 2)
+    show("ota2_gain_db", 20 * np.log10(found["ota2_gain"]), 2)
+    show("ota2_unity_mhz", found["ota2_unity_hz"] / 1e6, 1)
+    show("ota2_input_noise_nv", found["ota2_input_noise_nv"], 2)
+    show("rppd_noise_ratio", found["rppd_noise_ratio"], 3)
+    show("ota1_rppd_noise_uv", 1e6 * np.sqrt(found["ota1_rppd_noise_variance"]), 3)
+    show("sampling1_pf", np.mean(found["sampling1_pf"]), 4)
+    show("integrating1_pf", np.mean(found["integrating1_pf"]), 4)
+    show("sampling2_pf", np.mean(found["sampling2_pf"]), 4)
+    show("ktc1_uv", 1e6 * np.sqrt(found["ktc1_variance"]), 2)
+    show("ota1_noise_uv", 1e6 * np.sqrt(found["ota1_noise_variance"]), 2)
+    show("ota1_inband_noise_uv", 1e6 * np.sqrt(found["ota1_inband_noise_variance"]), 2)
+    show("ota1_hold_noise_uv", 1e6 * np.sqrt(found["ota1_hold_noise_variance"]), 2)
+    show("ota2_noise_uv", 1e6 * np.sqrt(found["ota2_noise_variance"]), 2)
+    show("noise1_inband_uv", 1e6 * noise.in_band_rms(variances[0]), 2)
+    show("noise2_inband_uv", 1e6 * noise.in_band_rms(variances[1]), 2)
+    show("v2_common_mode_mv", 1e3 * found["v2_common_mode"], 2)
+    show("threshold_slope_pct", 100 * found["threshold_slope"], 3)
+    show("threshold_shift_mv", 1e3 * found["threshold_shift"], 2)
+    show("threshold_bracket_mv", 1e3 * found["threshold_bracket"], 2)
+    print(f"word_ab = {worst[2]}")
+    print(f"word_a = {worst[3]}")
+    print(f"words_ab = {' '.join(str(w) for w in found['words_ab'])}")
+    print(f"sndr_draws_db = {' '.join(f'{s:.2f}' for s in found['sndr_draws'])}")
+    show("cpu_minutes", seconds / 60, 2)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (RuntimeError, ValueError, KeyError, OSError) as exc:
+        print(f"model: {exc}", file=sys.stderr)
+        sys.exit(1)
