@@ -144,7 +144,7 @@ def first_amplifier(spice, folder, header, netlist, vdd, temp):
     hold_and_release(spice, vdd, holds)
     spice.run("alter vtp ac = 0.5")
     spice.run("alter vtn ac = -0.5")
-    spice.run(f"ac dec 20 {AC_POINT / 10:g} 3g")
+    spice.run(f"ac dec 10 {AC_POINT / 10:g} 3g")
     f = spice.frequency()
     gain = spice.complex("(v(v1p) - v(v1n)) / (v(ainp) - v(ainn))")
     loop = spice.complex("-(v(vgp) - v(vgn)) / (v(ainn) - v(ainp))")
@@ -156,14 +156,18 @@ def first_amplifier(spice, folder, header, netlist, vdd, temp):
     result["ota1_unity_hz"] = crossing(f, np.abs(gain))
     result["ota1_loop_crossover_hz"] = crossing(f, np.abs(loop))
 
-    # the amplifier's noise charge left on the first integrator when phase 2 ends is that of its virtual grounds
+    # The sampling capacitors' top plates take the amplifier's noise charge with them when phase 2 ends, so the
+    # noise left on the first integrator, referred to its input, is that of the top plates, which the top-plate
+    # switches filter.
     spice.run("alter vtp ac = 1")
     spice.run("alter vtn ac = 0")
-    spice.noise("noise v(vgp, vgn) vtp dec 20 1k 10g 1")
+    spice.noise("noise v(xint1.xarray.topp, xint1.xarray.topn) vtp dec 10 1k 10g 1")
     f = spice.vector("frequency")
     ota = device_noise(spice, r"^n\.xint1\.xota\.")
     total_ota = sum(v ** 2 for v in ota.values())
     result["ota1_noise_variance"] = integrate(f, total_ota)
+    np.savez(folder / "ota1_noise.npz", frequency=f, devices=np.array(sorted(ota)),
+             density=np.array([ota[k] for k in sorted(ota)]))
     rppd = {k: v for k, v in ota.items() if re.search(r"\.xr(z)?\d+\.", k)}
     result["ota1_rppd_noise_variance"] = integrate(f, sum(v ** 2 for v in rppd.values())) if rppd else 0.0
     if len(rppd) != 4 or not all(integrate(f, v ** 2) > 0 for v in rppd.values()):
@@ -185,7 +189,7 @@ def first_amplifier(spice, folder, header, netlist, vdd, temp):
     expected = np.sqrt(4 * parameters.BOLTZMANN * (temp + 273.15) * resistance) * 10e3 / (resistance + 10e3)
     result["rppd_noise_ratio"] = density / expected
 
-    # hold phase: OTA1's noise on V1 while the second integrator samples it
+    # hold phase: OTA1's noise on the second integrator's sampling capacitors while they sample V1
     spice.run("alter vtp ac = 0")
     for resistor in ("rholdcm", "rhold2", "rhp", "rhn"):
         spice.command(f"alter {resistor} r = 1e15")
@@ -193,7 +197,7 @@ def first_amplifier(spice, folder, header, netlist, vdd, temp):
     spice.run("tran 1n 400n")
     hold_and_release(spice, vdd, holds)
     spice.run("alter vtp ac = 1")
-    spice.noise("noise v(v1p, v1n) vtp dec 20 1k 10g 1")
+    spice.noise("noise v(xint2.xarray.bp1, xint2.xarray.bn1) vtp dec 10 1k 10g 1")
     f = spice.vector("frequency")
     ota = device_noise(spice, r"^n\.xint1\.xota\.")
     result["ota1_hold_noise_variance"] = integrate(f, sum(v ** 2 for v in ota.values()))
@@ -204,18 +208,19 @@ def first_amplifier(spice, folder, header, netlist, vdd, temp):
 
 def second_amplifier(spice, folder, header, netlist, vdd):
     """OTA2's gain and noise in the second integrator, the residue stage and the flash as load."""
-    open_deck(spice, model_decks.ota2_deck(header, netlist, vdd), folder / "ota2.sp")
+    open_deck(spice, model_decks.ota2_deck(header, netlist, vdd), folder / "ota2_settle.sp")
     result = {}
     spice.run("tran 1n 200n")
     result["v2_common_mode"] = (spice.last("v(v2p)") + spice.last("v(v2n)")) / 2 - 0.6
-    for source, node in (("vholdcm", "xint2.xota.cmc"), ("vholdmd", "xmdac.xota.cmc")):
-        spice.run(f"alter {source} dc = {spice.last(f'v({node})'):.9g}")
-    spice.command("alter rholdcm r = 1")
-    spice.command("alter rholdmd r = 1")
+    holds = (spice.last("v(xint2.xota.cmc)"), spice.last("v(xmdac.xota.cmc)"))
+    spice.command("remcirc")
+    spice.command("destroy all")
+    open_deck(spice, model_decks.ota2_deck(header, netlist, vdd, holds), folder / "ota2.sp")
+    spice.run("op")
 
-    # closed loop: noise charge left on the second integrator, referred to its input
+    # closed loop: noise charge left on the second integrator, referred to its input, from its top plates
     spice.run("alter vv1p ac = 1")
-    spice.noise("noise v(xint2.vgp, xint2.vgn) vv1p dec 20 1k 10g 1")
+    spice.noise("noise v(xint2.xarray.topp, xint2.xarray.topn) vv1p dec 10 1k 10g 1")
     f = spice.vector("frequency")
     ota = device_noise(spice, r"^n\.xint2\.xota\.")
     result["ota2_noise_variance"] = integrate(f, sum(v ** 2 for v in ota.values()))
@@ -224,14 +229,14 @@ def second_amplifier(spice, folder, header, netlist, vdd):
     # open loop through 1 F at the inputs
     spice.run("alter ctestp c = 1")
     spice.run("alter ctestn c = 1")
-    spice.run(f"ac dec 20 {AC_POINT / 10:g} 3g")
+    spice.run(f"ac dec 10 {AC_POINT / 10:g} 3g")
     f = spice.frequency()
     gain = spice.complex("(v(v2p) - v(v2n)) / (v(xint2.vgp) - v(xint2.vgn))")
     at = int(np.argmin(np.abs(f - AC_POINT)))
     result["ota2_gain"] = float(np.abs(gain[at]))
     result["ota2_unity_hz"] = crossing(f, np.abs(gain))
     at_megahertz = float(np.interp(np.log(1e6), np.log(f), np.abs(gain)))
-    spice.noise("noise v(v2p, v2n) vtestp dec 20 1k 10g 1")
+    spice.noise("noise v(v2p, v2n) vtestp dec 10 1k 10g 1")
     f = spice.vector("frequency")
     ota = device_noise(spice, r"^n\.xint2\.xota\.")
     density = np.sqrt(sum(v ** 2 for v in ota.values()))
@@ -311,7 +316,7 @@ def residue_stage(spice, folder, header, netlist, vdd):
     v2 = levels + np.array([0.0] * RESIDUE_RESET + [e for _, e in RESIDUE_POINTS])
     text, stop = model_decks.mdac_deck(header, netlist, vdd, codes, v2, RESIDUE_RESET)
     open_deck(spice, text, folder / "mdac.sp")
-    spice.run(f"tran 2n {stop:.6g} uic")
+    spice.run(f"tran 5n {stop:.6g} uic")
     time = spice.vector("time")
     if time[-1] < stop * 0.999:
         raise RuntimeError("residue stage run stopped early")
@@ -330,34 +335,49 @@ def residue_stage(spice, folder, header, netlist, vdd):
     return {"residue_gain": gain, "residue_offset": offset, "residue_limit": limit}
 
 
-FLASH_STEPS = 64
+FLASH_HALVINGS = 7
+FLASH_RANGE = 0.06
 
 
 def flash_thresholds(spice, folder, header, netlist, vdd, common):
-    """Systematic thresholds of the 30 comparators from a staircase of V2 across the whole range."""
-    span = 1.04
-    v2 = -span / 2 + (np.arange(FLASH_STEPS) + 0.5) * span / FLASH_STEPS
-    text, stop = model_decks.flash_deck(header, netlist, vdd, v2, 0.6 + common)
-    open_deck(spice, text, folder / "flash.sp")
-    spice.run(f"tran 4n {stop:.6g}")
-    time = spice.vector("time")
-    if time[-1] < stop * 0.999:
-        raise RuntimeError("flash run stopped early")
-    supply = spice.vector("v(vdd)")
-    instants = np.arange(FLASH_STEPS) * model_decks.FLASH_CYCLE + model_decks.FLASH_CYCLE - 1e-9
-    decisions = np.zeros((FLASH_STEPS, parameters.ELEMENTS), dtype=int)
-    for k in range(1, parameters.ELEMENTS + 1):
-        high = np.interp(instants, time, spice.vector(f"v(t{k})")) > np.interp(instants, time, supply) / 2
-        low = np.interp(instants, time, spice.vector(f"v(tb{k})")) > np.interp(instants, time, supply) / 2
-        if np.any(high == low):
-            raise RuntimeError(f"comparator {k} did not resolve in every decision")
-        decisions[:, k - 1] = high
-    nominal = (2 * np.arange(1, parameters.ELEMENTS + 1) - 31) / 60.0
-    slope, shift, centres, widths = parameters.threshold_law(v2, decisions, nominal)
+    """Thresholds of comparators 1 and 30 in the flash level by bisection, decisions taking turns.
+
+    The transient pauses just after each rise of P1 to set V2 for the next decision, as comparator_offset does.
+    Seven halvings of +-60 mV leave each threshold within 0.94 mV.
+    """
+    nominal = {1: -29 / 60, 30: 29 / 60}
+    searches = {k: parameters.Bisection(nominal[k], FLASH_RANGE) for k in nominal}
+    order = [30, 1] * FLASH_HALVINGS
+    cycle = model_decks.FLASH_CYCLE
+    open_deck(spice, model_decks.flash_deck(header, netlist, vdd, searches[30].middle, 0.6 + common),
+              folder / "flash.sp")
+    spice.run("delete all")
+    spice.run(f"stop when time = {cycle + 0.5e-9:.6g}")
+    spice.run(f"tran 4n {(len(order) + 1) * cycle:.6g}")
+    tested = searches[30].middle
+    for step, comparator in enumerate(order):
+        time = spice.vector("time")
+        if time[-1] < (step + 1) * cycle:
+            raise RuntimeError(f"flash run stopped at {time[-1]:.4g} s")
+        instant = step * cycle + cycle - 1e-9
+        half = np.interp(instant, time, spice.vector("v(vdd)")) / 2
+        high = np.interp(instant, time, spice.vector(f"v(t{comparator})")) > half
+        low = np.interp(instant, time, spice.vector(f"v(tb{comparator})")) > half
+        if high == low:
+            raise RuntimeError(f"comparator {comparator} did not resolve at {tested:.4f} V")
+        searches[comparator].update(tested, high)
+        if step + 1 == len(order):
+            break
+        tested = searches[order[step + 1]].middle
+        spice.run(f"alter vv2p dc = {0.6 + common + tested / 2:.7f}")
+        spice.run(f"alter vv2n dc = {0.6 + common - tested / 2:.7f}")
+        spice.run(f"stop when time = {(step + 2) * cycle + 0.5e-9:.6g}")
+        spice.run("resume")
+    first, last = searches[1].middle, searches[30].middle
+    slope, shift = parameters.threshold_law(first, last, nominal[1], nominal[30])
     spice.command("remcirc")
     spice.command("destroy all")
-    return {"threshold_slope": slope, "threshold_shift": shift, "threshold_centres": centres.tolist(),
-            "threshold_bracket": float(np.max(widths))}
+    return {"threshold_slope": slope, "threshold_shift": shift, "threshold1": first, "threshold30": last}
 
 
 def main():
@@ -481,7 +501,8 @@ def print_figures(found, worst, dwa, variances, seconds):
     show("v2_common_mode_mv", 1e3 * found["v2_common_mode"], 2)
     show("threshold_slope_pct", 100 * found["threshold_slope"], 3)
     show("threshold_shift_mv", 1e3 * found["threshold_shift"], 2)
-    show("threshold_bracket_mv", 1e3 * found["threshold_bracket"], 2)
+    show("threshold1_error_mv", 1e3 * (found["threshold1"] + 29 / 60), 2)
+    show("threshold30_error_mv", 1e3 * (found["threshold30"] - 29 / 60), 2)
     print(f"word_ab = {worst[2]}")
     print(f"word_a = {worst[3]}")
     print(f"words_ab = {' '.join(str(w) for w in found['words_ab'])}")

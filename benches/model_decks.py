@@ -137,8 +137,14 @@ def ota1_deck(header, netlist, vdd):
     return text(lines)
 
 
-def ota2_deck(header, netlist, vdd):
-    """OTA2 in the second integrator with the residue stage and the flash as load."""
+def ota2_deck(header, netlist, vdd, holds=None):
+    """OTA2 in the second integrator with the residue stage and the flash as load.
+
+    Without holds the deck is for the settling transient, with KLU. With the common-mode feedback nodes' held
+    levels it is for .ac and .noise, without KLU, which breaks .noise.
+    """
+    hold = holds is not None
+    levels = holds or (0.7, 0.7)
     ports = " ".join(element_ports())
     taps = " ".join(f"t{k}" for k in range(1, ELEMENTS + 1)) + " " + " ".join(f"tb{k}" for k in range(1, ELEMENTS + 1))
     lines = [
@@ -180,14 +186,15 @@ def ota2_deck(header, netlist, vdd):
         "vtestn testn 0 dc 0 ac -0.5",
         "ctestn testn xint2.vgn 1e-18",
         "",
-        "vholdcm holdcm_source 0 0.7",
+        f"vholdcm holdcm_source 0 {levels[0]:.9g}",
         "lholdcm holdcm_source holdcm 1k",
-        "rholdcm holdcm xint2.xota.cmc 1e15",
-        "vholdmd holdmd_source 0 0.7",
+        f"rholdcm holdcm xint2.xota.cmc {1 if hold else 1e15:g}",
+        f"vholdmd holdmd_source 0 {levels[1]:.9g}",
         "lholdmd holdmd_source holdmd 1k",
-        "rholdmd holdmd xmdac.xota.cmc 1e15",
+        f"rholdmd holdmd xmdac.xota.cmc {1 if hold else 1e15:g}",
         "",
-        ".options method=gear reltol=1e-4 rshunt=1e9",
+        ".options method=gear reltol=1e-4 rshunt=1e9" + ("" if hold else " klu"),
+        "" if hold else ".save v(v2p) v(v2n) v(xint2.xota.cmc) v(xmdac.xota.cmc)",
         ".end",
     ]
     return text(lines)
@@ -244,9 +251,9 @@ def mdac_deck(header, netlist, vdd, codes, v2, reset_cycles):
               "* forced code, changed after the sample"]
     for k in range(1, ELEMENTS + 1):
         selected = np.array([1.0 if c >= k else 0.0 for c in codes]) * vdd
-        t, v = stepped(selected, 0.0, PERIOD, 60e-9)
+        t, v = stepped(selected, PERIOD, PERIOD, 60e-9)
         lines += [f"vs{k} s{k}_source 0 {pwl(t, v)}", f"rs{k} s{k}_source s{k} 200"]
-        t, v = stepped(vdd - selected, 0.0, PERIOD, 60e-9)
+        t, v = stepped(vdd - selected, PERIOD, PERIOD, 60e-9)
         lines += [f"vsb{k} sb{k}_source 0 {pwl(t, v)}", f"rsb{k} sb{k}_source sb{k} 200",
                   f"xdrv{k} vdd 0 s{k} sb{k} ph2d ep{k} epb{k} en{k} enb{k} dac_driver"]
     lines += [
@@ -261,7 +268,8 @@ def mdac_deck(header, netlist, vdd, codes, v2, reset_cycles):
         "",
         "* The run starts from all nodes at zero with reset held, because the operating point with every switch",
         "* open does not converge.",
-        ".options method=gear reltol=1e-4 klu",
+        ".options method=trap reltol=1e-3 klu",
+        ".save v(v2p) v(v2n) v(resp) v(resn)",
         ".end",
     ]
     return text(lines), stop
@@ -272,15 +280,8 @@ FLASH_TRACK = 30e-9
 
 
 def flash_deck(header, netlist, vdd, v2, common):
-    """The flash level clocked by a decision every 41 ns, V2 stepped while P1 tracks."""
-    cycles = len(v2)
+    """The flash level clocked by a decision every 41 ns; the search sets V2 while P1 tracks."""
     taps = " ".join(f"t{k}" for k in range(1, ELEMENTS + 1)) + " " + " ".join(f"tb{k}" for k in range(1, ELEMENTS + 1))
-    times, plus, minus = [0.0], [common + v2[0] / 2], [common - v2[0] / 2]
-    for k in range(1, cycles):
-        t = k * FLASH_CYCLE + 5e-9
-        times += [t, t + 0.5e-9]
-        plus += [common + v2[k - 1] / 2, common + v2[k] / 2]
-        minus += [common - v2[k - 1] / 2, common - v2[k] / 2]
     lines = [
         "Flash thresholds at the corner",
         f".include {header}",
@@ -298,10 +299,10 @@ def flash_deck(header, netlist, vdd, v2, common):
         "rrefn vrefn_source vrefn 2",
         "crefn vrefn 0 100p",
         "",
-        "* second integrator output, a level a decision",
-        f"vv2p v2p_source 0 {pwl(times, plus)}",
+        "* second integrator output, set by the search",
+        f"vv2p v2p_source 0 {common + v2 / 2:.6f}",
         "rv2p v2p_source v2p 100",
-        f"vv2n v2n_source 0 {pwl(times, minus)}",
+        f"vv2n v2n_source 0 {common - v2 / 2:.6f}",
         "rv2n v2n_source v2n 100",
         "",
         "* residue stage's sampling capacitors, the other load on V2",
@@ -323,6 +324,7 @@ def flash_deck(header, netlist, vdd, v2, common):
         f"xflash vdd 0 v2p v2n vrefp vrefn lck ph1 ph1b {taps} flash",
         "",
         ".options method=trap reltol=1e-3 klu",
+        ".save v(vdd) v(t1) v(tb1) v(t30) v(tb30)",
         ".end",
     ]
-    return text(lines), cycles * FLASH_CYCLE
+    return text(lines)

@@ -294,31 +294,30 @@ def residue_fit(v2, level, residue):
     return float(gain), float(offset)
 
 
-def threshold_law(v2, decisions, nominal):
-    """Systematic thresholds t_k = nominal_k (1 + slope) + shift from decisions of every comparator.
+class Bisection:
+    """Threshold search for one comparator: high decisions move the upper bound down."""
 
-    v2 holds one differential input a decision cycle and decisions one row of 30 outputs (1 above) a cycle. Each
-    comparator's threshold is bracketed by its highest input read low and its lowest read high; the law is
-    fitted to the brackets' centres. Returns slope, shift (V), the centres and the bracket widths.
-    """
-    v2 = np.asarray(v2, dtype=float)
-    decisions = np.asarray(decisions, dtype=int)
-    nominal = np.asarray(nominal, dtype=float)
-    if decisions.ndim != 2 or decisions.shape != (len(v2), len(nominal)):
-        raise ValueError("decisions must hold one row of comparator outputs a cycle")
-    centres, widths = [], []
-    for k in range(len(nominal)):
-        high = v2[decisions[:, k] == 1]
-        low = v2[decisions[:, k] == 0]
-        if not len(high) or not len(low):
-            raise ValueError(f"comparator {k + 1} never changed its decision")
-        top, bottom = high.min(), low.max()
-        if bottom > top:
-            raise ValueError(f"comparator {k + 1} decided high below a low decision ({top:.4f} V < {bottom:.4f} V)")
-        centres.append((top + bottom) / 2)
-        widths.append(top - bottom)
-    centres, widths = np.array(centres), np.array(widths)
-    (scale, shift), *_ = np.linalg.lstsq(np.column_stack([nominal, np.ones(len(nominal))]), centres, rcond=None)
-    return float(scale - 1), float(shift), centres, widths
+    def __init__(self, centre, half_range):
+        self.low, self.high = centre - half_range, centre + half_range
+
+    @property
+    def middle(self):
+        return (self.low + self.high) / 2
+
+    def update(self, tested, decided_high):
+        if not self.low <= tested <= self.high:
+            raise ValueError(f"tested {tested:.5f} V outside the bracket {self.low:.5f} to {self.high:.5f} V")
+        if decided_high:
+            self.high = tested
+        else:
+            self.low = tested
 
 
+def threshold_law(first, last, nominal_first, nominal_last):
+    """Slope and shift of t = nominal (1 + slope) + shift through the outermost comparators' thresholds."""
+    if nominal_last == nominal_first:
+        raise ValueError("the two comparators need different nominal thresholds")
+    if last <= first:
+        raise ValueError(f"thresholds out of order: {first:.4f} V and {last:.4f} V")
+    scale = (last - first) / (nominal_last - nominal_first)
+    return float(scale - 1), float(first - scale * nominal_first)

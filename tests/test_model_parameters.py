@@ -157,35 +157,27 @@ def test_residue_fit():
 
 
 def test_threshold_law():
-    nominal = (2 * np.arange(1, 31) - 31) / 60
-    true = nominal * 1.06 - 0.004
-    v2 = np.linspace(-0.52, 0.52, 400)
-    decisions = (v2[:, None] > true[None, :]).astype(int)
-    slope, shift, centres, widths = parameters.threshold_law(v2, decisions, nominal)
-    assert slope == pytest.approx(0.06, abs=2e-3)
-    assert shift == pytest.approx(-0.004, abs=1e-3)
-    assert np.max(np.abs(centres - true)) < np.max(widths)
-
-    # the same with the sign of the shift and slope turned round
-    true = nominal * 0.97 + 0.005
-    decisions = (v2[:, None] > true[None, :]).astype(int)
-    slope, shift, _, _ = parameters.threshold_law(v2, decisions, nominal)
-    assert slope == pytest.approx(-0.03, abs=2e-3)
-    assert shift == pytest.approx(0.005, abs=1e-3)
-
-
-def test_threshold_law_rejects_bad_decisions():
-    nominal = (2 * np.arange(1, 31) - 31) / 60
-    v2 = np.linspace(-0.52, 0.52, 100)
-    decisions = (v2[:, None] > nominal[None, :]).astype(int)
-    stuck = decisions.copy()
-    stuck[:, 4] = 1
-    with pytest.raises(ValueError, match="comparator 5"):
-        parameters.threshold_law(v2, stuck, nominal)
+    nominal = 29 / 60
+    slope, shift = parameters.threshold_law(-nominal * 1.06 - 0.004, nominal * 1.06 - 0.004, -nominal, nominal)
+    assert slope == pytest.approx(0.06)
+    assert shift == pytest.approx(-0.004)
+    slope, shift = parameters.threshold_law(-nominal * 0.97 + 0.005, nominal * 0.97 + 0.005, -nominal, nominal)
+    assert slope == pytest.approx(-0.03)
+    assert shift == pytest.approx(0.005)
     with pytest.raises(ValueError):
-        parameters.threshold_law(v2, 1 - decisions, nominal)
+        parameters.threshold_law(nominal, -nominal, -nominal, nominal)
+
+
+def test_bisection_finds_a_threshold():
+    for true in (0.4952, 0.4711):
+        search = parameters.Bisection(29 / 60, 0.06)
+        for _ in range(7):
+            tested = search.middle
+            search.update(tested, tested > true)
+        assert search.low <= true <= search.high
+        assert search.high - search.low == pytest.approx(0.12 / 2 ** 7)
     with pytest.raises(ValueError):
-        parameters.threshold_law(v2[:-1], decisions, nominal)
+        search.update(0.7, True)
 
 
 def test_ktc_and_sequences():
