@@ -266,6 +266,7 @@ def first_integrator(spice, folder, header, netlist, vdd):
     instants = int1_trim.RESET_CYCLES * int1_trim.PERIOD + np.arange(cycles) * int1_trim.PERIOD + 55e-9
     phase = np.radians(INPUT_PHASE)
     x = INPUT_AMPLITUDE * np.sin(2 * np.pi * INPUT_FREQUENCY * instants + phase)
+    slope = 2 * np.pi * INPUT_FREQUENCY * INPUT_AMPLITUDE * np.cos(2 * np.pi * INPUT_FREQUENCY * instants + phase)
     x, count, d = int1_trim.stimulus(cycles, x)
     drive = [f"vinp sinp 0 sin(0.6 {INPUT_AMPLITUDE / 2} {INPUT_FREQUENCY:g} 0 0 {INPUT_PHASE})",
              f"vinn sinn 0 sin(0.6 {-INPUT_AMPLITUDE / 2} {INPUT_FREQUENCY:g} 0 0 {INPUT_PHASE})"]
@@ -273,20 +274,23 @@ def first_integrator(spice, folder, header, netlist, vdd):
     open_deck(spice, text, folder / "int1.sp")
     samples, spent = int1_trim.record(spice, 0, stop)
     window = slice(int1_trim.SKIP_CYCLES, int1_trim.SKIP_CYCLES + int1_trim.FIT_CYCLES)
-    p, g, c2, c3, residual = parameters.fit_nonlinear(samples, x[window], d[window])
+    p, g, c2, c3, lag, residual = parameters.fit_nonlinear(samples, x[window], d[window], slope[window])
+    np.savez(folder / "int1_record.npz", v1=samples, x=x, count=count, slope=slope)
     spice.command("remcirc")
     spice.command("destroy all")
-    return {"a_fit": g, "pole_fit": p, "c2": c2, "c3": c3, "fit_residual": residual, "int1_seconds": spent}, x, count
+    return ({"a_fit": g, "pole_fit": p, "c2": c2, "c3": c3, "sampling_lag": lag, "fit_residual": residual,
+             "int1_seconds": spent}, x, count, slope)
 
 
-def predicted_gain(caps, gain, input_capacitance, x, count):
+def predicted_gain(caps, gain, input_capacitance, x, count, slope):
     """The first integrator's gain that the capacitors and OTA1 give, fitted as the transistor record is."""
     integrator = parameters.Integrator(caps, gain, input_capacitance)
     record = integrator.run(x, parameters.thermometer(count))
     d = (2 * np.asarray(count) - parameters.ELEMENTS) / (2.0 * parameters.ELEMENTS)
     first = int1_trim.SKIP_CYCLES
     window = slice(first, first + int1_trim.FIT_CYCLES)
-    p, g, _, _, _ = parameters.fit_nonlinear(record[first:first + int1_trim.FIT_CYCLES + 1], x[window], d[window])
+    p, g, _, _, _, _ = parameters.fit_nonlinear(record[first:first + int1_trim.FIT_CYCLES + 1], x[window], d[window],
+                                                slope[window])
     return g, p
 
 
@@ -414,11 +418,11 @@ def main():
         found.update(second_amplifier(spice, folder, header, netlist, vdd))
         found.update(residue_stage(spice, folder, header, netlist, vdd))
         found.update(flash_thresholds(spice, folder, header, netlist, vdd, found["v2_common_mode"]))
-        fitted, x, count = first_integrator(spice, folder, header, netlist, vdd)
+        fitted, x, count, slope = first_integrator(spice, folder, header, netlist, vdd)
         found.update(fitted)
 
     # first integrator: the model's gain against the transistor fit
-    predicted, pole = predicted_gain(caps1, found["ota1_gain"], found["ota1_input_capacitance"], x, count)
+    predicted, pole = predicted_gain(caps1, found["ota1_gain"], found["ota1_input_capacitance"], x, count, slope)
     found["a_predicted"] = predicted
     found["pole_predicted"] = pole
     found["gain_agreement_pct"] = 100 * (predicted / found["a_fit"] - 1)
@@ -474,6 +478,7 @@ def print_figures(found, worst, dwa, variances, seconds):
     show("distortion1_c3", found["c3"], 5)
     show("hd3_dbc", 20 * np.log10(max(abs(found["c3"]) * INPUT_AMPLITUDE ** 2 / 4, 1e-12)), 1)
     show("int1_fit_residual_uv", 1e6 * found["fit_residual"], 2)
+    show("sampling_lag_ns", 1e9 * found["sampling_lag"], 3)
     show("b", found["b"], 5)
     show("leak2_pct", 100 * found["leak2"], 4)
     show("residue_gain", found["residue_gain"], 4)

@@ -266,20 +266,29 @@ def predicted_fit(integrator, x, count, skip, cycles):
     return fit_gain_leak(record[skip:skip + cycles + 1], x[window], d[window])
 
 
-def fit_nonlinear(v1, x, d):
-    """v1[n+1] = p v1[n] + g (x[n] - d[n]) + k2 x^2 + k3 x^3 + o; returns p, g, c2 = k2/g, c3 = k3/g, rms residual."""
+def fit_nonlinear(v1, x, d, slope=None):
+    """v1[n+1] = p v1[n] + g (x[n] - d[n]) + k2 x^2 + k3 x^3 + k4 slope[n] + o.
+
+    slope is the input's rate of change at each sampling instant (V/s), so k4 / g is the time by which the
+    sample lags that instant. Returns p, g, c2 = k2 / g, c3 = k3 / g, the lag (s) and the rms residual.
+    """
     v1, x, d = (np.asarray(a, dtype=float) for a in (v1, x, d))
-    if len(v1) != len(x) + 1 or len(x) != len(d) or len(x) < 12:
+    slope = np.zeros(len(x)) if slope is None else np.asarray(slope, dtype=float)
+    if len(v1) != len(x) + 1 or len(x) != len(d) or len(slope) != len(x) or len(x) < 12:
         raise ValueError("record lengths do not match or record too short")
-    if not (np.all(np.isfinite(v1)) and np.all(np.isfinite(x)) and np.all(np.isfinite(d))):
+    if not all(np.all(np.isfinite(a)) for a in (v1, x, d, slope)):
         raise ValueError("record holds a value that is not a number")
-    columns = np.column_stack([v1[:-1], x - d, x ** 2, x ** 3, np.ones(len(x))])
+    columns = [v1[:-1], x - d, x ** 2, x ** 3, np.ones(len(x))]
+    if np.any(slope):
+        columns.insert(4, slope)
+    columns = np.column_stack(columns)
     if np.linalg.matrix_rank(columns) < columns.shape[1]:
         raise ValueError("record does not excite every coefficient")
     solution, *_ = np.linalg.lstsq(columns, v1[1:], rcond=None)
-    p, g, k2, k3, _ = solution
+    p, g, k2, k3 = solution[:4]
+    lag = solution[4] / g if np.any(slope) else 0.0
     residual = float(np.sqrt(np.mean((columns @ solution - v1[1:]) ** 2)))
-    return float(p), float(g), float(k2 / g), float(k3 / g), residual
+    return float(p), float(g), float(k2 / g), float(k3 / g), float(lag), residual
 
 
 def residue_fit(v2, level, residue):

@@ -140,10 +140,32 @@ def test_nonlinear_fit():
     assert fit[1] == pytest.approx(g, rel=1e-9)
     assert fit[2] == pytest.approx(c2, rel=1e-6)
     assert fit[3] == pytest.approx(c3, rel=1e-6)
+    assert fit[4] == 0.0 and fit[5] < 1e-12
     with pytest.raises(ValueError):
         parameters.fit_nonlinear(v1[:-1], x, d)
     with pytest.raises(ValueError):
         parameters.fit_nonlinear(np.full(65, np.nan), x, d)
+
+
+def test_nonlinear_fit_with_a_lag():
+    rng = np.random.default_rng(8)
+    n = np.arange(64)
+    omega = 2 * np.pi * 125e3
+    instants = n * 125e-9 + 55e-9
+    lag = 0.4e-9
+    x = 0.25 * np.sin(omega * instants)
+    slope = 0.25 * omega * np.cos(omega * instants)
+    d = rng.integers(0, 31, 64) / 30 - 0.5
+    v1 = [0.0]
+    for k in range(64):
+        late = 0.25 * np.sin(omega * (instants[k] + lag))
+        v1.append(0.998 * v1[-1] + 0.494 * (late - d[k]))
+    p, g, _, _, found, residual = parameters.fit_nonlinear(v1, x, d, slope)
+    assert g == pytest.approx(0.494, rel=1e-6)
+    assert found == pytest.approx(lag, rel=1e-3)
+    assert residual < 1e-9
+    _, _, _, _, _, without = parameters.fit_nonlinear(v1, x, d)
+    assert without > 1e-5
 
 
 def test_residue_fit():
