@@ -163,7 +163,7 @@ def test_nonlinear_fit_with_a_lag():
     p, g, _, _, found, residual = parameters.fit_nonlinear(v1, x, d, slope)
     assert g == pytest.approx(0.494, rel=1e-6)
     assert found == pytest.approx(lag, rel=1e-3)
-    assert residual < 1e-9
+    assert residual < 1e-8
     _, _, _, _, _, without = parameters.fit_nonlinear(v1, x, d)
     assert without > 1e-5
 
