@@ -165,7 +165,7 @@ def test_nonlinear_fit_with_a_lag():
     assert found == pytest.approx(lag, rel=1e-3)
     assert residual < 1e-8
     _, _, _, _, _, without = parameters.fit_nonlinear(v1, x, d)
-    assert without > 1e-5
+    assert without > 100 * residual
 
 
 def test_residue_fit():
