@@ -109,28 +109,27 @@ def open_deck(spice, text, path):
         raise RuntimeError(f"{path.name} did not load: {[l for l in out if 'error' in l.lower()][0]}")
 
 
+BREAKS = ("rholdcm", "rhold2", "rhp", "rhn")
+
+
 def hold_and_release(spice, vdd, holds):
+    """The feedback nodes keep the levels that the transient left, and the loop breaks close for .ac."""
     for source, node in holds:
         level = spice.last(f"v({node})")
         spice.run(f"alter {source} dc = {level:.9g}")
-    for resistor in ("rholdcm", "rhold2", "rhp", "rhn", "rholdmd"):
-        spice.command(f"alter {resistor} r = 1")
+    for resistor in BREAKS:
+        spice.run(f"alter {resistor} r = 1")
     spice.run("alter vrst dc = 0")
     spice.run(f"alter vrstb dc = {vdd}")
 
 
-def set_phase(spice, vdd, phase):
-    levels = {"ph1": 0, "ph1b": vdd, "ph1d": 0, "ph1db": vdd, "ph2": vdd, "ph2b": 0}
-    if phase == 1:
-        levels = {k: (vdd - v if isinstance(v, (int, float)) else v) for k, v in levels.items()}
-    for name, level in levels.items():
+def hold_phase(spice, vdd):
+    """Phase 1 on the held gates, every element open."""
+    for name, level in (("ph1", vdd), ("ph1b", 0), ("ph1d", vdd), ("ph1db", 0), ("ph2", 0), ("ph2b", vdd)):
         spice.run(f"alter v{name} dc = {level}")
     for k in range(1, parameters.ELEMENTS + 1):
-        on = k <= 15 and phase == 2
-        spice.run(f"alter vep{k} dc = {vdd if on else 0}")
-        spice.run(f"alter vepb{k} dc = {0 if on else vdd}")
-        spice.run(f"alter ven{k} dc = {vdd if (phase == 2 and not on) else 0}")
-        spice.run(f"alter venb{k} dc = {0 if (phase == 2 and not on) else vdd}")
+        for kind, level in (("ep", 0), ("epb", vdd), ("en", 0), ("enb", vdd)):
+            spice.run(f"alter v{kind}{k} dc = {level}")
 
 
 def first_amplifier(spice, folder, header, netlist, vdd, temp):
@@ -188,12 +187,14 @@ def first_amplifier(spice, folder, header, netlist, vdd, temp):
     resistance = (0.6 - level) / (level / 10e3)
     expected = np.sqrt(4 * parameters.BOLTZMANN * (temp + 273.15) * resistance) * 10e3 / (resistance + 10e3)
     result["rppd_noise_ratio"] = density / expected
+    if not 0.5 < result["rppd_noise_ratio"] < 2:
+        raise RuntimeError(f"an rppd makes {result['rppd_noise_ratio']:.2f} times the noise of 4kTR")
 
     # hold phase: OTA1's noise on the second integrator's sampling capacitors while they sample V1
     spice.run("alter vtp ac = 0")
-    for resistor in ("rholdcm", "rhold2", "rhp", "rhn"):
-        spice.command(f"alter {resistor} r = 1e15")
-    set_phase(spice, vdd, 1)
+    for resistor in BREAKS:
+        spice.run(f"alter {resistor} r = 1e15")
+    hold_phase(spice, vdd)
     spice.run("tran 1n 400n")
     hold_and_release(spice, vdd, holds)
     spice.run("alter vtp ac = 1")
