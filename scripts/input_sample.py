@@ -8,6 +8,10 @@ from pathlib import Path
 import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "scripts"))
+import loop_post  # noqa: E402
+from loop_post import RecordError, column  # noqa: E402
+
 PERIOD = 125e-9
 EDGE_GUARD = 1e-9
 EDGE_LEVELS = (0.1, 0.5, 0.9)
@@ -19,38 +23,11 @@ ISOLATION_MODELS = ("isolbox",)
 WIRE_MODELS = ("cparasitic",)
 
 
-class RecordError(Exception):
-    pass
-
-
 def read_record(path):
-    try:
-        with open(path) as handle:
-            names = handle.readline().split()
-            rows = [line.split() for line in handle if line.strip()]
-    except OSError as error:
-        raise RecordError(f"cannot read {path}: {error}") from error
-    if not names or names[0] != "time":
-        raise RecordError(f"{path}: no header line starting with 'time'")
-    if not rows:
-        raise RecordError(f"{path}: no data")
-    try:
-        data = np.array(rows, dtype=float)
-    except ValueError as error:
-        raise RecordError(f"{path}: unparsed line: {error}") from error
-    if data.ndim != 2 or data.shape[1] != len(names):
-        raise RecordError(f"{path}: {data.shape} values against {len(names)} columns")
-    if not np.all(np.isfinite(data)):
-        raise RecordError(f"{path}: a value is not finite")
-    if np.any(np.diff(data[:, 0]) <= 0):
+    record = loop_post.read_record(path)
+    if np.any(np.diff(record["time"]) <= 0):
         raise RecordError(f"{path}: time does not increase")
-    return {name: data[:, index] for index, name in enumerate(names)}
-
-
-def column(record, name):
-    if name not in record:
-        raise RecordError(f"column {name} is missing")
-    return record[name]
+    return record
 
 
 def crossings(time, wave, level, falling):
