@@ -5,7 +5,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 PDK_ROOT ?= /opt/pdk
 MAGIC_RC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all venv check test signoff loop crossings gds layout clean
+.PHONY: all venv check test signoff loop model crossings gds layout clean
 
 all: venv
 
@@ -27,6 +27,9 @@ check: test signoff
 loop: venv
 	signoff sim signoff/titrel.toml loop --corner typ
 	$(PYTHON) scripts/loop_post.py --data build/signoff/titrel.sim.loop/spec/loop/typ/loop.txt --plot doc/loop_residue.png
+
+model: venv gds
+	signoff sim signoff/titrel.toml model --corner typ
 
 CROSSINGS := fast_hot_low,fast_cold_wcs,slow_hot_bcs
 
