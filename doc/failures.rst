@@ -252,3 +252,9 @@ Boosted gate below VSS in long steps
 Clock line lifted above the supply by the bootstrap's start devices
   The bottom plate's rise coupled through 2 um start devices into PH1D and lifted it 0.66 mV above the chip's
   supply node 1.4 ns after its edge. At 1 um it stays below.
+
+Model short of 70 dB at fast_hot
+  The model gave 69.65 dB at fast_hot. OTA1 left 88 uV a cycle on the sampling capacitors against 99 uV of kT/C,
+  and the second integrator sampled 142 uV of OTA1's noise while it held V1 in phase 1, which the plan's budget had
+  not counted. Miller capacitors of 3.4 pF in place of 2.3 pF lowered OTA1's bandwidth from 69 to 49 MHz there and
+  brought the model to 70.04 dB. Longer first-stage loads cost gain and leak more than they saved in noise.

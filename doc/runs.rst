@@ -534,6 +534,144 @@ offsets with and without them (-5.78 and 3.91 mV), with the decision time moved 
 208 s). ``int1_trim`` at typ without mismatch on the repaired bootstrap chose word -2, with -1.206 % untrimmed and
 -0.196 % trimmed (836 s).
 
+Model of errors and noise
+-------------------------
+
+The model (``model/``) runs the loop's difference equations with both integrators' gains and leaks, the residue
+stage's gain and range, the comparators' systematic thresholds and random offsets, DAC unit mismatch with the
+rotation that the logic will carry, the back end's 12-bit quantization, the first integrator's static nonlinearity,
+and per-cycle kT/C and amplifier noise. The ``model`` bench takes every parameter from simulations that it runs
+itself at its corner through libngspice:
+
+- OTA1 in the int1 level with the int2 level as load, and OTA2 in the int2 level, with their common-mode control
+  nodes held as the .ac benches hold them: .op, .ac (gain, unity-gain frequency, input capacitance) and .noise
+  (no KLU). A lone rppd in the same deck must give 0.5 to 2 times 4kTR (1.05 to 1.07 here), and every rppd of OTA1
+  must contribute;
+- the capacitors of the extracted int1_array and of int2_array read net by net from the netlist, so couplings count
+  differentially;
+- a 64-cycle transistor fit of the first integrator at word 0, on int1_trim's deck with a continuous -6 dBFS
+  125 kHz input sampled at the fall of P1, fitted with x^2, x^3 and the input's slope beside p, g and the offset.
+  The gain stays that of int1_trim's stepped fit (0.493976 against 0.493969 at typ);
+- the residue stage's gain and output range from a short run of the mdac level, and the outer comparators'
+  thresholds by bisection in the flash level, with V2's common mode taken from OTA2's held phase-2 operating
+  point.
+
+The noise is an estimate: ngspice has no periodic noise analysis and its devices are silent in transient. kT/C is
+4kT/Cs of the sampling capacitance read at the corner, and each amplifier's term is the .noise integral of the
+charge it leaves on the capacitors that carry it away (the top plates in phase 2, INT2's bottom plates in phase 1).
+DAC units are drawn with the kit's cap_cmim mismatch, 1 % over the square root of the area in um^2, which is
+0.143 % for the 7.0 x 7.0 um unit. Comparator offsets are drawn at 8 mV. Five fixed draws each run 2^14 cycles at
+-6 dBFS and 125 kHz: the code-record procedure fits the record at word 0, picks the word for a b, and the loop
+runs again at that word. sndr_db is the worst draw. dwa_noise_dbfs is the in-band difference between the
+noise-free loop with and without 0.3 % unit mismatch, rotation on.
+
+The first runs, on the model's branch with the circuit of e4b69fc (``signoff sim signoff/titrel.toml model
+--corner CORNER``, int1_array extracted, every other block the schematic):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - typ
+     - slow_cold
+     - fast_hot
+   * - sndr_db (five draws, worst)
+     - 70.80 (71.22 to 70.80)
+     - 72.28 (72.67 to 72.28)
+     - 69.65 (69.97 to 69.65)
+   * - dwa_noise_dbfs
+     - -94.62
+     - -93.82
+     - -94.31
+   * - gain_agreement_pct
+     - -0.0010
+     - -0.0011
+     - +0.0118
+   * - first-integrator gain, fitted / predicted
+     - 0.493976 / 0.493971
+     - 0.494690 / 0.494684
+     - 0.492704 / 0.492762
+   * - leak1 fitted / predicted (%)
+     - 0.153 / 0.147
+     - 0.140 / 0.123
+     - 0.210 / 0.199
+   * - b, leak2 (%)
+     - 1.994, 0.20
+     - 1.996, 0.13
+     - 1.990, 0.33
+   * - residue gain, range (V)
+     - 8.053, 0.765
+     - 8.092, 0.797
+     - 7.922, 0.702
+   * - OTA1 gain (dB), unity gain (MHz)
+     - 52.5, 54.7
+     - 53.9, 43.4
+     - 50.1, 68.9
+   * - OTA2 gain (dB), unity gain (MHz)
+     - 60.0, 317
+     - 64.1, 250
+     - 55.6, 394
+   * - noise a cycle, 4kT/Cs / OTA1 / OTA1 holding V1 / OTA2 (uV rms)
+     - 86 / 78 / 120 / 87
+     - 72 / 66 / 92 / 72
+     - 99 / 88 / 142 / 99
+   * - trim words for a b / a alone
+     - -3 / -2
+     - -2 or -3 / -2
+     - -4 / -3
+   * - CPU minutes
+     - 11.8
+     - 12.7
+     - 11.4
+
+About 6.2 CPU minutes of a corner go to the 85-cycle first-integrator transient, 3 to the amplifier decks, 1.5 to
+the residue stage and 1.2 to the flash bisection. A first flash bench that stepped V2 through 64 decisions had not
+finished after 8 minutes and was replaced by the bisection.
+
+The sndr row missed at fast_hot. With each term switched off in turn on the worst draw, kT/C alone leaves 72.9 dB
+there and the noise-free loop 86.3 dB. OTA1's noise on the sampling capacitors (88 uV a cycle, 78 % of kT/C in
+power against the plan's 30 %) costs 1.55 dB, and the noise that the second integrator samples costs 1.6 dB,
+mostly OTA1's own while it holds V1 in phase 1 (142 uV), which the plan's 21 % for the second integrator left
+out. The second integrator's noise reaches the output as 2 z^-1 (1 - z^-1) times its value referred to V1, so it
+is shaped once. The three attempts below were run at fast_hot on main after the bootstrap repair and the wire
+loads (commit d3d1be3), each in a copy of the tree, ``signoff sim signoff/titrel.toml model --corner fast_hot``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - OTA1
+     - sndr_db (draws)
+     - OTA1 gain (dB), unity gain (MHz)
+     - noise a cycle, OTA1 / holding V1 (uV)
+     - leak1 (%)
+   * - as drawn, 2.3 pF Miller capacitors, 1 um loads
+     - 69.71 (70.01 to 69.71)
+     - 50.1, 68.9
+     - 87.5 / 142.0
+     - 0.21
+   * - 1. Miller capacitors 3.4 pF
+     - 70.04 (70.33 to 70.04)
+     - 50.1, 49.4
+     - 79.4 / 129.1
+     - 0.21
+   * - 2. first-stage loads and output devices at 2 um length
+     - 69.53 (69.85 to 69.53)
+     - 45.7, 57.1
+     - 91.0 / 147.7
+     - 0.34
+   * - 3. both
+     - 69.87 (70.21 to 69.87)
+     - 45.7, 42.5
+     - 82.1 / 133.4
+     - 0.33
+
+A sampled amplifier's noise in a switched-capacitor stage does not depend on its input pair's gm, because the
+density falls as the bandwidth rises. It falls with the bandwidth set by the Miller capacitors, and with the share
+of the first-stage loads. The longer loads lowered their gm but also the gain, and the larger leak cost more than
+the noise saved. The first attempt was kept. ``ota1_loop`` with it gave 90.6, 83.4 and 75.8 degrees at typ, 91.2,
+84.8 and 70.2 at slow_cold and 89.9, 81.7 and 80.2 at fast_hot (pm, hold, cm), with the integration phase's
+crossover at 22.6, 18.2 and 28.5 MHz.
+
 Clean-clone run
 ---------------
 
