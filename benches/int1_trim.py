@@ -154,10 +154,10 @@ def deck(header, netlist, vdd, x, count, drive=None):
         ".save v(v1p) v(v1n)",
         ".end",
     ]
-    return "\n".join(_wrap(line) for line in lines) + "\n", stop
+    return "\n".join(wrap(line) for line in lines) + "\n", stop
 
 
-def _wrap(line, width=200):
+def wrap(line, width=200):
     if len(line) <= width:
         return line
     words = line.split(" ")

@@ -2,6 +2,8 @@ from pathlib import Path
 
 import numpy as np
 
+import int1_trim
+
 ROOT = Path(__file__).resolve().parents[1]
 ELEMENTS = 30
 PERIOD = 125e-9
@@ -53,23 +55,8 @@ def held_elements(code=15):
     return lines
 
 
-def wrap(line, width=110):
-    if len(line) <= width:
-        return line
-    words = line.split(" ")
-    out, current = [], words[0]
-    for word in words[1:]:
-        if len(current) + 1 + len(word) > width:
-            out.append(current)
-            current = "+ " + word
-        else:
-            current += " " + word
-    out.append(current)
-    return "\n".join(out)
-
-
 def text(lines):
-    return "\n".join(wrap(line) for line in lines) + "\n"
+    return "\n".join(int1_trim.wrap(line, 110) for line in lines) + "\n"
 
 
 def ota1_deck(header, netlist, vdd):
