@@ -672,6 +672,105 @@ the noise saved. The first attempt was kept. ``ota1_loop`` with it gave 90.6, 83
 84.8 and 70.2 at slow_cold and 89.9, 81.7 and 80.2 at fast_hot (pm, hold, cm), with the integration phase's
 crossover at 22.6, 18.2 and 28.5 MHz.
 
+Loop bench on the repaired input
+--------------------------------
+
+The loop bench at each corner (``signoff sim signoff/titrel.toml loop --corner CORNER``) on commit e4b69fc and on
+commit addfda2 (the repaired bootstrap and the wire loads, OTA1 as before), each run beside up to eight other
+single-thread runs. The e4b69fc runs repeat the figures of its clean-clone CI run to the last digit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - e4b69fc typ / slow_cold / fast_hot
+     - addfda2 typ / slow_cold / fast_hot
+   * - residue_error_mv
+     - 0.295 / 0.589 / 0.368
+     - 0.279 / 0.565 / 0.366
+   * - cancelled_sndr_db
+     - 86.14 / 81.86 / 87.75
+     - 87.17 / 79.86 / 84.67
+   * - power_mw
+     - 2.136 / 1.260 / 3.409
+     - 2.141 / 1.264 / 3.414
+   * - v2_cm_mv
+     - -1.014 / -8.383 / -0.516
+     - -0.981 / -8.224 / 0.204
+   * - flash_error_mv
+     - 0.613 / 12.88 / 0.553
+     - 0.109 / 13.02 / 0.517
+   * - CPU minutes
+     - 63 to 64
+     - 60 / 70 / 60
+
+The code-record fit (``build/venv/bin/python -m model.coderecord --loop-record loop.txt --word -2``) over the
+loop bench's 128 cycles at trim word -2. The integrator gains are referred to that word, and the words are those
+that the fit picks for a b and for a alone:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Record
+     - a
+     - b
+     - leak1 / leak2 (%)
+     - residue scale
+     - residual (uV)
+     - words a b / a
+   * - e4b69fc typ
+     - 0.49686
+     - 1.9953
+     - 0.114 / -0.231
+     - 8.0557
+     - 102.5
+     - -4 / -3
+   * - e4b69fc slow_cold
+     - 0.49406
+     - 2.0007
+     - 0.095 / -1.368
+     - 8.1303
+     - 146.3
+     - -4 / -4
+   * - e4b69fc fast_hot
+     - 0.49619
+     - 1.9899
+     - 0.170 / 0.037
+     - 7.9309
+     - 55.8
+     - -5 / -4
+   * - addfda2 typ
+     - 0.49639
+     - 1.9966
+     - 0.114 / -0.397
+     - 8.0637
+     - 69.1
+     - -4 / -3
+   * - addfda2 slow_cold
+     - 0.49460
+     - 1.9977
+     - 0.094 / -1.173
+     - 8.1192
+     - 153.9
+     - -4 / -4
+   * - addfda2 fast_hot
+     - 0.49627
+     - 1.9896
+     - 0.169 / 0.088
+     - 7.9260
+     - 38.5
+     - -4 / -3
+
+The residue scale agrees with the residue stage's gain from the model bench (8.053, 8.092 and 7.922) within
+0.3 %, and b with the model bench's (1.994, 1.996 and 1.990) within 0.1 %. The first integrator's gain does not:
+int1_trim's fit at typ (-1.206 % at word 0) puts a at 0.4990 at word -2, 0.5 % above the code record's, so the
+words that the code record picks are one step lower than int1_trim's and the model's. The residual of 38 to
+154 uV is two to seven times the 21 uV that the back end's quantization leaves on a synthetic record, and the
+negative leak2 at typ and slow_cold is not physical, so the record carries an error that the loop equations do
+not, and 128 cycles do not separate it from the seven coefficients. The model bench's 64-cycle fit of the first
+integrator shows a code-dependent error of the same kind at slow_cold (86 uV against 21 uV at typ), which per-code
+offsets explain in part and the extracted capacitors do not. Its source is not found.
+
 Clean-clone run
 ---------------
 
