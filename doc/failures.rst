@@ -257,4 +257,6 @@ Model short of 70 dB at fast_hot
   The model gave 69.65 dB at fast_hot. OTA1 left 88 uV a cycle on the sampling capacitors against 99 uV of kT/C,
   and the second integrator sampled 142 uV of OTA1's noise while it held V1 in phase 1, which the plan's budget had
   not counted. Miller capacitors of 3.4 pF in place of 2.3 pF lowered OTA1's bandwidth from 69 to 49 MHz there and
-  brought the model to 70.04 dB. Longer first-stage loads cost gain and leak more than they saved in noise.
+  brought the model to 70.04 dB, but at slow_cold the integration then no longer settled within phase 2, and the
+  transistor fit fell 0.12 % below the model's prediction, outside model_agreement. The change was reverted. Longer
+  first-stage loads cost gain and leak more than they saved in noise. The row stays open.

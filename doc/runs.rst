@@ -668,9 +668,14 @@ loads (commit d3d1be3), each in a copy of the tree, ``signoff sim signoff/titrel
 A sampled amplifier's noise in a switched-capacitor stage does not depend on its input pair's gm, because the
 density falls as the bandwidth rises. It falls with the bandwidth set by the Miller capacitors, and with the share
 of the first-stage loads. The longer loads lowered their gm but also the gain, and the larger leak cost more than
-the noise saved. The first attempt was kept. ``ota1_loop`` with it gave 90.6, 83.4 and 75.8 degrees at typ, 91.2,
-84.8 and 70.2 at slow_cold and 89.9, 81.7 and 80.2 at fast_hot (pm, hold, cm), with the integration phase's
-crossover at 22.6, 18.2 and 28.5 MHz.
+the noise saved. ``ota1_loop`` with the first attempt gave 90.6, 83.4 and 75.8 degrees at typ, 91.2, 84.8 and 70.2
+at slow_cold and 89.9, 81.7 and 80.2 at fast_hot (pm, hold, cm), with the integration phase's crossover at 22.6,
+18.2 and 28.5 MHz. Its clean-clone CI run (commit 4030cc7, stopped after the model and int1_trim had finished) gave
+sndr_db 71.19, 72.74 and 70.04 dB, but gain_agreement_pct 0.0171, 0.1177 and 0.0196 %: at slow_cold the first
+integrator's fitted gain fell 0.12 % below the prediction from the capacitors and the DC loop gain, because with a
+30.6 MHz amplifier the charge no longer settles within phase 2, and the model's prediction carries no settling
+term. The change was reverted, so the sndr row stays open at 69.71 dB at fast_hot. int1_trim in the same run chose
+words -3 and -2 and met its row in all nine samples (-0.24 to +0.22 %).
 
 Loop bench on the repaired input
 --------------------------------

@@ -31,10 +31,9 @@ xm9 OUTP ctl VDD VDD sg13_lv_pmos w=64u l=1u ng=8
 xm10 OUTN ctl VDD VDD sg13_lv_pmos w=64u l=1u ng=8
 
 * compensation
-* 3.4 pF sets about 40 MHz with the pair's 0.86 mS. The plan's 60 MHz (2.3 pF) let the integrators sample
-* enough amplifier noise to leave the model 0.3 dB short of 70 dB at fast_hot.
-xcc1 xa zp cap_cmim w=47.8u l=47.8u
-xcc2 xb zn cap_cmim w=47.8u l=47.8u
+* 2.3 pF sets 60 MHz with the pair's 0.86 mS
+xcc1 xa zp cap_cmim w=39u l=39u
+xcc2 xb zn cap_cmim w=39u l=39u
 * 520 ohm, a little over 1/gm of the output device, puts the zero left of the second pole
 xrz1 zp OUTP VSS rppd w=2u l=4u b=0
 xrz2 zn OUTN VSS rppd w=2u l=4u b=0
