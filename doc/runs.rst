@@ -677,6 +677,46 @@ integrator's fitted gain fell 0.12 % below the prediction from the capacitors an
 term. The change was reverted, so the sndr row stays open at 69.71 dB at fast_hot. int1_trim in the same run chose
 words -3 and -2 and met its row in all nine samples (-0.24 to +0.22 %).
 
+The model bench in the clean-clone CI run of commit 03a6c2b (the circuit of addfda2 with OTA1 as drawn), one
+run a corner:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - typ
+     - slow_cold
+     - fast_hot
+   * - sndr_db (five draws)
+     - 70.83 (71.19 to 70.83)
+     - 72.31 (72.71 to 72.31)
+     - 69.71 (70.01 to 69.71)
+   * - dwa_noise_dbfs
+     - -95.00
+     - -94.23
+     - -94.82
+   * - gain_agreement_pct
+     - -0.0025
+     - -0.0016
+     - +0.0154
+   * - trim words for a b / a alone
+     - -3 / -2
+     - -2 / -2
+     - -4 / -3
+   * - CPU minutes
+     - 11.4
+     - 12.4
+     - 10.6
+
+Over the loop bench's own 128 cycles, with its input and trim word -2 and no noise
+(``build/venv/bin/python -m model.run --params params.json --word -2 --noise off`` on each corner's parameters
+from that run), the model gives 88.95, 88.34 and 86.61 dB against the transistor loop's 87.17, 79.86 and 84.67 dB
+on the same circuit (the addfda2 runs above). The gap at slow_cold is 8.5 dB: the transistor loop leaves about
+18 uV rms in band against the model's 7 uV. The same corner shows a code-dependent error that the model does not
+carry, in the model bench's fit of the first integrator (86 uV rms residual against 21 uV at typ) and in the code
+record of the transistor loop (154 uV against 69 uV at typ). Per-code offsets explain part of the first, and the
+extracted capacitors do not. Its source in the transistors is not found.
+
 Loop bench on the repaired input
 --------------------------------
 

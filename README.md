@@ -12,6 +12,14 @@ Every block is a hand-written SPICE subcircuit on the kit's sg13_lv MOS, cap_cmi
 cells. The first integrator's capacitor array is drawn by a Magic script from the kit's generators and simulated
 extracted wherever it appears. Clocks, references and the back end come from the testbench.
 
+A Python model of errors and noise (`model/`) runs the loop's difference equations with both integrators' gains
+and leaks, the residue stage, the comparators' thresholds, DAC unit mismatch with data-weighted rotation, the back
+end's quantization, the first integrator's nonlinearity and per-cycle kT/C and amplifier noise. Its bench takes
+every parameter from transistor simulations that it runs at its corner. A code-record fit recovers the loop's
+coefficients and the residue's scale from what the receiver sees (the flash level and the back end's code with the
+known input) and picks the trim word for a b and for a alone. The noise is an estimate from .noise, because ngspice
+has no periodic noise analysis and its devices are silent in transient.
+
 ```
             VREFP VREFN VCM VCMI                                    P1 P1D P2 P2D PL RSTN
                   |                                                          |
@@ -75,26 +83,28 @@ block runs behind the design changes, the crossed corners and the loop bench's s
 | v2_common_mode_mismatch | V2's common mode with mismatch, sample 3, typ (mV) | 0.63 |  |  | within 3 |
 | sampling_ratio | sampling over integrating capacitance at word 0, extracted (int1_array configuration) | 0.4962 | 0.4969 | 0.4966 | 0.495 to 0.505 |
 
-The rows still missed are listed in `signoff/pending`, which CI prints: V2's common mode at slow_cold and the flash
-error that follows it, the minus input's tracking lag at ss and 85 C since the array's tracks were mirrored, V2's
-common mode with mismatch, and the findings of the second design review left open (the bootstrap's oxide stress
-among them). So are the parts of the specification not built yet (the model, the rotation logic and
-its benches, the datasheet, two planted faults). The int1_array configuration passes DRC, LVS and its row, and its
-planted fault (a trim unit left unconnected) fails LVS as it should.
+The rows still missed are listed in `signoff/pending`, which CI prints: the model's SNDR at fast_hot, V2's common
+mode at slow_cold and the flash error that follows it, V2's common mode with mismatch, and the findings of the
+second design review left open (E2, E6, E7, E8). So are the parts of the specification not built yet (the rotation
+logic, its benches and rows, its planted fault, and the datasheet). The int1_array configuration passes DRC, LVS and
+its row, and its planted fault (a trim unit left unconnected) fails LVS as it should.
+
+The model misses 70 dB at fast_hot because OTA1's noise adds 78 % to kT/C on the sampling capacitors and the
+second integrator samples OTA1's noise while it holds V1. Larger Miller capacitors met the row there but slowed the
+integration so much that the model no longer predicted the first integrator's gain within 0.1 % at slow_cold, so
+they were not kept (`doc/runs.rst`).
 
 The loop bench runs at trim word -2, which int1_trim chooses at typ and slow_cold (it chooses -3 at fast_hot).
 Its power_mw is the average power that VDD and each reference deliver over the measured cycles, integrated over
-the record's own time points. A source whose average current flows into it counts zero, so a reference that sinks current earns no
-credit.
+the record's own time points. A source whose average current flows into it counts zero, so a reference that sinks
+current earns no credit.
 
-The loop bench takes about an hour a corner, against the 20 minutes that the plan aims at, and its time-out is 120
-minutes. The whole `.ci/run` took 66 minutes of wall time and 401 CPU minutes on 8 cores, against the 150 CPU
-minutes that CI should use, so a slower machine or one with fewer cores may not finish it in CI's time.
+@@CI_TIME@@
 
 ## Tools
 
 The project needs ngspice 45, the IHP SG13G2 kit under `PDK_ROOT`, Magic (the array is drawn on every run),
-Python 3 and `signoff`, the project's sign-off tool, which must be installed on the machine. KLayout draws the
+Python 3 (with numpy, pytest and matplotlib in a venv that `make venv` builds) and `signoff`, the project's sign-off tool, which must be installed on the machine. KLayout draws the
 array's picture. `signoff run signoff/titrel.toml` judges every locked row at the
 typical, slow and fast corners. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN`
 means that every failing item is listed in `signoff/pending`.
@@ -102,6 +112,7 @@ means that every failing item is listed in `signoff/pending`.
 ## Use
 
     make loop       # the whole circuit at typ: residue_error_mv, cancelled_sndr_db, power_mw and a plot
+    make model      # the model bench at typ: sndr_db, dwa_noise_dbfs, gain_agreement_pct and its parameters
     make check      # pytest, the array drawn, then signoff run on each configuration in signoff/
     make layout     # the array drawn and doc/int1_array.png
     make crossings  # each block's bench at the crossed corners, outside CI
@@ -111,8 +122,9 @@ means that every failing item is listed in `signoff/pending`.
 | Folder | Contents |
 | --- | --- |
 | spice/ | one leaf block a file, and the levels int1, int2, mdac, flash, titrel_core and titrel |
-| benches/ | ngspice decks and the trim-search bench |
+| benches/ | ngspice decks, the trim-search bench and the model bench |
 | scripts/ | measurement code used by the benches |
+| model/ | the model's loop equations, the code-record fit, the spectrum routines and the model bench's parts |
 | layout/ | the Magic script that draws int1_array and the script that pictures it |
 | signoff/ | the locked limits, the configurations and the pending list |
 | crossings/ | the configuration of the crossed corners |
