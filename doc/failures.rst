@@ -260,3 +260,9 @@ Model short of 70 dB at fast_hot
   brought the model to 70.04 dB, but at slow_cold the integration then no longer settled within phase 2, and the
   transistor fit fell 0.12 % below the model's prediction, outside model_agreement. The change was reverted. Longer
   first-stage loads cost gain and leak more than they saved in noise. The row stays open.
+
+Threshold bench stopping on the supply node
+  With wire loads on the comparators, one of the 60 mismatch runs of ``comparator_offset`` (slow_cold, sample 13)
+  stopped at its first decision with "timestep too small" and "trouble with node vdd" on trapezoidal integration
+  in the CI run of 03a6c2b, so the four comparator rows had no value there. The bench now runs on gear at the same
+  tolerance, which gave the same thresholds within one bisection step (0.31 mV) on the eleven samples compared.
