@@ -819,6 +819,24 @@ offsets explain in part and the extracted capacitors do not. Its source is not f
 Clean-clone run
 ---------------
 
+``/usr/bin/time -v bash .ci/run`` in a fresh clone, with an empty HOME and ``CI=true``, on the machine of this
+session (``nproc`` 8, AMD EPYC), on 2026-12-21.
+
+Commit 4030cc7 (OTA1 with 3.4 pF Miller capacitors) was stopped after 57 minutes, once its model bench had given
+gain_agreement_pct 0.1177 % at slow_cold (above).
+
+Commit 03a6c2b: 82 minutes 56 seconds of wall time and 32,243 s (537 CPU minutes) of user time, with up to 21
+short single-thread runs of ``comparator_offset`` beside it in its last ten minutes. int1_array gave SIGNOFF PASS.
+titrel gave SIGNOFF FAIL (exit 2) on two items outside ``signoff/pending``. One of the 60 mismatch runs of
+``comparator_offset`` (slow_cold, sample 13) stopped with "timestep too small" on the supply node, so the four
+comparator rows had no value. The bench now runs on gear, which finished that sample (offsets -7.34 and -6.72 mV)
+and gave the trapezoidal thresholds within one bisection step on eleven other samples at the three corners. The
+planted OTA2 fault was reported as unable to catch anything, because the sndr row it fails already misses at
+fast_hot, and it is listed in ``signoff/pending`` as signoff asks. Every other row passed or is listed there.
+CI was not run again on these two changes. The loop took 60 to 61 CPU minutes a corner, about half its 120-minute
+time-out, the model bench 11 to 13 CPU minutes a corner and its fault 13 minutes of wall time.
+
+
 ``command time -v bash .ci/run`` in a fresh clone, with an empty HOME and ``CI=true``, on the machine above.
 
 Commit e7f5847 (the mirrored tracks), on 2026-12-21: 65 minutes 57 seconds of wall time and 24,056 s (401 CPU

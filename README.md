@@ -50,42 +50,51 @@ has no periodic noise analysis and its devices are silent in transient.
 
 ## Results
 
-Every figure below comes from the `signoff run` inside `.ci/run` on a clean clone of commit e7f5847, whose circuit
-main carries, on 2026-12-21, in ngspice 45 with the kit's models. The first integrator's array is the extracted layout wherever it
-appears (int1_trim, ota1_loop, input_track, loop); every other block is the schematic. `doc/runs.rst` lists the
-block runs behind the design changes, the crossed corners and the loop bench's settings.
+Every figure below comes from the `signoff run` inside `.ci/run` on a clean clone of commit 03a6c2b, on
+2026-12-21, in ngspice 45 with the kit's models. The first integrator's array is the extracted layout wherever it
+appears (int1_trim, ota1_loop, input_sample, loop, model); every other block is the schematic. Rows marked model
+come from the Python model with parameters that its bench simulated at the corner. `doc/runs.rst` lists the block
+runs behind the design changes, the crossed corners and the loop bench's settings.
 
 | Row | Figure | typ | slow_cold | fast_hot | Limit |
 | --- | --- | --- | --- | --- | --- |
-| residue_typical, residue | residue check over 128 cycles of the loop (mV rms) | 0.295 | 0.589 | 0.368 | 1.0 |
-| loop_typical, loop | cancelled SNDR, 128 cycles, no device noise (dB) | 86.1 | 81.9 | 87.8 | 60 |
-| loop_clean | the same against the project's margin (dB) | 86.1 | 81.9 | 87.8 | 76 |
-| power | supply and references as delivered (mW) | 2.136 |  |  | 3.6 at typ |
-| v2_common_mode | V2's common mode at the held gates as PL rises (mV) | -1.01 | -8.38 | -0.52 | within 3 |
-| flash_error | V2 against its flash level beyond half a step (mV) | 0.61 | 12.88 | 0.55 | 10 |
-| int1_gain_untrimmed | first-integrator gain error at word 0, 3 samples (%) | -1.23 to -1.22 | -1.11 to -1.07 | -1.54 to -1.45 | reported |
-| int1_gain_trimmed | after trim, 3 samples (%) | -0.23 to -0.21 | -0.14 to -0.08 | -0.02 to 0.06 | within 0.3 |
+| residue_typical, residue | residue check over 128 cycles of the loop (mV rms) | 0.279 | 0.565 | 0.366 | 1.0 |
+| loop_typical, loop | cancelled SNDR, 128 cycles, no device noise (dB) | 87.2 | 79.9 | 84.7 | 60 |
+| loop_clean | the same against the project's margin (dB) | 87.2 | 79.9 | 84.7 | 76 |
+| power | supply and references as delivered (mW) | 2.141 |  |  | 3.6 at typ |
+| v2_common_mode | V2's common mode at the held gates as PL rises (mV) | -0.98 | -8.22 | 0.20 | within 3 |
+| flash_error | V2 against its flash level beyond half a step (mV) | 0.11 | 13.02 | 0.52 | 10 |
+| sndr | cancelled SNDR at -6 dBFS after trim, worst of five draws, model (dB) | 70.83 | 72.31 | 69.71 | 70 |
+| sndr_stretch | the same against the stretch row (dB) | 70.83 | 72.31 | 69.71 | 76 (stretch) |
+| dwa_mismatch_noise | DAC mismatch noise after rotation at 0.3 %, model (dBFS) | -95.0 | -94.2 | -94.8 | -85 (stretch) |
+| model_agreement | model against transistors on the first integrator's gain (%) | -0.0025 | -0.0016 | 0.0154 | within 0.1 |
+| int1_gain_untrimmed | first-integrator gain error at word 0, 3 samples (%) | -1.36 to -1.17 | -1.16 to -1.03 | -1.51 to -1.46 | reported |
+| int1_gain_trimmed | after trim, 3 samples (%) | -0.21 to 0.15 | -0.21 to -0.04 | -0.00 to 0.06 | within 0.3 |
 | ota1_pm, ota1_hold_pm, ota1_cm_pm | OTA1 margins (deg) | 86 / 75 / 67 | 87 / 77 / 70 | 85 / 73 / 72 | 60 / 45 / 45 |
 | ota2_pm, ota2_hold_pm, ota2_cm_pm | OTA2 margins in INT2 (deg) | 75 / 91 / 86 | 76 / 94 / 85 | 74 / 89 / 87 | 60 / 45 / 45 |
 | mdac_pm, mdac_az_pm, mdac_cm_pm | OTA2 margins in the MDAC (deg) | 87 / 77 / 82 | 86 / 75 / 81 | 88 / 77 / 83 | 60 / 45 / 45 |
 | residue_redundancy | residue check over the redundancy (mV rms) | 0.227 | 0.441 | 0.474 | 1.0 |
-| comparator_offset | offset sigma of comparator 30, 20 samples (mV) | 5.40 | 5.23 | 5.65 | 8 |
-| comparator_threshold | mean - 3 sigma / mean + 3 sigma (mV) | -24.2 to 8.1 | -23.7 to 7.7 | -25.0 to 8.8 | 30 |
-| comparator1_offset | the same for comparator 1 (mV) | 5.07 | 4.99 | 5.12 | 8 |
-| comparator1_threshold | (mV) | -22.1 to 8.3 | -21.7 to 8.2 | -22.4 to 8.3 | 30 |
+| input_sampling_distortion | sampling harmonics below the fundamental, differential, 85 C (dB) | 119.4 | 115.9 | 126.5 | 83 |
+| input_sampling_side_distortion | the same for either side (dB) | 94.1 | 93.1 | 97.1 | 83 |
+| input_sampling_lag | sampling lag of either side, 85 C (ns) | 0.053 | 0.075 | 0.041 | 0.25 |
+| bootstrap_stress | largest terminal pair outside the clock edges over the supply, 85 C | 0.99967 | 0.99992 | 0.99962 | 1 |
+| bootstrap_stress_edges | largest terminal pair anywhere, 85 C (V) | 1.546 | 1.509 | 1.581 | 1.65 |
+| v2_common_mode_mismatch | V2's common mode with mismatch, 3 samples at typ (mV) | -5.38 to 3.14 |  |  | within 3 |
+| sampling_ratio | sampling over integrating capacitance at word 0, extracted (int1_array configuration) | 0.4966 | 0.4969 | 0.4962 | 0.495 to 0.505 |
 | bias_startup | start after a 0 us ramp (us) | 0.028 | 0.048 | 0.017 | 5 |
 | bias_startup | start after a 0.1 us ramp (us) | 0.042 | 0.068 | 0.000 | 5 |
 | bias_startup | start after a 10 us ramp (us) | 0.000 | 0.000 | 0.000 | 5 |
-| input_lag_spread | spread of the input tracking lag (ns) | 0.0065 | 0.0114 | 0.0061 | 0.25 |
-| input_lag_hot | largest tracking lag of either side at 85 C (ns) | 0.078 | 1.352 | 0.059 | 0.25 |
-| v2_common_mode_mismatch | V2's common mode with mismatch, sample 1, typ (mV) | 3.12 |  |  | within 3 |
-| v2_common_mode_mismatch | V2's common mode with mismatch, sample 2, typ (mV) | -5.81 |  |  | within 3 |
-| v2_common_mode_mismatch | V2's common mode with mismatch, sample 3, typ (mV) | 0.63 |  |  | within 3 |
-| sampling_ratio | sampling over integrating capacitance at word 0, extracted (int1_array configuration) | 0.4962 | 0.4969 | 0.4966 | 0.495 to 0.505 |
+
+The comparator rows (offset sigma and 3-sigma threshold of comparators 30 and 1) have no value in this run: one of
+their 60 mismatch runs (slow_cold, sample 13) stopped with "timestep too small" on trapezoidal integration. The
+bench now runs on gear, which gave the same thresholds within one bisection step on the samples compared and
+finished sample 13 (offsets -7.3 and -6.7 mV). The previous clean-clone run, without the comparators' wire loads,
+gave sigmas of 5.2 to 5.7 mV and 3-sigma thresholds within -25.0 to 8.8 mV.
 
 The rows still missed are listed in `signoff/pending`, which CI prints: the model's SNDR at fast_hot, V2's common
 mode at slow_cold and the flash error that follows it, V2's common mode with mismatch, and the findings of the
-second design review left open (E2, E6, E7, E8). So are the parts of the specification not built yet (the rotation
+second design review left open (E2, E6, E7, E8), and the OTA2 fault, which cannot be seen to fail the sndr row
+while that row misses at fast_hot without it. So are the parts of the specification not built yet (the rotation
 logic, its benches and rows, its planted fault, and the datasheet). The int1_array configuration passes DRC, LVS and
 its row, and its planted fault (a trim unit left unconnected) fails LVS as it should.
 
@@ -99,7 +108,10 @@ Its power_mw is the average power that VDD and each reference deliver over the m
 the record's own time points. A source whose average current flows into it counts zero, so a reference that sinks
 current earns no credit.
 
-@@CI_TIME@@
+The loop bench takes about an hour a corner, against the 20 minutes that the plan aims at, and its time-out is 120
+minutes. The whole `.ci/run` of 03a6c2b took 83 minutes of wall time and 537 CPU minutes on 8 cores. That is within the
+90 minutes of wall time set for it but far over the 150 CPU minutes that CI should use, so a slower machine or one
+with fewer cores may not finish it in CI's 120 minutes. The model bench takes 11 to 13 CPU minutes a corner.
 
 ## Tools
 
