@@ -88,8 +88,9 @@ runs behind the design changes, the crossed corners and the loop bench's setting
 The comparator rows (offset sigma and 3-sigma threshold of comparators 30 and 1) have no value in this run: one of
 their 60 mismatch runs (slow_cold, sample 13) stopped with "timestep too small" on trapezoidal integration. The
 bench now runs on gear, which gave the same thresholds within one bisection step on the samples compared and
-finished sample 13 (offsets -7.3 and -6.7 mV). The previous clean-clone run, without the comparators' wire loads,
-gave sigmas of 5.2 to 5.7 mV and 3-sigma thresholds within -25.0 to 8.8 mV.
+finished sample 13 (offsets -7.3 and -6.7 mV). Its 13 samples at slow_cold (`signoff sim signoff/titrel.toml
+comparator_offset --corner slow_cold --samples 13`) give sigmas of 5.40 and 4.79 mV and 3-sigma thresholds of
+-23.4 to 9.0 and -20.9 to 7.8 mV for comparators 30 and 1.
 
 The rows still missed are listed in `signoff/pending`, which CI prints: the model's SNDR at fast_hot, V2's common
 mode at slow_cold and the flash error that follows it, V2's common mode with mismatch, and the findings of the
