@@ -46,10 +46,9 @@ Xflash vdd 0 v2p v2n vrefp vrefn lck ph1 ph1b t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11
 Xdriver1 vdd 0 t1 tb1 ph2d ep1 epb1 en1 enb1 dac_driver
 Xdriver30 vdd 0 t30 tb30 ph2d ep30 epb30 en30 enb30 dac_driver
 
-* Gear, because trap stopped with "timestep too small" on the supply node at the first decision of one
-* mismatch sample at slow_cold once the comparators carried wire loads. Gear found the same thresholds as trap
-* within one bisection step on the samples that both finished.
-.options method=gear reltol=1e-3 klu
+* trap with the 4 ns step cap of the tran line found the same threshold, to the last bisection step, as gear
+* at reltol 1e-4 with a 0.1 ns cap, in a quarter of the CPU time
+.options method=trap reltol=1e-3 klu
 .control
 set num_threads=1
 save time v(vdd) v(pl) v(t1) v(tb1) v(t30) v(tb30)

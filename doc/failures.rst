@@ -262,7 +262,9 @@ Model short of 70 dB at fast_hot
   first-stage loads cost gain and leak more than they saved in noise. The row stays open.
 
 Threshold bench stopping on the supply node
-  With wire loads on the comparators, one of the 60 mismatch runs of ``comparator_offset`` (slow_cold, sample 13)
-  stopped at its first decision with "timestep too small" and "trouble with node vdd" on trapezoidal integration
-  in the CI run of 03a6c2b, so the four comparator rows had no value there. The bench now runs on gear at the same
-  tolerance, which gave the same thresholds within one bisection step (0.31 mV) on the eleven samples compared.
+  With wire loads on the comparators and the ladder taps, one of the 60 mismatch runs of ``comparator_offset``
+  (slow_cold, sample 13) stopped at its first decision with "timestep too small" and "trouble with node vdd" on
+  trapezoidal integration in the CI run of 03a6c2b, so the four comparator rows had no value. On gear that sample
+  finished and eleven others matched trap within one bisection step, but sample 17 at slow_cold stopped the same
+  way. The comparator's and the ladder's wire loads were taken out again and the bench is back on trap, as it
+  passed all 60 runs before. The wire loads wait in ``signoff/pending``.

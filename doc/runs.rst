@@ -531,7 +531,8 @@ Wire loads were added to the comparator (latch nodes 2 fF, drains 3 fF, tail 4 f
 feed comparators (3 fF each, for about 20 um of metal2 with comparators k and 31 - k side by side) and the
 boosted gate's run to its 30 switches (20 fF). ``comparator_offset`` at slow_cold with two samples read the same
 offsets with and without them (-5.78 and 3.91 mV), with the decision time moved from 1.22 to 1.28 ns (201 and
-208 s). ``int1_trim`` at typ without mismatch on the repaired bootstrap chose word -2, with -1.206 % untrimmed and
+208 s). The comparator's and the ladder's loads were taken out again after the clean-clone run (below), in
+which one of 60 mismatch runs of that bench stopped. ``int1_trim`` at typ without mismatch on the repaired bootstrap chose word -2, with -1.206 % untrimmed and
 -0.196 % trimmed (836 s).
 
 Model of errors and noise
@@ -829,11 +830,13 @@ Commit 03a6c2b: 82 minutes 56 seconds of wall time and 32,243 s (537 CPU minutes
 short single-thread runs of ``comparator_offset`` beside it in its last ten minutes. int1_array gave SIGNOFF PASS.
 titrel gave SIGNOFF FAIL (exit 2) on two items outside ``signoff/pending``. One of the 60 mismatch runs of
 ``comparator_offset`` (slow_cold, sample 13) stopped with "timestep too small" on the supply node, so the four
-comparator rows had no value. The bench now runs on gear, which finished that sample (offsets -7.34 and -6.72 mV)
-and gave the trapezoidal thresholds within one bisection step on eleven other samples at the three corners. The
+comparator rows had no value. On gear that sample finished (offsets -7.34 and -6.72 mV) and eleven other samples matched
+trap within one bisection step, but a whole run of the bench on gear stopped the same way at slow_cold sample 17.
+The comparator's and the ladder's wire loads were then taken out again (the flash and the bench as in e4b69fc),
+so the loop figures of this run, which had them, are not those of the committed flash. The
 planted OTA2 fault was reported as unable to catch anything, because the sndr row it fails already misses at
 fast_hot, and it is listed in ``signoff/pending`` as signoff asks. Every other row passed or is listed there.
-CI was not run again on these two changes. The loop took 60 to 61 CPU minutes a corner, about half its 120-minute
+CI was not run again on these changes. The loop took 60 to 61 CPU minutes a corner, about half its 120-minute
 time-out, the model bench 11 to 13 CPU minutes a corner and its fault 13 minutes of wall time.
 
 

@@ -58,13 +58,4 @@ xm13 drainn CLK VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
 xbufp OUTP latchn VDD VSS sg13g2_inv_1
 xbufn OUTN latchp VDD VSS sg13g2_inv_1
 
-* wire loads
-* The latch nodes cross between the pairs and reach the reset device and the buffer, about 15 um each. The drain
-* nodes join two 8-finger input devices, and the tail spans all four, about 20 and 30 um of metal1 and metal2.
-xwlatchp latchp VSS cparasitic c=2f
-xwlatchn latchn VSS cparasitic c=2f
-xwdrainp drainp VSS cparasitic c=3f
-xwdrainn drainn VSS cparasitic c=3f
-xwtail tail VSS cparasitic c=4f
-
 .ends comparator

@@ -65,38 +65,4 @@ xr58 TAP58 TAP57 VSS rppd w=4u l=1.24u b=0
 xr59 TAP59 TAP58 VSS rppd w=4u l=1.24u b=0
 xr60 VREFP TAP59 VSS rppd w=4u l=1.24u b=0
 
-* tap runs
-* Comparators k and 31 - k share the odd taps 2k - 1 and 61 - 2k and are placed side by side, so each of those
-* taps runs about 20 um of metal2 to two comparators. The even taps stay inside the ladder.
-xw1 TAP1 VSS cparasitic c=3f
-xw3 TAP3 VSS cparasitic c=3f
-xw5 TAP5 VSS cparasitic c=3f
-xw7 TAP7 VSS cparasitic c=3f
-xw9 TAP9 VSS cparasitic c=3f
-xw11 TAP11 VSS cparasitic c=3f
-xw13 TAP13 VSS cparasitic c=3f
-xw15 TAP15 VSS cparasitic c=3f
-xw17 TAP17 VSS cparasitic c=3f
-xw19 TAP19 VSS cparasitic c=3f
-xw21 TAP21 VSS cparasitic c=3f
-xw23 TAP23 VSS cparasitic c=3f
-xw25 TAP25 VSS cparasitic c=3f
-xw27 TAP27 VSS cparasitic c=3f
-xw29 TAP29 VSS cparasitic c=3f
-xw31 TAP31 VSS cparasitic c=3f
-xw33 TAP33 VSS cparasitic c=3f
-xw35 TAP35 VSS cparasitic c=3f
-xw37 TAP37 VSS cparasitic c=3f
-xw39 TAP39 VSS cparasitic c=3f
-xw41 TAP41 VSS cparasitic c=3f
-xw43 TAP43 VSS cparasitic c=3f
-xw45 TAP45 VSS cparasitic c=3f
-xw47 TAP47 VSS cparasitic c=3f
-xw49 TAP49 VSS cparasitic c=3f
-xw51 TAP51 VSS cparasitic c=3f
-xw53 TAP53 VSS cparasitic c=3f
-xw55 TAP55 VSS cparasitic c=3f
-xw57 TAP57 VSS cparasitic c=3f
-xw59 TAP59 VSS cparasitic c=3f
-
 .ends ladder

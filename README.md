@@ -86,15 +86,14 @@ runs behind the design changes, the crossed corners and the loop bench's setting
 | bias_startup | start after a 10 us ramp (us) | 0.000 | 0.000 | 0.000 | 5 |
 
 The comparator rows (offset sigma and 3-sigma threshold of comparators 30 and 1) have no value in this run: one of
-their 60 mismatch runs (slow_cold, sample 13) stopped with "timestep too small" on trapezoidal integration. The
-bench now runs on gear, which gave the same thresholds within one bisection step on the samples compared and
-finished sample 13 (offsets -7.3 and -6.7 mV). Its 13 samples at slow_cold (`signoff sim signoff/titrel.toml
-comparator_offset --corner slow_cold --samples 13`) give sigmas of 5.40 and 4.79 mV and 3-sigma thresholds of
--23.4 to 9.0 and -20.9 to 7.8 mV for comparators 30 and 1.
+their 60 mismatch runs (slow_cold, sample 13) stopped with "timestep too small" once the comparators and the
+ladder carried estimated wire loads, and on gear another sample stopped the same way. Those wire loads were taken
+out again, so the flash is the one whose clean-clone run gave sigmas of 5.2 to 5.7 mV and 3-sigma thresholds
+within -25.0 to 8.8 mV. The loop figures above were simulated with them.
 
 The rows still missed are listed in `signoff/pending`, which CI prints: the model's SNDR at fast_hot, V2's common
 mode at slow_cold and the flash error that follows it, V2's common mode with mismatch, and the findings of the
-second design review left open (E2, E6, E7, E8), and the OTA2 fault, which cannot be seen to fail the sndr row
+second design review left open (E2, E6, E7, E8), the flash's estimated wire loads, and the OTA2 fault, which cannot be seen to fail the sndr row
 while that row misses at fast_hot without it. So are the parts of the specification not built yet (the rotation
 logic, its benches and rows, its planted fault, and the datasheet). The int1_array configuration passes DRC, LVS and
 its row, and its planted fault (a trim unit left unconnected) fails LVS as it should.
