@@ -1,3 +1,4 @@
+SHELL := /bin/bash
 PYTHON ?= build/venv/bin/python
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
@@ -5,7 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 PDK_ROOT ?= /opt/pdk
 MAGIC_RC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all venv check test signoff loop model crossings gds layout clean
+.PHONY: all venv check test signoff loop model crossings gds layout logic clean
 
 all: venv
 
@@ -19,7 +20,7 @@ build/venv/.done: requirements.txt
 test: venv
 	$(PYTHON) -m pytest -q tests
 
-signoff: venv gds
+signoff: venv gds logic
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 check: test signoff
@@ -38,6 +39,25 @@ crossings: venv gds
 		--corner $(CROSSINGS) --out build/signoff/crossings/blocks
 	signoff sim crossings/titrel_crossings.toml comparator_offset int1_trim --corner $(CROSSINGS) --samples 2 \
 		--out build/signoff/crossings/samples
+
+# d_cosim's library of the rotation logic
+# The shim lays the ports end to end in the order of vlnggen's headers, so that order is checked here.
+# ngspice exits 0 when vlnggen fails, so the library itself is the test.
+COSIM := build/logic/titrel_rotation_cosim.so
+RTL := rtl/titrel_rotation.sv
+
+logic: $(COSIM)
+
+$(COSIM): rtl/titrel_rotation_cosim.v $(RTL)
+	rm -rf build/logic/titrel_rotation_cosim_obj_dir $@
+	mkdir -p build/logic
+	cd build/logic && ngspice -- vlnggen ../../rtl/titrel_rotation_cosim.v $(addprefix ../../,$(RTL)) \
+		> vlnggen.log 2>&1 || true
+	@test -s $@ || (tail -20 build/logic/vlnggen.log; exit 1)
+	@printf 'ctl 2 0\nt 29 0\n' | diff - <(sed -n 's/^VL_DATA([0-9]*,\([a-z]*\),\([0-9]*\),\([0-9]*\))$$/\1 \2 \3/p' \
+		build/logic/titrel_rotation_cosim_obj_dir/inputs.h) || (echo "d_cosim inputs out of order"; rm -f $@; exit 1)
+	@printf 'code 4 0\ns 29 0\nsb 29 0\n' | diff - <(sed -n 's/^VL_DATA([0-9]*,\([a-z]*\),\([0-9]*\),\([0-9]*\))$$/\1 \2 \3/p' \
+		build/logic/titrel_rotation_cosim_obj_dir/outputs.h) || (echo "d_cosim outputs out of order"; rm -f $@; exit 1)
 
 # the array is drawn again on every run, so a patched script always reaches its gds
 # magic exits 0 after a script error, so the gds itself is the test

@@ -1,0 +1,51 @@
+module titrel_rotation (
+    input  logic        p2,
+    input  logic        p2d,
+    input  logic        rstn,
+    input  logic [29:0] t,
+    output logic [29:0] s,
+    output logic [29:0] sb,
+    output logic [4:0]  code
+);
+    localparam int Elements = 30;
+
+    logic [4:0]  pointer;
+    logic [29:0] rotated;
+    logic [4:0]  count;
+    logic [5:0]  sum;
+
+    // the pointer is a register, so the T-to-S path is one selection per element
+    always_comb begin
+        for (int i = 0; i < Elements; i++) begin
+            rotated[i] = t[(i + Elements - int'(pointer)) % Elements];
+        end
+    end
+
+    // closed from the rise of P2D, so a late comparator cannot move an element while the DACs use it
+    // (the Verilator linter reports NOLATCH here although the block holds s; Yosys infers the latch)
+    /* verilator lint_off NOLATCH */
+    always_latch begin
+        if (!p2d) s = rotated;
+    end
+    /* verilator lint_on NOLATCH */
+
+    assign sb = ~s;
+
+    // level as a count, so a bubbled word keeps its value
+    always_comb begin
+        count = '0;
+        for (int i = 0; i < Elements; i++) count = count + 5'(s[i]);
+    end
+
+    assign sum = 6'(pointer) + 6'(count);
+
+    always_ff @(negedge p2 or negedge rstn) begin
+        if (!rstn) begin
+            pointer <= '0;
+            code    <= '0;
+        end else begin
+            pointer <= (sum >= 6'(Elements)) ? 5'(sum - 6'(Elements)) : 5'(sum);
+            code    <= count;
+        end
+    end
+endmodule
