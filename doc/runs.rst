@@ -839,6 +839,10 @@ fast_hot, and it is listed in ``signoff/pending`` as signoff asks. Every other r
 CI was not run again on these changes. The loop took 60 to 61 CPU minutes a corner, about half its 120-minute
 time-out, the model bench 11 to 13 CPU minutes a corner and its fault 13 minutes of wall time.
 
+Commit 57bae00 (the flash without wire loads, the rest as 03a6c2b) was not run here. It landed as the
+submission of the model issue, and the landing's CI, on a machine not named in its record, passed in 4,538 s
+(75.6 minutes) of wall time. Only that time and its pass are on record; its printed figures are not.
+
 
 ``command time -v bash .ci/run`` in a fresh clone, with an empty HOME and ``CI=true``, on the machine above.
 
