@@ -256,7 +256,10 @@ def record(session, word, stop):
     return np.interp(samples, time, v1), spent
 
 
-def measure(session, word, stop, x, d, full=False):
+WORDS_NAME = "trim_words.csv"
+
+
+def measure(session, word, stop, x, d, full=False, fits=None):
     samples, spent = record(session, word, stop)
     first = SKIP_CYCLES
     p, g, o, residual = trimfit.fit_integrator(samples, x[first:first + FIT_CYCLES],
@@ -264,7 +267,16 @@ def measure(session, word, stop, x, d, full=False):
     error = trimfit.gain_error(g)
     print(f"word {word}: p {p:.6f} g {g:.6f} o {o * 1e3:.4f} mV fit rms {residual * 1e6:.2f} uV "
           f"gain error {100 * error:+.4f} %, {spent:.0f} s", file=sys.stderr)
+    if fits is not None:
+        fits.append((word, 100 * error, p, g, o, residual))
     return (error, p, g) if full else error
+
+
+def write_fits(path, fits):
+    """Every fitted word, for the datasheet's trim curve."""
+    lines = ["word,gain_error_pct,pole,gain,offset_v,residual_v"]
+    lines += [f"{w},{e:.6f},{p:.8f},{g:.8f},{o:.6e},{r:.6e}" for w, e, p, g, o, r in fits]
+    path.write_text("\n".join(lines) + "\n")
 
 
 def main():
@@ -291,15 +303,17 @@ def main():
         if any("error" in line.lower() for line in out):
             raise RuntimeError("deck did not load")
 
-        untrimmed = measure(session, 0, stop, x, d)
+        fits = []
+        untrimmed = measure(session, 0, stop, x, d, fits=fits)
         word = trimfit.pick_word(untrimmed)
-        trimmed = measure(session, word, stop, x, d) if word != 0 else untrimmed
+        trimmed = measure(session, word, stop, x, d, fits=fits) if word != 0 else untrimmed
         if abs(trimmed) > NEIGHBOUR_LIMIT:
             other = trimfit.neighbour(word, trimmed)
             if other != word:
-                second = untrimmed if other == 0 else measure(session, other, stop, x, d)
+                second = untrimmed if other == 0 else measure(session, other, stop, x, d, fits=fits)
                 if abs(second) < abs(trimmed):
                     word, trimmed = other, second
+    write_fits(folder / WORDS_NAME, fits)
 
     print(f"trim_word = {word}")
     print(f"gain_error_untrimmed_pct = {100 * untrimmed:.4f}")

@@ -1,0 +1,3 @@
+.subckt amplifier in out vdd vss
+m1 out in vss vss sg13_lv_nmos w=1u l=1u
+.ends amplifier
