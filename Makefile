@@ -6,7 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 PDK_ROOT ?= /opt/pdk
 MAGIC_RC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all venv check test signoff loop model crossings gds layout logic clean
+.PHONY: all venv check test signoff loop model crossings gds layout logic datasheet datasheet-runs clean
 
 all: venv
 
@@ -70,6 +70,36 @@ gds:
 
 layout: gds
 	klayout -zz -r layout/snapshot.py -rd gds=build/layout/int1_array.gds -rd png=doc/int1_array.png
+
+# the datasheet's runs, one at a time, each folder labelled with its command and commit in run.txt
+MODEL_RUN ?= build/signoff/model_typ
+TRIM_RUN ?= build/signoff/int1_trim_typ
+BIAS_RUN ?= build/signoff/bias_start_typ
+REVISION = $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- spice benches scripts model signoff layout || \
+	echo ' with local changes')
+
+datasheet-runs: venv gds
+	@status=0; \
+	for run in "model $(MODEL_RUN)" "int1_trim $(TRIM_RUN) --samples 0" "bias_start $(BIAS_RUN)"; do \
+		set -- $$run; bench=$$1; folder=$$2; shift 2; \
+		signoff sim signoff/titrel.toml $$bench --corner typ $$* --out $$folder || status=1; \
+		echo "signoff sim signoff/titrel.toml $$bench --corner typ $$*, commit $(REVISION), $$(date -u +%F)" \
+			> $$folder/run.txt; \
+	done; exit $$status
+
+# the table takes every signoff output folder in SPEC_RUNS, each as CONFIG:FOLDER with its own run.txt
+SPEC_RUNS ?= titrel:$(MODEL_RUN) titrel:$(BIAS_RUN)
+FIGURES := $(PYTHON) scripts/datasheet_figures.py
+
+datasheet: venv
+	$(FIGURES) spectrum --run $(MODEL_RUN) --out doc/model_spectrum.png
+	$(FIGURES) sndr-level --run $(MODEL_RUN) --out doc/model_sndr_level.png
+	$(FIGURES) trim --run $(TRIM_RUN) --out doc/int1_trim.png
+	$(FIGURES) bias --run $(BIAS_RUN) --out doc/bias_start.png
+	$(FIGURES) timing --out doc/timing.png
+	$(FIGURES) blocks --out doc/blocks.png
+	$(PYTHON) scripts/spec_table.py --config signoff/titrel.toml --config signoff/int1_array.toml \
+		--pending signoff/pending $(foreach run,$(SPEC_RUNS),--run $(subst :, ,$(run))) --out doc/spec_table.rst
 
 clean:
 	rm -rf build

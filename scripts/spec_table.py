@@ -251,12 +251,11 @@ def instance_of(words):
     return names[-1].lower() if names else None
 
 
-def source_of(config, row, netlist):
+def source_of(config, row, run=None):
+    """Model, logic, or the netlists that a run simulated: the schematic, with each drawn cell it reached extracted."""
     if row.bench in MODEL_BENCHES:
         return "model"
-    if netlist == "schematic":
-        return "schematic"
-    if netlist == "layout" or config.kind == "analog":
+    if config.kind == "analog":
         return "extracted layout"
     bench = config.benches.get(row.bench)
     if bench is None:
@@ -268,7 +267,28 @@ def source_of(config, row, netlist):
     else:
         cells = {cell.lower() for cell in ([bench["cell"]] if isinstance(bench.get("cell"), str) else bench.get("cell", []))}
     drawn = [cell for cell in config.drawn if cell.lower() in cells]
+    if run is not None and drawn:
+        drawn = [cell for cell in drawn if simulated_extracted(run, row.bench, cell)]
     return "schematic, extracted " + ", ".join(drawn) if drawn else "schematic"
+
+
+def simulated_extracted(run, bench, cell):
+    """Whether a run simulated a drawn cell from its extracted netlist, from the cells that signoff gave the bench."""
+    netlists = sorted((run.folder / "spec" / bench).glob("*/cells.spice"))
+    if not netlists:
+        raise TableError(f"{run.folder}: no spec/{bench}/*/cells.spice, so the netlist of {cell} is unknown")
+    found = set()
+    for path in netlists:
+        text = path.read_text()
+        if re.search(rf"^\* {re.escape(cell)}, extracted", text, re.M | re.I):
+            found.add(True)
+        elif re.search(rf"^\.subckt\s+{re.escape(cell)}\s", text, re.M | re.I):
+            found.add(False)
+        else:
+            raise TableError(f"{path} holds no {cell}")
+    if len(found) > 1:
+        raise TableError(f"{run.folder}: bench {bench} simulated {cell} extracted in some runs and not in others")
+    return found.pop()
 
 
 def number(value):
@@ -352,10 +372,10 @@ def row_lines(config, row, runs, pending):
             else:
                 (number_of_run, entries), = by_run.items()
                 cells.append(cell_text(entries))
-                for _, _, netlist in entries:
-                    sources.setdefault(source_of(config, row, netlist), set()).add(number_of_run)
+                run = next(run for run in runs if run.number == number_of_run)
+                sources.setdefault(source_of(config, row, run), set()).add(number_of_run)
         source = "; ".join(f"{name} [{', '.join(str(n) for n in sorted(numbers))}]"
-                           for name, numbers in sources.items()) or source_of(config, row, None)
+                           for name, numbers in sources.items()) or source_of(config, row)
         title = f"``{row.name}``" + (f" ({changes.replace(' ', ', ')})" if changes else "")
         partial = "not run" in cells and any(cell not in ("not run", DASH) for cell in cells)
         lines.append((title, row.about or DASH, limit_of(row), cells, source, status_of(row, runs, pending, partial)))

@@ -111,6 +111,7 @@ def test_no_run_marks_every_row_not_run(tmp_path):
     ("run_garbled_value", "value '71.2x5' is not a number"),
     ("run_no_label", "run.txt is missing"),
     ("run_unknown_row", "is no row of configuration chip"),
+    ("run_no_netlist", "no spec/amp/*/cells.spice, so the netlist of array is unknown"),
 ])
 def test_bad_input_fails_clearly(tmp_path, capsys, run, message):
     status, out = generate(tmp_path, run)
@@ -141,3 +142,8 @@ def test_pending_keys_match_rows():
     assert spec_table.is_pending(["chip:spec:log*"], row)
     assert spec_table.is_pending(["*:spec"], row)
     assert not spec_table.is_pending(["other:spec:logic", "datasheet", "chip:faults:logic"], row)
+
+
+def test_schematic_run_is_named_schematic(table):
+    # run 2 was simulated with the array's schematic, run 1 with its extracted netlist
+    assert rows_of(table)["``start`` (ramp_us=10)"][6] == "schematic, extracted array [1]; schematic [2]"
