@@ -239,8 +239,8 @@ the mismatch of the DAC units is shaped out of the signal band.
      - output
      - CODE
 
-S is T rotated by a 5-bit pointer, so element i takes the decision of comparator ((i - pointer) mod 30) + 1. With
-n decisions high the selected elements are the n that follow the pointer. The rotated word passes through a latch
+S is T rotated by a 5-bit pointer, so s[i] takes t[(i - pointer) mod 30]. With n decisions high, the selected
+elements are the n elements from the pointer on, wrapping round after the last. The rotated word passes through a latch
 that is transparent while P2D is low and closes at its rise, so S and SB hold while the elements drive the arrays.
 At the fall of P2, CODE takes the number of ones in S and the pointer advances by that number, modulo 30. Because
 CODE counts ones rather than decoding an edge, a bubble in the thermometer word changes the selected elements but
@@ -268,8 +268,8 @@ The word is found in one of two ways.
 
 With access to V1, as in the transistor testbench ``benches/int1_trim.py``, a known input and DAC pattern is
 applied for 64 cycles from 20 cycles after reset, and V1[n+1] = p V1[n] + g (X[n] - D[n]) + o is fitted at w = 0.
-The word that brings g nearest to 0.5 is computed from that fit and measured. When the residual error exceeds
-0.2 %, the neighbouring word is measured too, and the better one is kept.
+The word that brings g nearest to 0.5 is computed from that fit and measured. When the gain error left at that
+word exceeds 0.2 %, the neighbouring word is measured too, and the better one is kept.
 
 In the receiver, from the codes alone, the code-record fit (``model/coderecord.py``) takes a record of a known input
 X, the flash level and the back-end code, and fits a, b, both integrators' leaks, an offset and the residue's scale
@@ -313,7 +313,8 @@ a .noise integral.
 
 .. figure:: int1_array.png
 
-   The drawn int1_array, as ``make layout`` pictures it from the GDS that ``layout/int1_array.tcl`` draws.
+   The drawn int1_array, a picture by ``make layout`` of the GDS that ``layout/int1_array.tcl`` draws, made at
+   commit a1174cd, whose array is that of commit cf6b9d5 (layout, no simulation).
 
 The runs behind the figures:
 
