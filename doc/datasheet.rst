@@ -313,8 +313,8 @@ a .noise integral.
 
 .. figure:: int1_array.png
 
-   The drawn int1_array, a picture by ``make layout`` of the GDS that ``layout/int1_array.tcl`` draws, made at
-   commit a1174cd, whose array is that of commit cf6b9d5 (layout, no simulation).
+   The drawn int1_array, a picture by ``make layout`` of the GDS that ``layout/int1_array.tcl`` draws, unchanged
+   since commit cf6b9d5 (layout, no simulation).
 
 The runs behind the figures:
 
