@@ -336,7 +336,7 @@ def status_of(row, runs, pending, partial):
         else:
             raise TableError(f"row {row.name}: unknown status {sorted(plain)[0]!r}")
         if partial:
-            words[-1] += " where run"
+            words[-1] += " at the corners run"
     if pending:
         words.append("pending")
     if row.stretch:

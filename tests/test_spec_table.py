@@ -78,12 +78,12 @@ def test_sources_name_the_run(table):
 
 def test_status_met_missed_pending(table):
     rows = rows_of(table)
-    assert rows["``gain``"][7] == "missed where run"
+    assert rows["``gain``"][7] == "missed at the corners run"
     assert rows["``offset``"][7] == "met"
-    assert rows["``sndr``"][7] == "met where run, pending"
+    assert rows["``sndr``"][7] == "met at the corners run, pending"
     assert rows["``logic``"][7] == "not run, pending"
     assert rows["``untrimmed``"][7] == "stretch, measured"
-    assert rows["``clean``, the project's own"][7] == "missed where run"
+    assert rows["``clean``, the project's own"][7] == "missed at the corners run"
 
 
 def test_a_row_without_value_says_so(table):
