@@ -29,8 +29,8 @@ array, so input and feedback share one gain. The second samples V1 on its own 30
 
 This gives a signal transfer function of z^-2 and a noise transfer function of (1 - z^-1)^2. The flash compares
 V2 with 30 thresholds at (2k - 31)/60 V differential (k = 1 to 30, a step of 33.3 mV) and returns the level
-Y = (2n - 30)/60 V for n decisions high. The residue stage amplifies 8 (V2 - Y), so the back end sees the flash
-error with a range of about 133 mV each way, and 373 mV with 30 mV of threshold error.
+Y = (2n - 30)/60 V for n decisions high. The residue stage passes 8 (V2 - Y) to the back end, which spans about
+133 mV each way, and 373 mV with 30 mV of threshold error.
 
 .. list-table::
    :header-rows: 1
