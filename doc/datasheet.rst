@@ -283,7 +283,7 @@ taken at word W.
 .. figure:: int1_trim.png
 
    First-integrator gain error against the trim word at typ without mismatch (transistors, schematic with the
-   extracted int1_array, run 2 of the figures' runs below). The points are the fits that the trim search made,
+   extracted int1_array, run int1_trim_typ below). The points are the fits that the trim search made,
    and the line is the error that each word would leave according to the fit at w = 0.
 
 Performance
@@ -299,17 +299,19 @@ a .noise integral.
 .. figure:: model_spectrum.png
 
    Spectrum of the cancelled output at -6 dBFS and 125 kHz at typ after trim, with DAC mismatch, comparator
-   offsets and noise, on the worst of the model testbench's five draws (model, run 1 of the figures' runs below).
+   offsets and noise, on the worst of the model testbench's five draws (model, run model_typ below).
 
 .. figure:: model_sndr_level.png
 
-   Cancelled SNDR against input level at typ, on the same draw and trim word as the spectrum (model, run 1).
+   Cancelled SNDR against input level at typ, on the same draw and trim word as the spectrum (model, run
+   model_typ). The first integrator's distortion terms are those fitted at -6 dBFS, so the curve near full scale
+   does not include any further swing limits of the amplifiers.
 
 .. figure:: bias_start.png
 
-   Bias current on the supply ramps of the start-up testbench at typ (transistors, schematic, run 3). With no ramp
-   the supply starts at full value and the bias starts from its dead state, so only the start-up circuit can
-   start it.
+   Bias current on the supply ramps of the start-up testbench at typ (transistors, schematic, run
+   bias_start_typ). With no ramp the supply starts at full value and the bias starts from its dead state, so only
+   the start-up circuit can start it.
 
 .. figure:: int1_array.png
 
@@ -324,19 +326,25 @@ The runs behind the figures:
 
    * - Run
      - Command
-     - Commit and date
-   * - 1
+     - Commit
+   * - model_typ
      - ``signoff sim signoff/titrel.toml model --corner typ``
-     - RUN1
-   * - 2
+     - 9acf9d4
+   * - int1_trim_typ
      - ``signoff sim signoff/titrel.toml int1_trim --corner typ --samples 0``
-     - RUN2
-   * - 3
+     - b95ba5e
+   * - bias_start_typ
      - ``signoff sim signoff/titrel.toml bias_start --corner typ``
-     - RUN3
+     - f92123e
 
-``make datasheet-runs`` makes these runs one after another and labels each folder with its command and commit.
-``make datasheet`` then draws the plots from those folders and generates the table below.
+The runs were made on 2026-12-21 in ngspice 45 with the PDK's models, one at a time on a machine with 8 cores
+(Intel Xeon at 2.00 GHz), and took 12.2, 13.0 and 0.1 CPU minutes. The three commits hold the same circuit and
+testbenches, except that from b95ba5e on ``int1_trim`` also writes the words it fitted to a file for the trim
+plot. The model and bias_start runs printed the same figures as the clean-clone CI run of commit 03a6c2b at typ,
+and int1_trim the same as its run without mismatch in the run records (section Clocked input sampling and the
+bootstrap).
+``make datasheet-runs`` makes these runs one after another and labels each folder with its command and commit,
+and ``make datasheet`` draws the plots from those folders and generates the table below.
 
 Specification table
 ~~~~~~~~~~~~~~~~~~~

@@ -192,23 +192,26 @@ def trim_curve(folder, out):
 def bias_startup(folder, out):
     records = []
     for path in Path(folder).glob("spec/bias_start/*/" + start_time.RECORD_NAME):
-        match = re.search(r"ramp_us=([\d.eE+-]+)", path.parent.name)
+        match = re.fullmatch(r"(?P<corner>.+?)_ramp_us_(?P<ramp>[\d.eE+-]+)", path.parent.name)
         if not match:
             raise FigureError(f"{path.parent} names no ramp_us")
         time, current, supply = start_time.read_record(path)
         delay = start_time.start_time(time, current, supply)
         if delay is None:
             raise FigureError(f"{path}: the bias never reached its band")
-        records.append((float(match.group(1)), path.parent.name.split()[0], time, current, supply, delay))
+        records.append((float(match["ramp"]), match["corner"], time, current, supply, delay))
     if not records:
         raise FigureError(f"no {start_time.RECORD_NAME} under {folder}/spec/bias_start")
     records.sort(key=lambda record: record[0])
 
     figure, panels = plt.subplots(1, len(records), figsize=(7.2, 3.2), squeeze=False)
     for axes, (ramp, corner, time, current, supply, delay) in zip(panels[0], records):
-        end = ramp * 1e-6 + 3e-6
+        end = max(1.3 * ramp * 1e-6, ramp * 1e-6 + 0.3e-6)
         shown = time <= end
+        settled = start_time.settled_current(time, current)
         axes.plot(time[shown] * 1e6, current[shown] * 1e6, color="C0", linewidth=1)
+        for edge in (1 - start_time.BAND, 1 + start_time.BAND):
+            axes.axhline(settled * edge * 1e6, color="C0", linestyle=":", linewidth=0.6)
         axes.set_xlabel("time (us)")
         axes.set_title(f"ramp {ramp:g} us: start {delay * 1e6:.3f} us", fontsize=8)
         axes.grid(True, linewidth=0.3)
@@ -222,7 +225,8 @@ def bias_startup(folder, out):
     panels[0][0].set_ylabel("bias current (uA)", color="C0")
     figure.suptitle(f"Bias start-up on its supply ramps, {records[0][1]}", fontsize=9)
     figure.subplots_adjust(bottom=0.25, top=0.85, wspace=0.35, left=0.09, right=0.92)
-    footnote(figure, f"Transistors, schematic: {run_label(folder)}.")
+    footnote(figure, f"Transistors, schematic. Dotted lines: the 10 % band around the settled current. "
+                     f"{run_label(folder)}.")
     save(figure, out)
 
 
