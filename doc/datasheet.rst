@@ -131,8 +131,8 @@ Operating conditions
    * - Residue load
      - The back end's sampling capacitors, 0.5 pF a side in the testbenches
 
-Every figure is simulated at the three corners below. The crossed corners of the run records (section Crossed
-corners) are run outside CI.
+The rows are held at the three corners below, unless the table gives fewer. The crossed corners of the run
+records (section Crossed corners) are run outside CI.
 
 .. list-table::
    :header-rows: 1
@@ -240,11 +240,11 @@ the mismatch of the DAC units is shaped out of the signal band.
      - CODE
 
 S is T rotated by a 5-bit pointer, so s[i] takes t[(i - pointer) mod 30]. With n decisions high, the selected
-elements are the n elements from the pointer on, wrapping round after the last. The rotated word passes through a latch
-that is transparent while P2D is low and closes at its rise, so S and SB hold while the elements drive the arrays.
-At the fall of P2, CODE takes the number of ones in S and the pointer advances by that number, modulo 30. Because
-CODE counts ones rather than decoding an edge, a bubble in the thermometer word changes the selected elements but
-not the level.
+elements are the n elements from the pointer on, wrapping round after the last. The rotated word passes through a
+latch that is transparent while P2D is low and closes at its rise, so S and SB hold while the elements drive the
+arrays. At the fall of P2, CODE takes the number of ones in S and the pointer advances by that number, modulo 30.
+Because CODE counts ones rather than decoding an edge, a bubble in the thermometer word changes the selected
+elements but not the level.
 
 SB is the complement of S from the same latch, and titrel wires SB to the drivers' negative selections. The
 version that ngspice loads through d_cosim (``rtl/titrel_rotation_cosim.v``) has zero-based ports, one input
@@ -258,11 +258,11 @@ Trim
 ----
 
 The trim word TRIM[3:0] is a two's complement number w from -8 to 7 that sets the first integrator's integrating
-capacitor to 60 Cu (1 + 0.005 w), with Cu the 74.6 fF unit. The first integrator's gain is therefore a(0) / (1 +
-0.005 w), where a(0) is its gain at w = 0. A step changes the capacitor by 0.52 % of its value at w = -8 and by
-0.48 % at w = 7. The bank consists of 15 units of 0.3 Cu in
-binary groups of 1, 2, 4 and 8, placed common-centroid with dummies. The group of 8 is connected when TRIM3 is low,
-so w = 0 gives 60 Cu. A group that is off keeps its top plate on the virtual ground and its bottom plate on VCM.
+capacitor to 60 Cu (1 + 0.005 w), with Cu the 74.6 fF unit. The first integrator's gain is therefore
+a(0) / (1 + 0.005 w), where a(0) is its gain at w = 0. A step changes the capacitor by 0.52 % of its value at w =
+-8 and by 0.48 % at w = 7. The bank consists of 15 units of 0.3 Cu in binary groups of 1, 2, 4 and 8, placed
+common-centroid with dummies. The group of 8 is connected when TRIM3 is low, so w = 0 gives 60 Cu. A group that is
+off keeps its top plate on the virtual ground and its bottom plate on VCM.
 
 The word is found in one of two ways.
 
@@ -271,11 +271,11 @@ applied for 64 cycles from 20 cycles after reset, and V1[n+1] = p V1[n] + g (X[n
 The word that brings g nearest to 0.5 is computed from that fit and measured. When the gain error left at that
 word exceeds 0.2 %, the neighbouring word is measured too, and the better one is kept.
 
-In the receiver, from the codes alone, the code-record fit (``model/coderecord.py``) takes a record of a known input
-X, the flash level and the back-end code, and fits a, b, both integrators' leaks, an offset and the residue's scale
-to the loop equations with V2 rebuilt as the level plus the scaled residue. It returns the word that brings a b
-nearest to 1, which cancellation needs, and the word that brings a alone nearest to 0.5. The two differ by b's gain
-error, typically by one step. A record is a text file with the title line ``titrel code record``, the lines
+In the receiver, from the codes alone, the code-record fit (``model/coderecord.py``) takes a record of a known
+input X, the flash level and the back-end code, and fits a, b, both integrators' leaks, an offset and the residue's
+scale to the loop equations with V2 rebuilt as the level plus the scaled residue. It returns the word that brings a
+b nearest to 1, which cancellation needs, and the word that brings a alone nearest to 0.5. The two differ by b's
+gain error, typically by one step. A record is a text file with the title line ``titrel code record``, the lines
 ``cycles N``, ``back_end_bits 12`` and ``back_end_span 1`` (in volts), the column line ``x code residue_code`` and
 one line a cycle. ``python -m model.coderecord --record FILE --word W`` prints the fit and both words for a record
 taken at word W.
@@ -283,8 +283,8 @@ taken at word W.
 .. figure:: int1_trim.png
 
    First-integrator gain error against the trim word at typ without mismatch (transistors, schematic with the
-   extracted int1_array, run int1_trim_typ below). The points are the fits that the trim search made,
-   and the line is the error that each word would leave according to the fit at w = 0.
+   extracted int1_array, run int1_trim_typ below). The points are the fits that the trim search made, and the line
+   is the error that each word would leave according to the fit at w = 0.
 
 Performance
 -----------
@@ -380,6 +380,6 @@ cause, and CI prints that list. At the commit of this datasheet they are:
 - this datasheet's table, until it is generated from a clean-clone CI run
 
 In the last clean-clone CI run, the comparator rows gave no value, because one of their 60 mismatch runs stopped
-with "timestep too small" while the comparators carried the wire loads that were then taken out. The loop
-testbench takes about an hour a corner, three times what the plan aims at, and the whole CI run used about 3.6
-times its CPU budget.
+with "timestep too small" while the comparators carried the wire loads that were then taken out. In the same run
+the loop testbench took about an hour a corner, three times what the plan aims at, and the whole run used about
+3.6 times the CPU time that CI should use.
