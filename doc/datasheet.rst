@@ -259,9 +259,9 @@ Trim
 
 The trim word TRIM[3:0] is a two's complement number w from -8 to 7 that sets the first integrator's integrating
 capacitor to 60 Cu (1 + 0.005 w), with Cu the 74.6 fF unit. The first integrator's gain is therefore
-a(0) / (1 + 0.005 w), where a(0) is its gain at w = 0. A step changes the capacitor by 0.52 % of its value at w =
--8 and by 0.48 % at w = 7. The bank consists of 15 units of 0.3 Cu in binary groups of 1, 2, 4 and 8, placed
-common-centroid with dummies. The group of 8 is connected when TRIM3 is low, so w = 0 gives 60 Cu. A group that is
+a(0) / (1 + 0.005 w), where a(0) is its gain at w = 0. A step changes the capacitor by 0.52 % of its value
+at w = -8 and by 0.48 % at w = 7. The bank consists of 15 units of 0.3 Cu in binary groups of 1, 2, 4 and 8,
+placed common-centroid with dummies. The group of 8 is connected when TRIM3 is low, so w = 0 gives 60 Cu. A group that is
 off keeps its top plate on the virtual ground and its bottom plate on VCM.
 
 The word is found in one of two ways.
