@@ -81,10 +81,10 @@ REVISION = $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- spice bench
 datasheet-runs: venv gds
 	@status=0; \
 	for run in "model $(MODEL_RUN)" "int1_trim $(TRIM_RUN) --samples 0" "bias_start $(BIAS_RUN)"; do \
-		set -- $$run; bench=$$1; folder=$$2; shift 2; \
-		signoff sim signoff/titrel.toml $$bench --corner typ $$* --out $$folder || status=1; \
-		echo "signoff sim signoff/titrel.toml $$bench --corner typ $$*, commit $(REVISION), $$(date -u +%F)" \
-			> $$folder/run.txt; \
+		set -- $$run; folder=$$2; command="signoff sim signoff/titrel.toml $$1 --corner typ"; shift 2; \
+		command="$$command$${*:+ $$*}"; \
+		$$command --out $$folder || status=1; \
+		echo "$$command, commit $(REVISION), $$(date -u +%F)" > $$folder/run.txt; \
 	done; exit $$status
 
 # the table takes every signoff output folder in SPEC_RUNS, each as CONFIG:FOLDER with its own run.txt
