@@ -13,11 +13,14 @@ module titrel_rotation (
     logic [29:0] rotated;
     logic [4:0]  count;
     logic [5:0]  sum;
+    logic [5:0]  index;
 
     // the pointer is a register, so the T-to-S path is one selection per element
+    // (a wrap by compare and subtract: a 32-bit modulo here cost Yosys four minutes and 5 GB)
     always_comb begin
         for (int i = 0; i < Elements; i++) begin
-            rotated[i] = t[(i + Elements - int'(pointer)) % Elements];
+            index = 6'(i) + 6'(Elements) - 6'(pointer);
+            rotated[i] = t[5'((index >= 6'(Elements)) ? index - 6'(Elements) : index)];
         end
     end
 

@@ -1,0 +1,205 @@
+import json
+import math
+import re
+from collections import deque
+from pathlib import Path
+
+import numpy as np
+
+ELEMENTS = 30
+FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
+
+
+class ReportError(Exception):
+    pass
+
+
+def read_figures(text, names, source="output"):
+    """Figures printed as 'name = number'; each name must appear once and parse."""
+    found = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if not match or match.group(1) not in names:
+            continue
+        name, value = match.groups()
+        if name in found:
+            raise ReportError(f"{source}: {name} printed twice")
+        try:
+            number = float(value)
+        except ValueError:
+            raise ReportError(f"{source}: {name} is not a number: {value!r}") from None
+        if not math.isfinite(number):
+            raise ReportError(f"{source}: {name} is not finite: {value!r}")
+        found[name] = number
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise ReportError(f"{source}: no {', '.join(missing)}")
+    return found
+
+
+# rotation reference
+
+def thermometer(level):
+    return [1] * level + [0] * (ELEMENTS - level)
+
+
+def every_code_every_pointer():
+    """Codes 0 to 30 at pointers 0 to 29 in one run from pointer 0.
+
+    At each pointer the run takes code 0, then 30, then the largest code not yet used there, which
+    visits all 930 pairs without a reset.
+    """
+    preference = [0, ELEMENTS] + list(range(ELEMENTS - 1, 0, -1))
+    visited = set()
+    pointer = 0
+    codes = []
+    while True:
+        free = [code for code in preference if (pointer, code) not in visited]
+        if not free:
+            return codes
+        visited.add((pointer, free[0]))
+        codes.append(free[0])
+        pointer = (pointer + free[0]) % ELEMENTS
+
+
+class Rotation:
+    """Elements in the order in which comparators 1 to 30 select them."""
+
+    def __init__(self):
+        self.order = deque(range(ELEMENTS))
+
+    def select(self, word):
+        elements = [None] * ELEMENTS
+        for comparator, bit in enumerate(word):
+            elements[self.order[comparator]] = bit
+        return elements
+
+    def advance(self, word):
+        self.order.rotate(-sum(word))
+
+
+# ngspice tables
+
+def read_table(path):
+    """A wrdata file written with wr_vecnames and wr_singlescale."""
+    path = Path(path)
+    try:
+        lines = path.read_text().splitlines()
+    except OSError as error:
+        raise ReportError(f"cannot read {path}: {error}") from error
+    if not lines or not lines[0].split() or lines[0].split()[0] != "time":
+        raise ReportError(f"{path}: no header line starting with 'time'")
+    names = lines[0].split()
+    rows = [line for line in lines[1:] if line.strip()]
+    if not rows:
+        raise ReportError(f"{path}: no data")
+    try:
+        data = np.array([[float(value) for value in row.split()] for row in rows])
+    except ValueError as error:
+        raise ReportError(f"{path}: unparsed line: {error}") from error
+    if data.ndim != 2 or data.shape[1] != len(names):
+        raise ReportError(f"{path}: a row does not have the {len(names)} columns of the header")
+    if not np.all(np.isfinite(data)):
+        raise ReportError(f"{path}: a value is not finite")
+    return {name.lower(): data[:, index] for index, name in enumerate(names)}
+
+
+def logic_level(volts, supply):
+    """1 above 90% of the supply, 0 below 10%, None between."""
+    if volts > 0.9 * supply:
+        return 1
+    if volts < 0.1 * supply:
+        return 0
+    return None
+
+
+def bits_at(table, names, instant, supply, tolerance=1e-12):
+    time = table["time"]
+    index = int(np.argmin(np.abs(time - instant)))
+    if abs(time[index] - instant) > tolerance:
+        raise ReportError(f"no sample at {instant:.4g} s")
+    bits = []
+    for name in names:
+        if name not in table:
+            raise ReportError(f"column {name} is missing")
+        bits.append(logic_level(table[name][index], supply))
+    return bits
+
+
+def check_cosim(table, words, schedule, supply):
+    """Compares the bridges' outputs with the reference, cycle by cycle.
+
+    schedule gives for each word the instants of the S reads (after P2D rises, while it is high) and of
+    the CODE read once it has settled. Returns (checks, failures, messages).
+    """
+    s_names = [f"s{element}" for element in range(1, ELEMENTS + 1)]
+    sb_names = [f"sb{element}" for element in range(1, ELEMENTS + 1)]
+    code_names = [f"code{bit}" for bit in range(5)]
+    rotation = Rotation()
+    checks = failures = 0
+    messages = []
+
+    def check(what, cycle, actual, expected):
+        nonlocal checks, failures
+        checks += 1
+        if actual != expected:
+            failures += 1
+            if len(messages) < 20:
+                messages.append(f"fail: {what} in cycle {cycle}: {actual}, expected {expected}")
+
+    for cycle, (word, (selected_at, held_at, code_at)) in enumerate(zip(words, schedule)):
+        expected = rotation.select(word)
+        inverted = [1 - bit for bit in expected]
+        selected = bits_at(table, s_names, selected_at, supply)
+        check("S", cycle, selected, expected)
+        check("SB", cycle, bits_at(table, sb_names, selected_at, supply), inverted)
+        check("level", cycle, sum(bit == 1 for bit in selected), sum(word))
+        check("S held", cycle, bits_at(table, s_names, held_at, supply), expected)
+        check("SB held", cycle, bits_at(table, sb_names, held_at, supply), inverted)
+        code = bits_at(table, code_names, code_at, supply)
+        value = None if None in code else sum(bit << index for index, bit in enumerate(code))
+        check("CODE", cycle, value, sum(word))
+        rotation.advance(word)
+    return checks, failures, messages
+
+
+# OpenROAD flow reports
+
+def report_section(text, title, source="report"):
+    """The lines under a '<stage> <title>' heading of an ORFS report, up to the next ruled heading."""
+    lines = text.splitlines()
+    for index, line in enumerate(lines):
+        if line.strip().endswith(title) and index + 1 < len(lines) and lines[index + 1].startswith("-----"):
+            body = []
+            for following in lines[index + 2:]:
+                if following.startswith("====="):
+                    break
+                body.append(following)
+            return body
+    raise ReportError(f"{source}: no section '{title}'")
+
+
+def worst_slack(text, kind, source="report"):
+    """Worst slack from the 'report_worst_slack' section, kind 'max' (setup) or 'min' (hold)."""
+    for line in report_section(text, "report_worst_slack", source):
+        match = re.match(rf"^worst slack(?: \(corner \S+\))? {kind}\s+(\S+)\s*$", line.strip())
+        if match:
+            try:
+                return float(match.group(1))
+            except ValueError:
+                raise ReportError(f"{source}: unparsed worst slack: {line.strip()!r}") from None
+    raise ReportError(f"{source}: no 'worst slack {kind}' line")
+
+
+def metric(path, key):
+    path = Path(path)
+    try:
+        metrics = json.loads(path.read_text())
+    except (OSError, ValueError) as error:
+        raise ReportError(f"cannot read {path}: {error}") from error
+    if key not in metrics:
+        raise ReportError(f"{path}: no {key}")
+    value = metrics[key]
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise ReportError(f"{path}: {key} is not a number: {value!r}")
+    return value
