@@ -10,17 +10,18 @@ module titrel_rotation (
     localparam int Elements = 30;
 
     logic [4:0]  pointer;
+    logic [29:0] selection;
     logic [29:0] rotated;
     logic [4:0]  count;
     logic [5:0]  sum;
-    logic [5:0]  index;
+    logic [4:0]  next_pointer;
 
-    // the pointer is a register, so the T-to-S path is one selection per element
-    // (a wrap by compare and subtract: a 32-bit modulo here cost Yosys four minutes and 5 GB)
+    // the pointer is also held one-hot, so the T-to-S path is one AND-OR per element
     always_comb begin
         for (int i = 0; i < Elements; i++) begin
-            index = 6'(i) + 6'(Elements) - 6'(pointer);
-            rotated[i] = t[5'((index >= 6'(Elements)) ? index - 6'(Elements) : index)];
+            rotated[i] = 1'b0;
+            for (int k = 0; k < Elements; k++)
+                rotated[i] = rotated[i] | (selection[k] & t[(i + Elements - k) % Elements]);
         end
     end
 
@@ -41,14 +42,17 @@ module titrel_rotation (
     end
 
     assign sum = 6'(pointer) + 6'(count);
+    assign next_pointer = (sum >= 6'(Elements)) ? 5'(sum - 6'(Elements)) : 5'(sum);
 
     always_ff @(negedge p2 or negedge rstn) begin
         if (!rstn) begin
-            pointer <= '0;
-            code    <= '0;
+            pointer   <= '0;
+            selection <= 30'(1);
+            code      <= '0;
         end else begin
-            pointer <= (sum >= 6'(Elements)) ? 5'(sum - 6'(Elements)) : 5'(sum);
-            code    <= count;
+            pointer   <= next_pointer;
+            selection <= 30'(1) << next_pointer;
+            code      <= count;
         end
     end
 endmodule
