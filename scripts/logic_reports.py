@@ -165,32 +165,6 @@ def check_cosim(table, words, schedule, supply):
 
 # OpenROAD flow reports
 
-def report_section(text, title, source="report"):
-    """The lines under a '<stage> <title>' heading of an ORFS report, up to the next ruled heading."""
-    lines = text.splitlines()
-    for index, line in enumerate(lines):
-        if line.strip().endswith(title) and index + 1 < len(lines) and lines[index + 1].startswith("-----"):
-            body = []
-            for following in lines[index + 2:]:
-                if following.startswith("====="):
-                    break
-                body.append(following)
-            return body
-    raise ReportError(f"{source}: no section '{title}'")
-
-
-def worst_slack(text, kind, source="report"):
-    """Worst slack from the 'report_worst_slack' section, kind 'max' (setup) or 'min' (hold)."""
-    for line in report_section(text, "report_worst_slack", source):
-        match = re.match(rf"^worst slack(?: \(corner \S+\))? {kind}\s+(\S+)\s*$", line.strip())
-        if match:
-            try:
-                return float(match.group(1))
-            except ValueError:
-                raise ReportError(f"{source}: unparsed worst slack: {line.strip()!r}") from None
-    raise ReportError(f"{source}: no 'worst slack {kind}' line")
-
-
 def metric(path, key):
     path = Path(path)
     try:

@@ -164,3 +164,30 @@ def test_garbled_table_fails(tmp_path, text, message):
 def test_missing_table_fails(tmp_path):
     with pytest.raises(reports.ReportError, match="cannot read"):
         reports.read_table(tmp_path / "absent.txt")
+
+
+# flow metrics
+
+def test_metric_is_read(tmp_path):
+    path = tmp_path / "6_report.json"
+    path.write_text('{"finish__timing__setup__ws": -0.25, "finish__timing__hold__ws": 0.288}')
+    assert reports.metric(path, "finish__timing__setup__ws") == -0.25
+    assert reports.metric(path, "finish__timing__hold__ws") == 0.288
+
+
+@pytest.mark.parametrize("text, message", [
+    ('{"finish__timing__hold__ws": 0.3', "cannot read"),
+    ('{"finish__timing__hold__ws": 0.3}', "no finish__timing__setup__ws"),
+    ('{"finish__timing__setup__ws": "N/A"}', "not a number"),
+    ('{"finish__timing__setup__ws": true}', "not a number"),
+])
+def test_garbled_metrics_fail(tmp_path, text, message):
+    path = tmp_path / "6_report.json"
+    path.write_text(text)
+    with pytest.raises(reports.ReportError, match=message):
+        reports.metric(path, "finish__timing__setup__ws")
+
+
+def test_missing_metrics_fail(tmp_path):
+    with pytest.raises(reports.ReportError, match="cannot read"):
+        reports.metric(tmp_path / "5_2_route.json", "detailedroute__route__drc_errors")
