@@ -17,12 +17,12 @@ module titrel_rotation (
     logic [4:0]  next_pointer;
 
     // the pointer is also held one-hot, so the T-to-S path is one AND-OR per element
-    always_comb begin
-        for (int i = 0; i < Elements; i++) begin
-            rotated[i] = 1'b0;
-            for (int k = 0; k < Elements; k++)
-                rotated[i] = rotated[i] | (selection[k] & t[(i + Elements - k) % Elements]);
+    for (genvar i = 0; i < Elements; i++) begin : element
+        logic [29:0] taps;
+        for (genvar k = 0; k < Elements; k++) begin : tap
+            assign taps[k] = t[(i + Elements - k) % Elements];
         end
+        assign rotated[i] = |(selection & taps);
     end
 
     // closed from the rise of P2D, so a late comparator cannot move an element while the DACs use it
