@@ -268,3 +268,10 @@ Threshold bench stopping on the supply node
   finished and eleven others matched trap within one bisection step, but sample 17 at slow_cold stopped the same
   way. The comparator's and the ladder's wire loads were taken out again and the bench is back on trap, as it
   passed all 60 runs before. The wire loads wait in ``signoff/pending``.
+
+Rotation over its budget at the slow corner
+  Found in the OpenROAD flow, not in ngspice. With the pointer held only in binary, ABC folded its decoding into
+  the path from T to the latch, 13 cells deep, and the routed path from T to SB took 2.98 ns at the slow corner
+  with the 5% derate against the 2.5 ns budget. Mapping for a shorter period gained only 0.04 ns. The logic now
+  also registers the pointer as a one-hot selection at the fall of P2, so each element is one AND-OR of T with
+  the selection, and T reaches SB in 2.35 ns.

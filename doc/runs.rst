@@ -911,3 +911,62 @@ The trim search on trapezoidal integration with KLU gave the same gain errors as
 0.005 %, but with the bootstrapped input switches it stopped with "timestep too small" on the input node, so the
 committed setting keeps the default. With gear the fast_hot trim also stopped on the input node (sample 1, word 0,
 10.3 us). With the bootstrap repaired every sample finishes on the committed setting.
+
+Rotation logic
+--------------
+
+The rotation logic's three benches were run at commit e843b65 with ``signoff sim signoff/titrel.toml BENCH
+--corner typ --out build/signoff/BENCH``, one at a time beside the other helpers' runs. None of them has corners
+of its own. The figures come from the RTL (Icarus 13 and the Verilator library that ``make logic`` builds) and,
+for the flow, from the routed layout with its extracted parasitics at the kit's slow and fast Liberty corners.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Figures
+     - Time
+   * - logic_tb
+     - rtl_checks 96,663, rtl_failures 0, cosim_checks 5,580, cosim_failures 0, failures 0
+     - 42 s of CPU time
+   * - logic_reset
+     - reset_reads 40, unknown_outputs 0
+     - 2 s
+   * - logic_flow
+     - FLOWFIGURES
+     - FLOWTIME
+
+The Icarus part of ``logic_tb`` sweeps every code 0 to 30 at every pointer 0 to 29 in one run from reset (at each
+pointer code 0 first, then 30, then the largest code not yet used there), then every code 1 to 29 at every pointer
+with the two comparators at the top of the code swapped, then 12,000 cycles of random clean codes. Every cycle
+moves T to its complement while P2D is high. The same 930 sweep vectors go through ngspice's d_cosim with the
+Verilator library, one adc_bridge for the 33 inputs and one dac_bridge for the 65 outputs (out_high 1.2 V, input
+delay 0.05 ns, model delay 2.3 ns, edges 0.1 ns, from the routed logic below), and Python compares the bridges'
+outputs with its own reference at 75 and 100 ns into each cycle and CODE 25 ns into the next.
+
+With ``tests/faults/rotation_pointer_wrap.patch`` applied to a copy of that commit and the library rebuilt,
+``logic_tb`` gave failures 83,999 (78,605 in Icarus and 5,394 through d_cosim), so the row fails as it should.
+
+The flow's setup slack cannot exceed zero, because T reaches the latch while it is open and OpenSTA reports a
+borrowing latch with zero slack. The rotation budget is carried by the output delay of S and SB instead, so the
+routed delays below are 2.5 ns less their slack at the slow corner with the 5% derate. They are the figures for
+the bridges of the loop bench.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Path at the slow corner, 5% derate
+     - Routed delay (ns)
+   * - T to S
+     - TTOS
+   * - T to SB
+     - TTOSB
+   * - fall of P2 to CODE
+     - P2CODE
+   * - slowest output edge (S, SB, CODE)
+     - SLEW
+
+Two earlier flow runs missed the rotation budget, with the pointer decoded in the T-to-S path (doc/failures.rst).
+With ABC mapping for the 125 ns period, T to SB took 3.02 ns and the setup slack was -0.52 ns. Mapped for 1 ns at
+the typical corner it took 2.98 ns (-0.48 ns). With the one-hot selection the flow met every row, and the run
+above repeats it on the committed RTL.

@@ -95,7 +95,7 @@ The rows still missed are listed in `signoff/pending`, which CI prints: the mode
 mode at slow_cold and the flash error that follows it, V2's common mode with mismatch, and the findings of the
 second design review left open (E2, E6, E7, E8), the flash's estimated wire loads, and the OTA2 fault, which cannot be seen to fail the sndr row
 while that row misses at fast_hot without it. So are the parts of the specification not built yet (the rotation
-logic, its benches and rows, its planted fault, and the datasheet). The int1_array configuration passes DRC, LVS and
+logic in the loop, and the datasheet). The int1_array configuration passes DRC, LVS and
 its row, and its planted fault (a trim unit left unconnected) fails LVS as it should.
 
 The model misses 70 dB at fast_hot because OTA1's noise adds 78 % to kT/C on the sampling capacitors and the
