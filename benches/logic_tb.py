@@ -24,11 +24,11 @@ RESET_CYCLES = 2
 SUPPLY = 1.2
 EDGE = 0.2
 
-# bridges from the routed logic at the slow corner with the 5% derate (logic_flow): T to SB 2.35 ns in all,
-# and output edges of 0.094 ns
+# bridges from the routed logic at the slow corner with the 5% derate (logic_flow): T to SB 2.41 ns in all,
+# and output edges of 0.13 ns
 INPUT_DELAY = 0.05
-LOGIC_DELAY = 2.3
-OUTPUT_EDGE = 0.1
+LOGIC_DELAY = 2.36
+OUTPUT_EDGE = 0.13
 
 
 def fail(message):
