@@ -274,4 +274,4 @@ Rotation over its budget at the slow corner
   the path from T to the latch, 13 cells deep, and the routed path from T to SB took 2.98 ns at the slow corner
   with the 5% derate against the 2.5 ns budget. Mapping for a shorter period gained only 0.04 ns. The logic now
   also registers the pointer as a one-hot selection at the fall of P2, so each element is one AND-OR of T with
-  the selection, and T reaches SB in 2.35 ns.
+  the selection, and T reaches SB in 2.41 ns.

@@ -915,8 +915,9 @@ committed setting keeps the default. With gear the fast_hot trim also stopped on
 Rotation logic
 --------------
 
-The rotation logic's three benches were run at commit e843b65 with ``signoff sim signoff/titrel.toml BENCH
---corner typ --out build/signoff/BENCH``, one at a time beside the other helpers' runs. None of them has corners
+The rotation logic's three benches were run with ``signoff sim signoff/titrel.toml BENCH --corner typ --out
+build/signoff/BENCH``, one at a time beside the other helpers' runs, ``logic_flow`` and ``logic_reset`` at commit
+e843b65 and ``logic_tb`` again at 809a783, which only set its bridges to the flow's delays. None of them has corners
 of its own. The figures come from the RTL (Icarus 13 and the Verilator library that ``make logic`` builds) and,
 for the flow, from the routed layout with its extracted parasitics at the kit's slow and fast Liberty corners.
 
@@ -928,23 +929,23 @@ for the flow, from the routed layout with its extracted parasitics at the kit's 
      - Time
    * - logic_tb
      - rtl_checks 96,663, rtl_failures 0, cosim_checks 5,580, cosim_failures 0, failures 0
-     - 42 s of CPU time
+     - 48 s of CPU time
    * - logic_reset
      - reset_reads 40, unknown_outputs 0
      - 2 s
    * - logic_flow
-     - FLOWFIGURES
-     - FLOWTIME
+     - setup_slack_ns 0.000, hold_slack_ns 0.278, route_violations 0
+     - 19.0 minutes of wall time and 27 CPU minutes on two threads, 17 and 24 of them in detailed routing
 
 The Icarus part of ``logic_tb`` sweeps every code 0 to 30 at every pointer 0 to 29 in one run from reset (at each
 pointer code 0 first, then 30, then the largest code not yet used there), then every code 1 to 29 at every pointer
 with the two comparators at the top of the code swapped, then 12,000 cycles of random clean codes. Every cycle
 moves T to its complement while P2D is high. The same 930 sweep vectors go through ngspice's d_cosim with the
 Verilator library, one adc_bridge for the 33 inputs and one dac_bridge for the 65 outputs (out_high 1.2 V, input
-delay 0.05 ns, model delay 2.3 ns, edges 0.1 ns, from the routed logic below), and Python compares the bridges'
+delay 0.05 ns, model delay 2.36 ns, edges 0.13 ns, from the routed logic below), and Python compares the bridges'
 outputs with its own reference at 75 and 100 ns into each cycle and CODE 25 ns into the next.
 
-With ``tests/faults/rotation_pointer_wrap.patch`` applied to a copy of that commit and the library rebuilt,
+With ``tests/faults/rotation_pointer_wrap.patch`` applied to a copy of commit e843b65 and the library rebuilt,
 ``logic_tb`` gave failures 83,999 (78,605 in Icarus and 5,394 through d_cosim), so the row fails as it should.
 
 The flow's setup slack cannot exceed zero, because T reaches the latch while it is open and OpenSTA reports a
@@ -958,15 +959,16 @@ the bridges of the loop bench.
    * - Path at the slow corner, 5% derate
      - Routed delay (ns)
    * - T to S
-     - TTOS
+     - 2.385
    * - T to SB
-     - TTOSB
+     - 2.414
    * - fall of P2 to CODE
-     - P2CODE
+     - 0.813
    * - slowest output edge (S, SB, CODE)
-     - SLEW
+     - 0.129
 
-Two earlier flow runs missed the rotation budget, with the pointer decoded in the T-to-S path (doc/failures.rst).
+Two earlier flow runs missed the rotation budget, with the pointer decoded in the T-to-S path (see Design failures).
 With ABC mapping for the 125 ns period, T to SB took 3.02 ns and the setup slack was -0.52 ns. Mapped for 1 ns at
-the typical corner it took 2.98 ns (-0.48 ns). With the one-hot selection the flow met every row, and the run
-above repeats it on the committed RTL.
+the typical corner it took 2.98 ns (-0.48 ns). With the one-hot selection written as a nested loop (commit 6f859f8,
+the same logic) the flow met every row with T to SB at 2.35 ns. The run above, on the committed RTL, leaves
+0.09 ns of the budget, and its worst hold path is at the fast corner.
