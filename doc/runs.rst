@@ -916,7 +916,7 @@ Rotation logic
 --------------
 
 The rotation logic's three benches were run with ``signoff sim signoff/titrel.toml BENCH --corner typ --out
-build/signoff/BENCH``, one at a time beside the other helpers' runs, ``logic_flow`` and ``logic_reset`` at commit
+build/signoff/BENCH``, one at a time beside other simulations on the machine, ``logic_flow`` and ``logic_reset`` at commit
 e843b65 and ``logic_tb`` again at 809a783, which only set its bridges to the flow's delays. None of them has corners
 of its own. The figures come from the RTL (Icarus 13 and the Verilator library that ``make logic`` builds) and,
 for the flow, from the routed layout with its extracted parasitics at the kit's slow and fast Liberty corners.
