@@ -10,15 +10,19 @@ module titrel_rotation (
     localparam int Elements = 30;
 
     logic [4:0]  pointer;
+    logic [29:0] selection;
     logic [29:0] rotated;
     logic [4:0]  count;
     logic [5:0]  sum;
+    logic [4:0]  next_pointer;
 
-    // the pointer is a register, so the T-to-S path is one selection per element
-    always_comb begin
-        for (int i = 0; i < Elements; i++) begin
-            rotated[i] = t[(i + Elements - int'(pointer)) % Elements];
+    // the pointer is also held one-hot, so the T-to-S path is one AND-OR per element
+    for (genvar i = 0; i < Elements; i++) begin : element
+        logic [29:0] taps;
+        for (genvar k = 0; k < Elements; k++) begin : tap
+            assign taps[k] = t[(i + Elements - k) % Elements];
         end
+        assign rotated[i] = |(selection & taps);
     end
 
     // closed from the rise of P2D, so a late comparator cannot move an element while the DACs use it
@@ -38,14 +42,17 @@ module titrel_rotation (
     end
 
     assign sum = 6'(pointer) + 6'(count);
+    assign next_pointer = (sum >= 6'(Elements)) ? 5'(sum - 6'(Elements)) : 5'(sum);
 
     always_ff @(negedge p2 or negedge rstn) begin
         if (!rstn) begin
-            pointer <= '0;
-            code    <= '0;
+            pointer   <= '0;
+            selection <= 30'(1);
+            code      <= '0;
         end else begin
-            pointer <= (sum >= 6'(Elements)) ? 5'(sum - 6'(Elements)) : 5'(sum);
-            code    <= count;
+            pointer   <= next_pointer;
+            selection <= 30'(1) << next_pointer;
+            code      <= count;
         end
     end
 endmodule
