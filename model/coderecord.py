@@ -238,7 +238,7 @@ def from_loop_record(path, reset_cycles=4, settle_cycles=16, cycles=128):
 
     # cycles() reads two cycles ahead of the first to prime the cancellation, which the fit does not need
     instants = (first + np.arange(cycles)) * loop_post.PERIOD + loop_post.P1_FALL
-    code = np.round((figures["level"][2:] * 2 * loop.ELEMENTS + loop.ELEMENTS) / 2).astype(int)
+    code = figures["count"][2:].astype(int)
     step = loop.back_end_step(loop_post.BACK_END_BITS, loop_post.BACK_END_RANGE)
     residue_code = np.round(loop_post.quantize(figures["residue"][2:]) / step).astype(int)
     return bench_input(instants), code, residue_code

@@ -11,12 +11,18 @@ PERIOD = 125e-9
 P1_FALL = 55e-9
 DECISION = 58e-9
 P2_FALL = 121e-9
+P2D_RISE = 70e-9
+P2D_FALL = 123e-9
+CODE_SETTLED = 124.5e-9
+# the drivers' phase, less the P2D edge and a late selection's edge, which end by about 70.3 ns
+REFERENCE_WINDOW = (P2D_RISE + 0.5e-9, P2D_FALL)
 SAMPLE_RATE = 1 / PERIOD
 BAND = 500e3
 SIGNAL = 125e3
 ELEMENTS = 30
 BACK_END_BITS = 12
 BACK_END_RANGE = 1.0
+CODE_BITS = 5
 HALF_STEP = 1 / (2 * ELEMENTS)
 GATED_COMPARATORS = (1, 30)
 SOURCES = ("vdd", "vrefp", "vrefn", "vcm", "vcmi")
@@ -71,12 +77,57 @@ def quantize(value, bits=BACK_END_BITS, span=BACK_END_RANGE):
 def cycles(record, first, count):
     index = np.arange(first - 2, first + count)
     start = index * PERIOD
-    threshold = column(record, "vdd").mean() / 2
-    decisions = np.array([sample(record, f"t{k}", start + P2_FALL) > threshold for k in range(1, ELEMENTS + 1)])
+    supply = column(record, "vdd").mean()
+    threshold = supply / 2
+    check_references(record, index, supply)
+    selected = np.array([sample(record, f"s{k}", start + P2_FALL) > threshold for k in range(1, ELEMENTS + 1)])
+    level_count = selected.sum(axis=0)
+    check_code(read_code(record, start + CODE_SETTLED, threshold), level_count, index)
     v2 = sample(record, "v2p", start + P1_FALL) - sample(record, "v2n", start + P1_FALL)
     residue = sample(record, "resp", start + P2_FALL) - sample(record, "resn", start + P2_FALL)
-    return {"v2": v2, "level": dac_level(decisions.sum(axis=0)), "residue": residue,
+    return {"v2": v2, "level": dac_level(level_count), "count": level_count, "residue": residue,
             "common": gate_common_mode(record, start + DECISION)}
+
+
+def read_code(record, instants, threshold):
+    bits = [(sample(record, f"code{bit}", instants) > threshold).astype(int) << bit for bit in range(CODE_BITS)]
+    return np.sum(bits, axis=0)
+
+
+def check_code(code, level_count, index):
+    wrong = np.flatnonzero(code != level_count)
+    if wrong.size:
+        cycle = wrong[0]
+        raise RecordError(f"cycle {index[cycle]}: CODE reads {code[cycle]} at {1e9 * CODE_SETTLED:.1f} ns against "
+                          f"{level_count[cycle]} elements selected at the fall of P2 ({wrong.size} cycles disagree)")
+
+
+def check_references(record, index, supply):
+    """Every element must reach exactly one reference, and the same one, through the drivers' phase.
+
+    An element with S and SB both high shorts VREFP to VREFN, one with neither floats, and one that changes
+    reference inside the phase takes charge from both. A selection counts as high only above three quarters of
+    the supply, so that an unknown, which the bridge drives to half the supply, reaches no reference.
+    """
+    threshold = 0.75 * supply
+    time = column(record, "time")
+    low, high = REFERENCE_WINDOW
+    for cycle in index:
+        start, stop = cycle * PERIOD + low, cycle * PERIOD + high
+        if start < time[0] or stop > time[-1]:
+            raise RecordError(f"cycle {cycle}: phase 2 outside the record")
+        inside = (time > start) & (time < stop)
+        instants = np.concatenate([[start], time[inside], [stop]])
+        for k in range(1, ELEMENTS + 1):
+            positive = sample(record, f"s{k}", instants) > threshold
+            negative = sample(record, f"sb{k}", instants) > threshold
+            where = f"cycle {cycle}: element {k}"
+            if np.any(positive & negative):
+                raise RecordError(f"{where} reaches both references in phase 2 (S{k} and SB{k} high)")
+            if np.any(~positive & ~negative):
+                raise RecordError(f"{where} reaches neither reference in phase 2 (neither S{k} nor SB{k} high)")
+            if np.any(positive != positive[0]):
+                raise RecordError(f"{where} changes reference in phase 2")
 
 
 def gate_common_mode(record, instants):
@@ -115,6 +166,23 @@ def cancel(level, residue):
     estimate = quantize(residue) / 8
     shaped = estimate[2:] - 2 * estimate[1:-1] + estimate[:-2]
     return level[2:] + shaped
+
+
+def harmonics_dbc(output, length, orders=(2, 3), sample_rate=SAMPLE_RATE, signal=SIGNAL):
+    output = np.asarray(output, dtype=float)
+    if output.size != length or not np.all(np.isfinite(output)):
+        raise RecordError(f"harmonics need {length} finite samples, the record holds {output.size}")
+    signal_bin = signal * length / sample_rate
+    if abs(signal_bin - round(signal_bin)) > 1e-9:
+        raise RecordError("the record does not hold whole periods of the signal")
+    signal_bin = int(round(signal_bin))
+    if max(orders) * signal_bin >= length // 2:
+        raise RecordError(f"harmonic {max(orders)} lies beyond Nyquist")
+    power = np.abs(np.fft.rfft(output)) ** 2
+    if power[signal_bin] <= 0:
+        raise RecordError("no signal in the record")
+    return {order: float(10 * np.log10(max(power[order * signal_bin], 1e-300) / power[signal_bin]))
+            for order in orders}
 
 
 def power_mw(record, first, count):
@@ -176,6 +244,7 @@ def main(argv=None):
         measured = {name: values[..., 2:] for name, values in figures.items()}
         error = residue_error(measured["v2"], measured["level"], measured["residue"])
         result = sndr(output, args.cycles)
+        distortion = harmonics_dbc(output, args.cycles)
         power = power_mw(record, first, args.cycles)
         common = worst(measured["common"])
         spread = flash_error(measured["v2"], measured["level"])
@@ -188,6 +257,8 @@ def main(argv=None):
     print(f"power_mw = {power:.4f}")
     print(f"v2_cm_mv = {1e3 * common:.3f}")
     print(f"flash_error_mv = {1e3 * spread:.3f}")
+    for order, value in distortion.items():
+        print(f"harmonic{order}_dbc = {value:.2f}")
     if args.plot:
         plot(measured, args.plot)
     return 0

@@ -100,7 +100,10 @@ def synthetic_record(cycles):
                "resp": 0.6 + 0.04 * np.ones_like(time), "resn": 0.6 - 0.04 * np.ones_like(time),
                "vdd": 1.2 * np.ones_like(time), "ivdd": -1e-3 * np.ones_like(time)}
     for k in range(1, 31):
-        columns[f"t{k}"] = np.where(k <= 16, 1.2, 0.0) * np.ones_like(time)
+        columns[f"s{k}"] = np.where(k <= 16, 1.2, 0.0) * np.ones_like(time)
+        columns[f"sb{k}"] = 1.2 - columns[f"s{k}"]
+    for bit in range(5):
+        columns[f"code{bit}"] = np.where(bit == 4, 1.2, 0.0) * np.ones_like(time)
     for name in ("vrefp", "vrefn", "vcm", "vcmi"):
         columns[name] = 0.5 * np.ones_like(time)
         columns["i" + name] = np.zeros_like(time)
@@ -140,6 +143,72 @@ def test_known_record_figures_at_their_edges():
     assert figures["residue"] == pytest.approx(make_loop_cases.RESIDUE, abs=1e-9)
     assert figures["common"][0] == pytest.approx(make_loop_cases.COMMON1, abs=1e-9)
     assert figures["common"][1] == pytest.approx(make_loop_cases.COMMON30, abs=1e-9)
+
+
+def test_known_record_counts_the_selected_elements():
+    assert np.array_equal(loop_post.cycles(known(), 2, 6)["count"], make_loop_cases.COUNT)
+
+
+def test_an_element_on_both_references_fails():
+    with pytest.raises(loop_post.RecordError, match="cycle 3: element 7 reaches both references"):
+        loop_post.cycles(loop_post.read_record(CASES / "loop_both_references.txt"), 2, 6)
+
+
+def test_code_one_cycle_late_fails():
+    # cycle 2 selects 16 elements while CODE still reads the 15 of cycle 1
+    with pytest.raises(loop_post.RecordError, match="cycle 2: CODE reads 15 .* against 16"):
+        loop_post.cycles(loop_post.read_record(CASES / "loop_code_late.txt"), 4, 4)
+
+
+def test_an_element_on_neither_reference_fails():
+    record = dict(known())
+    phase = np.mod(record["time"], loop_post.PERIOD)
+    cycle = np.floor(record["time"] / loop_post.PERIOD)
+    record["sb12"] = np.where((cycle == 5) & (phase > 80e-9), 0.0, record["sb12"])
+    record["s12"] = np.where((cycle == 5) & (phase > 80e-9), 0.0, record["s12"])
+    with pytest.raises(loop_post.RecordError, match="cycle 5: element 12 reaches neither reference"):
+        loop_post.cycles(record, 2, 6)
+
+
+def test_an_element_that_changes_reference_in_phase_2_fails():
+    record = dict(known())
+    phase = np.mod(record["time"], loop_post.PERIOD)
+    cycle = np.floor(record["time"] / loop_post.PERIOD)
+    late = (cycle == 4) & (phase >= 90e-9) & (phase <= 123.7e-9)
+    record["s20"] = np.where(late, 1.2 - record["s20"], record["s20"])
+    record["sb20"] = np.where(late, 1.2 - record["sb20"], record["sb20"])
+    with pytest.raises(loop_post.RecordError, match="cycle 4: element 20 changes reference"):
+        loop_post.cycles(record, 2, 6)
+
+
+def test_an_unknown_selection_fails():
+    # dac_bridge drives an unknown as half the supply, which is neither level
+    record = dict(known())
+    record["s3"] = np.full_like(record["s3"], 0.6)
+    record["sb3"] = np.full_like(record["sb3"], 0.6)
+    with pytest.raises(loop_post.RecordError, match="element 3 reaches neither reference"):
+        loop_post.cycles(record, 2, 6)
+
+
+@pytest.mark.parametrize("case", ["loop_both_references.txt", "loop_code_late.txt"])
+def test_main_gives_no_figures_on_a_logic_fault(case, capsys):
+    assert loop_post.main(["--data", str(CASES / case), "--reset-cycles", "0", "--settle-cycles", "2",
+                           "--cycles", "4"]) == 1
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    assert "loop_post: cycle" in captured.err
+
+
+def test_harmonics_of_known_tones():
+    output = tone(0.25, 2) + tone(0.25e-3, 4) + tone(2.5e-3, 6) + tone(1e-3, 20)
+    result = loop_post.harmonics_dbc(output, N)
+    assert result[2] == pytest.approx(-60.0, abs=1e-6)
+    assert result[3] == pytest.approx(-40.0, abs=1e-6)
+
+
+def test_harmonics_fail_on_a_short_record():
+    with pytest.raises(loop_post.RecordError):
+        loop_post.harmonics_dbc(tone(0.25, 2)[:-1], N)
 
 
 def test_known_record_common_mode():
@@ -233,6 +302,13 @@ def test_damaged_records_fail(case):
         loop_post.read_record(CASES / case)
 
 
+def test_a_missing_code_column_fails():
+    record = dict(known())
+    del record["code2"]
+    with pytest.raises(loop_post.RecordError, match="code2"):
+        loop_post.cycles(record, 2, 6)
+
+
 def test_a_missing_gate_column_fails():
     record = loop_post.read_record(CASES / "loop_no_gate.txt")
     with pytest.raises(loop_post.RecordError):
@@ -258,6 +334,8 @@ def test_main_prints_every_figure(tmp_path, capsys):
     assert float(printed["power_mw"]) == pytest.approx(1.33, abs=1e-3)
     assert float(printed["v2_cm_mv"]) == pytest.approx(-3.5, abs=1e-3)
     assert float(printed["flash_error_mv"]) == pytest.approx(10 - 1e3 / 60, abs=1e-3)
+    assert float(printed["harmonic2_dbc"]) < 0
+    assert float(printed["harmonic3_dbc"]) < 0
 
 
 def test_read_record_fails_on_garbage(tmp_path):
