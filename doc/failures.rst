@@ -268,3 +268,13 @@ Threshold bench stopping on the supply node
   finished and eleven others matched trap within one bisection step, but sample 17 at slow_cold stopped the same
   way. The comparator's and the ladder's wire loads were taken out again and the bench is back on trap, as it
   passed all 60 runs before. The wire loads wait in ``signoff/pending``.
+
+Selections lost between d_cosim and the drivers
+  With d_cosim's output delay at 0.5 ns and the rest of each path's delay in the input bridges, the selections
+  that reached the drivers disagreed with CODE from the first cycle after reset, because single elements kept
+  their old value after the logic had moved them. In d_cosim's source, when input changes at two instants fall in
+  one time step, the second batch of outputs marks every bit that it leaves alone as unchanged, which cancels the
+  first batch's changes. A transistor-free deck with staggered decisions lost elements in 15 of 16 cycles at
+  0.5 ns, in 14 at 10 ps and in none at 1 ps. The output delay is now 1 ps, so d_cosim cuts the time step at each
+  of its output changes and hands out one batch a step. ``loop_post`` fails a record in which CODE differs from
+  the count of selected elements.

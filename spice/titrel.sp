@@ -1,7 +1,7 @@
 .include titrel_core.sp
 
 * rotation logic timing at the flow's slow corner
-.param selection_delay=1.5n code_delay=1.0n logic_edge=0.15n output_delay=1e-12
+.param selection_delay=1.5n code_delay=1.0n logic_edge=0.15n
 
 .subckt titrel VDD VSS INP INN VREFP VREFN VCM VCMI P1 P1D P2 P2D PL RSTN TRIM3 TRIM2 TRIM1 TRIM0 RESP RESN T1
 + T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 T16 T17 T18 T19 T20 T21 T22 T23 T24 T25 T26 T27 T28 T29 T30
@@ -16,9 +16,10 @@ Xcore VDD VSS INP INN VREFP VREFN VCM VCMI P1 P1D P2 P2D PL RSTN TRIM3 TRIM2 TRI
 + SB19 SB20 SB21 SB22 SB23 SB24 SB25 SB26 SB27 SB28 SB29 SB30 titrel_core
 
 * rotation logic
-* d_cosim gives all of its outputs one delay, so each input bridge adds the rest of its path's delay. P2D and
-* RSTN pass at once, so the latch closes at the rise of P2D. A d_cosim delay much shorter than a time step
-* would make it cut the step at each of its output changes.
+* d_cosim gives all of its outputs one delay, so each input bridge adds the rest of its path's delay. d_cosim's
+* own 1 ps is shorter than any time step, so it cuts the step at each output change. With a longer delay it
+* drops output changes when inputs change at two instants within one step. P2D and RSTN pass at once, so the
+* latch closes at the rise of P2D.
 Aphase [P2] [phase] code_bridge
 Alatch [P2D RSTN] [latch reset] latch_bridge
 Adecisions [T30 T29 T28 T27 T26 T25 T24 T23 T22 T21 T20 T19 T18 T17 T16 T15 T14 T13 T12 T11 T10 T9 T8 T7 T6 T5
@@ -49,12 +50,12 @@ Aselections [selection30 selection29 selection28 selection27 selection26 selecti
 + SB9 SB8 SB7 SB6 SB5 SB4 SB3 SB2 SB1] logic_output
 Acode [count4 count3 count2 count1 count0] [CODE4 CODE3 CODE2 CODE1 CODE0] logic_output
 
-.model selection_bridge adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay={selection_delay-output_delay}
-+ fall_delay={selection_delay-output_delay})
-.model code_bridge adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay={code_delay-output_delay}
-+ fall_delay={code_delay-output_delay})
+.model selection_bridge adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay={selection_delay-1e-12}
++ fall_delay={selection_delay-1e-12})
+.model code_bridge adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay={code_delay-1e-12}
++ fall_delay={code_delay-1e-12})
 .model latch_bridge adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1e-12 fall_delay=1e-12)
-.model rotation d_cosim(simulation="$ROOT/build/logic/titrel_rotation_cosim.so" delay={output_delay})
+.model rotation d_cosim(simulation="$ROOT/build/logic/titrel_rotation_cosim.so" delay=1e-12)
 .model logic_output dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise={logic_edge}
 + t_fall={logic_edge})
 .ends titrel
