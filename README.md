@@ -31,7 +31,7 @@ has no periodic noise analysis and its devices are silent in transient.
                   ^                                            ^                           |                 |
                   |                                            |                           +-->[ mdac: ota2 + mdac_array ]--> RESP/RESN
                   |                                            |                                             ^
-                  +---------------------- 30 x dac_driver (S = T until the rotation logic) ------------------+
+                  +----------------- 30 x dac_driver <-- S, SB -- rotation logic, CODE[4:0] -----------------+
 ```
 
 ## Ports
@@ -43,10 +43,11 @@ has no periodic noise analysis and its devices are silent in transient.
 | VREFP, VREFN, VCM, VCMI | input | 0.85 V, 0.35 V, 0.6 V and about 0.2 V from the bench |
 | P1, P1D, P2, P2D | input | non-overlapping phases of the 125 ns period, each D version about 2 ns later |
 | PL | input | comparator clock, evaluating while high (58 ns to the next P1) |
-| RSTN | input | low clears the integrators and resets the CMFB |
+| RSTN | input | low clears the integrators, resets the CMFB and clears the rotation pointer and CODE |
 | TRIM[3:0] | input | first-integrator trim word, two's complement, static |
 | RESP, RESN | output | residue, valid at the end of phase 2 |
 | T[30:1] | output | flash decisions, valid from about 3 ns after the rise of PL until the next P1 |
+| CODE[4:0] | output | flash level 0 to 30, the count of selected elements, registered at the fall of P2 |
 
 ## Results
 
