@@ -46,8 +46,8 @@ First review
      - serious
      - P2D moves to 70 ns. S is held in a latch that closes at the rise of P2D, and CODE and the pointer come from
        that S at the fall of P2.
-     - Waits for the rotation logic (``logic_tb``, ``logic_flow``). Until then S is wired to T and ``loop`` reads
-       the level from T at the fall of P2.
+     - ``loop`` with the logic in the loop reads the level from S at the fall of P2 and checks CODE against it.
+       The T-to-S constraint waits for ``logic_flow``, and ``logic_tb`` for the logic's own bench.
    * - R5
      - In phase 1 OTA1 holds V1 with feedback factor 0.94 while driving INT2's 2 pF, so its margin there is about
        20 degrees below the integration phase's. OTA2 has the same case while the flash and MDAC sample V2.
@@ -345,16 +345,17 @@ installed Verilator shim of ngspice.
        both references and leaves elements 1 to 5 floating at the sampled input, a feedback error of Vin/6 that
        is not shaped. Only pointer 0 is right.
      - serious
-     - The rotation logic drives SB = ~S from the same latch, and titrel wires SB to it. Open until the logic
-       is built.
-     - ``signoff/pending`` under ``rotation_logic``
+     - The rotation logic drives SB = ~S from the same latch, and titrel wires SB to it.
+     - ``loop``: its post script stops without figures unless every element reaches exactly one reference
+       through phase 2 in every measured cycle (``tests/test_loop_post.py`` with an element on both references)
    * - F2
      - ngspice's Verilator shim writes input bit (msb - index), while Verilator stores a [30:1] port with bit 1
        at bit 0, so T30 is lost and S1 never reaches SPICE. Icarus never goes through the shim.
      - serious
      - The module that d_cosim loads has zero-based ports, one input vector and one output vector, and its
-       bridges drive the supply. Open until the logic is built.
-     - ``signoff/pending`` under ``rotation_logic``
+       bridges drive the supply with set edges and delays.
+     - ``make logic`` checks the port order. ``loop`` checks CODE against the count of selected elements in
+       every measured cycle. The transistor-free run over every code at every pointer waits for ``logic_bench``
    * - F3
      - ``input_track`` held phase 1 for 2 us without a reset, 36 times a phase. At ss and 85 C it read OTA1's
        outputs at 0.068 V on an operating point from the transient fallback, and a lag that grew with the hold.
@@ -379,6 +380,6 @@ installed Verilator shim of ngspice.
      - CODE registered at the fall of P2 is valid only at about 124 ns, after the bridges and the d_cosim step,
        so a level read from it at 121 ns is one cycle old.
      - moderate
-     - The loop bench reads the level as popcount(S) held at the fall of P2, or CODE once it has settled. Open
-       until the logic is built.
-     - ``signoff/pending`` under ``rotation_logic``
+     - The loop bench reads the level as popcount(S) held at the fall of P2 and checks that CODE read at
+       124.5 ns equals it in every measured cycle.
+     - ``loop`` (residue_typical, residue), and ``tests/test_loop_post.py`` with CODE one cycle late

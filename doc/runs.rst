@@ -911,3 +911,85 @@ The trim search on trapezoidal integration with KLU gave the same gain errors as
 0.005 %, but with the bootstrapped input switches it stopped with "timestep too small" on the input node, so the
 committed setting keeps the default. With gear the fast_hot trim also stopped on the input node (sample 1, word 0,
 10.3 us). With the bootstrap repaired every sample finishes on the committed setting.
+
+Loop bench with the rotation logic
+----------------------------------
+
+The rotation logic sits between the flash and the element drivers through d_cosim (``spice/titrel.sp``, the
+library from ``make logic``). Its bridges use the supply, 0.15 ns edges, 1.5 ns from T to S and SB and 1.0 ns from
+the fall of P2 to CODE, until the flow's slow-corner figures replace them. ``loop_post`` reads the level as the
+count of selected elements at the fall of P2, and stops without figures unless CODE read at 124.5 ns equals that
+count and every element reaches exactly one reference through phase 2 in every measured cycle.
+
+The bench at typ was run on commit 7ebf5cb (the next commit moved d_cosim's 1 ps into its model line and changed
+nothing else in the circuit) with
+``/usr/bin/time -v signoff sim signoff/titrel.toml loop --corner typ --out build/signoff/loop_typ``. Beside it ran
+the same bench on the circuit without the logic (commit 9acf9d4, S wired to T and SB to TB, with that commit's
+post script), so both runs shared the machine's load. Both simulate the extracted int1_array and the schematic of
+every other block, at trim word -2 with no device noise. The third column is the CI run of 03a6c2b, whose flash
+still carried the estimated wire loads (Clean-clone run). The harmonics are those of the cancelled output over the
+128 measured cycles, and the run without the logic has them from its record with the same routine.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - with the logic (7ebf5cb)
+     - without the logic (9acf9d4)
+     - CI of 03a6c2b
+   * - residue_error_mv
+     - 0.2978
+     - 0.2803
+     - 0.279
+   * - cancelled_sndr_db
+     - 86.88
+     - 85.57
+     - 87.17
+   * - power_mw
+     - 2.1371
+     - 2.1372
+     - 2.141
+   * - v2_cm_mv
+     - -1.091
+     - -1.161
+     - -0.98
+   * - flash_error_mv
+     - 0.714
+     - -0.207
+     - 0.11
+   * - 2nd harmonic (dBc)
+     - -88.87
+     - -97.77
+     -
+   * - 3rd harmonic (dBc)
+     - -99.80
+     - -90.80
+     -
+   * - time points
+     - 38,604
+     - 29,320
+     -
+   * - CPU minutes
+     - 73.3
+     - 58.8
+     - 60 to 61
+
+Every loop row at typ is met with the logic in the loop (residue_typical, residue, loop_typical, loop, power,
+v2_common_mode, flash_error and loop_clean), and both checks of the logic held in all 130 cycles that the post
+script reads. The cancelled output gained 1.3 dB. Its third harmonic fell by 9 dB, as rotation should do with
+the DAC errors that the array's coupling spread left (Harmonics of the cancelled output), but its second harmonic
+rose by 8.9 dB to -88.9 dBc and now holds about 63 % of the in-band error power. That rise was not traced. The
+residue check rose by 0.018 mV.
+
+The logic makes the bench 25 % slower in CPU time, with 32 % more time points (261 a measured cycle against 198).
+The points are added at three places in the cycle. S and SB follow the comparators' reset near the start of phase 1
+(53 points within 5 ns of the cycle's start against 29.5), because the latch is open there. The decisions reach
+d_cosim and return as S and SB (84 points from 55 to 65 ns against 58). CODE changes and the latch opens at the end
+of phase 2 (58 points from 120 to 125 ns against 43). Each change is a bridge ramp whose two ends are breakpoints,
+and d_cosim cuts the time step at each of its output changes, because its own delay must stay at 1 ps
+(Design failures, Selections lost between d_cosim and the drivers). So the bench misses the aim of staying as fast
+as before. At 73 CPU minutes it uses 61 % of its 120-minute time-out, so a machine more than 1.6 times slower
+would stop it.
+
+ngspice printed "XSPICE time is behind vtime" 300 times, where d_cosim's model had run up to 0.35 ns ahead of a
+time step that was later cut. The checks above show that no selection or CODE was lost in this run.

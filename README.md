@@ -95,8 +95,9 @@ within -25.0 to 8.8 mV. The loop figures above were simulated with them.
 The rows still missed are listed in `signoff/pending`, which CI prints: the model's SNDR at fast_hot, V2's common
 mode at slow_cold and the flash error that follows it, V2's common mode with mismatch, and the findings of the
 second design review left open (E2, E6, E7, E8), the flash's estimated wire loads, and the OTA2 fault, which cannot be seen to fail the sndr row
-while that row misses at fast_hot without it. So are the parts of the specification not built yet (the rotation
-logic, its benches and rows, its planted fault, and the datasheet). The int1_array configuration passes DRC, LVS and
+while that row misses at fast_hot without it. So are the loop bench's added cost with the rotation logic in the
+loop and the parts of the specification not built yet (the logic's benches and rows, its planted fault, and the
+datasheet). The int1_array configuration passes DRC, LVS and
 its row, and its planted fault (a trim unit left unconnected) fails LVS as it should.
 
 The model misses 70 dB at fast_hot because OTA1's noise adds 78 % to kT/C on the sampling capacitors and the
