@@ -31,7 +31,7 @@ has no periodic noise analysis and its devices are silent in transient.
                   ^                                            ^                           |                 |
                   |                                            |                           +-->[ mdac: ota2 + mdac_array ]--> RESP/RESN
                   |                                            |                                             ^
-                  +---------------------- 30 x dac_driver (S = T until the rotation logic) ------------------+
+                  +----------------- 30 x dac_driver <-- S, SB -- rotation logic, CODE[4:0] -----------------+
 ```
 
 ## Ports
@@ -43,10 +43,11 @@ has no periodic noise analysis and its devices are silent in transient.
 | VREFP, VREFN, VCM, VCMI | input | 0.85 V, 0.35 V, 0.6 V and about 0.2 V from the bench |
 | P1, P1D, P2, P2D | input | non-overlapping phases of the 125 ns period, each D version about 2 ns later |
 | PL | input | comparator clock, evaluating while high (58 ns to the next P1) |
-| RSTN | input | low clears the integrators and resets the CMFB |
+| RSTN | input | low clears the integrators, resets the CMFB and clears the rotation pointer and CODE |
 | TRIM[3:0] | input | first-integrator trim word, two's complement, static |
 | RESP, RESN | output | residue, valid at the end of phase 2 |
 | T[30:1] | output | flash decisions, valid from about 3 ns after the rise of PL until the next P1 |
+| CODE[4:0] | output | flash level 0 to 30, the count of selected elements, registered at the fall of P2 |
 
 ## Results
 
@@ -100,8 +101,8 @@ within -25.0 to 8.8 mV. The loop figures above were simulated with them.
 The rows still missed are listed in `signoff/pending`, which CI prints: the model's SNDR at fast_hot, V2's common
 mode at slow_cold and the flash error that follows it, V2's common mode with mismatch, and the findings of the
 second design review left open (E2, E6, E7, E8), the flash's estimated wire loads, and the OTA2 fault, which cannot be seen to fail the sndr row
-while that row misses at fast_hot without it. So are the parts of the specification not built yet (the rotation
-logic in the loop, and the datasheet). The int1_array configuration passes DRC, LVS and
+while that row misses at fast_hot without it. So is the loop bench's added cost with the rotation logic in the
+loop. The int1_array configuration passes DRC, LVS and
 its row, and its planted fault (a trim unit left unconnected) fails LVS as it should.
 
 The model misses 70 dB at fast_hot because OTA1's noise adds 78 % to kT/C on the sampling capacitors and the
