@@ -46,8 +46,9 @@ First review
      - serious
      - P2D moves to 70 ns. S is held in a latch that closes at the rise of P2D, and CODE and the pointer come from
        that S at the fall of P2.
-     - ``loop`` with the logic in the loop reads the level from S at the fall of P2 and checks CODE against it.
-       The T-to-S constraint waits for ``logic_flow``, and ``logic_tb`` for the logic's own bench.
+     - ``logic_flow`` (T to S and SB within 2.5 ns at the slow corner with the 5% derate, routed 2.39 and
+       2.41 ns), ``logic_tb`` (S held while T moves in phase 2), and ``loop`` with the logic in the loop, which
+       reads the level from S at the fall of P2 and checks CODE against it
    * - R5
      - In phase 1 OTA1 holds V1 with feedback factor 0.94 while driving INT2's 2 pF, so its margin there is about
        20 degrees below the integration phase's. OTA2 has the same case while the flash and MDAC sample V2.
@@ -81,7 +82,9 @@ First review
      - moderate
      - CODE is popcount(S), S is T rotated by the pointer, and the bench sweeps every code at every pointer with
        bubbles and compares with ``!==``.
-     - Waits for the rotation logic (``logic_tb``, ``logic_reset``)
+     - ``logic_tb`` (every code 0 to 30 at every pointer, codes 1 to 29 with the top two comparators swapped at
+       every pointer, equal use of every element, ``!==`` throughout and a count of checks) and ``logic_reset``;
+       the planted pointer wrap at 31 fails ``logic_bench``
    * - R10
      - At 50 dB OTA2 leaves b 1 % low. Nulling a b - 1 instead of a puts a 1 % high, which fails the 0.3 % row.
      - moderate
@@ -346,16 +349,20 @@ installed Verilator shim of ngspice.
        is not shaped. Only pointer 0 is right.
      - serious
      - The rotation logic drives SB = ~S from the same latch, and titrel wires SB to it.
-     - ``loop``: its post script stops without figures unless every element reaches exactly one reference
+     - ``logic_tb`` checks SB === ~S in every cycle. ``loop``: its post script stops without figures unless every element reaches exactly one reference
        through phase 2 in every measured cycle (``tests/test_loop_post.py`` with an element on both references)
    * - F2
      - ngspice's Verilator shim writes input bit (msb - index), while Verilator stores a [30:1] port with bit 1
        at bit 0, so T30 is lost and S1 never reaches SPICE. Icarus never goes through the shim.
      - serious
-     - The module that d_cosim loads has zero-based ports, one input vector and one output vector, and its
-       bridges drive the supply with set edges and delays.
-     - ``make logic`` checks the port order. ``loop`` checks CODE against the count of selected elements in
-       every measured cycle. The transistor-free run over every code at every pointer waits for ``logic_bench``
+     - The module that d_cosim loads has zero-based ports, and its bridges drive the supply with the routed
+       logic's edges and delays. The shim also shifts a C int (1 << bit), so a port wider than 31 bits loses its
+       upper bits, and the 33 inputs and 65 outputs cannot be one vector each on the Verilog side. The module
+       has five ports of at most 30 bits, which the shim lays end to end, so d_cosim still sees one input vector
+       and one output vector.
+     - ``make logic`` checks the port order in vlnggen's headers. ``logic_tb`` runs every code at every pointer
+       through d_cosim with the bridges and no transistors and checks the outputs on the SPICE side (5,580
+       checks). ``loop`` checks CODE against the count of selected elements in every measured cycle
    * - F3
      - ``input_track`` held phase 1 for 2 us without a reset, 36 times a phase. At ss and 85 C it read OTA1's
        outputs at 0.068 V on an operating point from the transient fallback, and a lag that grew with the hold.
