@@ -10,7 +10,7 @@ import logic_reports as reports  # noqa: E402
 
 PLATFORM = "ihp-sg13g2"
 DESIGN = "titrel_rotation"
-DELAYS = ["t_to_s_ns", "t_to_sb_ns", "p2_to_code_ns", "output_slew_ns"]
+DELAYS = ["p2_to_s_ns", "p2_to_sb_ns", "p2_to_code_ns", "output_slew_ns"]
 
 
 def fail(message):

@@ -1,5 +1,4 @@
 import os
-import subprocess
 import sys
 from pathlib import Path
 
@@ -13,23 +12,14 @@ def fail(message):
     sys.exit(1)
 
 
-def run(command, folder, log):
-    with open(folder / log, "w") as output:
-        result = subprocess.run(command, cwd=folder, stdout=output, stderr=subprocess.STDOUT)
-    text = (folder / log).read_text()
-    if result.returncode != 0:
-        fail(f"{command[0]} exited with {result.returncode}:\n{text[-2000:]}")
-    return text
-
-
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build/logic_reset")).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     program = folder / "logic_reset.vvp"
-    run(["iverilog", "-g2012", "-o", str(program), str(ROOT / "benches/logic_reset.sv"),
-         str(ROOT / "rtl/titrel_rotation.sv")], folder, "iverilog.log")
-    text = run(["vvp", "-n", str(program)], folder, "vvp.log")
     try:
+        reports.run(["iverilog", "-g2012", "-o", str(program), str(ROOT / "benches/logic_reset.sv"),
+                     str(ROOT / "rtl/titrel_rotation.sv")], folder, "iverilog.log")
+        text = reports.run(["vvp", "-n", str(program)], folder, "vvp.log")
         figures = reports.read_figures(text, ["reads", "planned", "unknown_outputs"], "vvp.log")
     except reports.ReportError as error:
         fail(str(error))

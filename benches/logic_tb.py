@@ -1,5 +1,4 @@
 import os
-import subprocess
 import sys
 from pathlib import Path
 
@@ -24,11 +23,11 @@ RESET_CYCLES = 2
 SUPPLY = 1.2
 EDGE = 0.2
 
-# bridges from the routed logic at the slow corner with the 5% derate (logic_flow): T to SB 2.41 ns in all,
-# and output edges of 0.13 ns
+# bridges from the routed logic at the slow corner with the 5% derate (logic_flow): P2 to SB 1.71 ns in all,
+# and output edges of 0.11 ns
 INPUT_DELAY = 0.05
-LOGIC_DELAY = 2.36
-OUTPUT_EDGE = 0.13
+LOGIC_DELAY = 1.66
+OUTPUT_EDGE = 0.11
 
 
 def fail(message):
@@ -36,20 +35,11 @@ def fail(message):
     sys.exit(1)
 
 
-def run(command, folder, log):
-    with open(folder / log, "w") as output:
-        result = subprocess.run(command, cwd=folder, stdout=output, stderr=subprocess.STDOUT)
-    text = (folder / log).read_text()
-    if result.returncode != 0:
-        fail(f"{command[0]} exited with {result.returncode}:\n{text[-2000:]}")
-    return text
-
-
 def icarus(folder):
     program = folder / "logic_tb.vvp"
-    run(["iverilog", "-g2012", "-o", str(program), str(ROOT / "benches/logic_tb.sv"), *map(str, RTL)],
+    reports.run(["iverilog", "-g2012", "-o", str(program), str(ROOT / "benches/logic_tb.sv"), *map(str, RTL)],
         folder, "iverilog.log")
-    text = run(["vvp", "-n", str(program)], folder, "vvp.log")
+    text = reports.run(["vvp", "-n", str(program)], folder, "vvp.log")
     figures = reports.read_figures(text, ["checks", "planned", "failures"], "vvp.log")
     for line in text.splitlines():
         if line.startswith("fail:"):
@@ -132,7 +122,7 @@ def cosim(folder):
     table_path = folder / "logic_cosim.txt"
     table_path.unlink(missing_ok=True)
     (folder / "logic_cosim.sp").write_text(deck(words, late_words, table_path.name))
-    log = run(["ngspice", "-b", "logic_cosim.sp"], folder, "ngspice.log")
+    log = reports.run(["ngspice", "-b", "logic_cosim.sp"], folder, "ngspice.log")
     for line in log.splitlines():
         if "error" in line.lower():
             fail(f"ngspice: {line.strip()}")

@@ -197,7 +197,8 @@ Timing
    * - P2D
      - 70
      - 123
-     - The DAC elements switch to their references. The latch of S closes at the rise.
+     - The DAC elements switch to their references. The latch of S, open since the rise of P2, closes at the
+       rise.
 
 The loop testbench drives each clock through 50 Ohm with 0.3 ns edges. RSTN low shorts both integrators' virtual
 grounds together and their outputs together, ties the common-mode feedback capacitors to their bias, and clears
@@ -241,18 +242,18 @@ the mismatch of the DAC units is shaped out of the signal band.
 
 S is T rotated by a 5-bit pointer, so s[i] takes t[(i - pointer) mod 30]. With n decisions high, the selected
 elements are the n elements from the pointer on, wrapping round after the last. The rotated word passes through a
-latch that is transparent while P2D is low and closes at its rise, so S and SB hold while the elements drive the
-arrays. At the fall of P2, CODE takes the number of ones in S and the pointer advances by that number, modulo 30.
+latch that is transparent from the rise of P2 to the rise of P2D, so S and SB change once a cycle, with every
+decision in, and hold while the elements drive the arrays. At the fall of P2, CODE takes the number of ones in S and the pointer advances by that number, modulo 30.
 Because CODE counts ones rather than decoding an edge, a bubble in the thermometer word changes the selected
 elements but not the level.
 
 SB is the complement of S from the same latch, and titrel wires SB to the drivers' negative selections. The
-version that ngspice loads through d_cosim (``rtl/titrel_rotation_cosim.v``) has zero-based ports, one input
-vector and one output vector.
+version that ngspice loads through d_cosim (``rtl/titrel_rotation_cosim.v``) has zero-based ports of at most 30
+bits, which d_cosim sees as one input vector and one output vector.
 
-The plots of this datasheet were made at commit 9acf9d4, in which titrel still wired S to T and SB to the flash's
-complementary outputs, so none of their transistor figures includes the logic. The model rotates its elements as
-the logic does.
+None of the plotted testbenches instantiates titrel, so none of their figures depends on the logic. The loop
+testbench runs the logic through d_cosim with Verilator between the flash and the element drivers, and the model
+rotates its elements as the logic does.
 
 Trim
 ----
@@ -373,7 +374,7 @@ cause, and CI prints that list. At the commit of this datasheet they are:
   integrator samples while OTA1 holds V1 leave the row short, after three recorded attempts on OTA1
 - V2's common mode at slow_cold with the flash error that follows from it, and V2's common mode with mismatch at
   typ
-- the rotation logic in titrel, its self-checking bench, its reset test, its flow and its planted fault
+- the loop testbench's cost with the rotation logic in the loop, against the same testbench before the logic
 - four findings of the design review (section Review of the changes since the first cut, E2, E6, E7 and E8)
 - the flash's estimated wire loads, which were taken out again when a comparator mismatch run stopped with them
 - the planted OTA2 fault, which cannot be seen to fail the SNDR row while that row misses at fast_hot without it

@@ -46,9 +46,10 @@ First review
      - serious
      - P2D moves to 70 ns. S is held in a latch that closes at the rise of P2D, and CODE and the pointer come from
        that S at the fall of P2.
-     - ``logic_flow`` (T to S and SB within 2.5 ns at the slow corner with the 5% derate, routed 2.39 and
-       2.41 ns), ``logic_tb`` (S held while T moves in phase 2), and ``loop`` with the logic in the loop, which
-       reads the level from S at the fall of P2 and checks CODE against it
+     - ``logic_flow`` (S and SB due at the rise of P2D at the slow corner with the 5% derate, 1.71 ns after
+       the rise of P2 that opens the latch, and T checked at the latch's closing edge), ``logic_tb`` (S held
+       while T moves in phase 2), and ``loop`` with the logic in the loop, which reads the level from S at the
+       fall of P2 and checks CODE against it
    * - R5
      - In phase 1 OTA1 holds V1 with feedback factor 0.94 while driving INT2's 2 pF, so its margin there is about
        20 degrees below the integration phase's. OTA2 has the same case while the flash and MDAC sample V2.
@@ -390,3 +391,12 @@ installed Verilator shim of ngspice.
      - The loop bench reads the level as popcount(S) held at the fall of P2 and checks that CODE read at
        124.5 ns equals it in every measured cycle.
      - ``loop`` (residue_typical, residue), and ``tests/test_loop_post.py`` with CODE one cycle late
+
+The rotation logic as built differs from the plan in one point that no review has read yet. The latch that holds
+S opens only from the rise of P2 to the rise of P2D, not all the time that P2D is low, because S following the
+comparators' reset and each staggered decision made the loop testbench a quarter slower (Design failures, Loop
+testbench slowed by the open selection latch). A decision later than the rise of P2 still passes until the latch
+closes. The new case to break is the 2 ns from the rise of P2 to the rise of P2D, which must hold the latch, its
+output and the drivers' input. ``logic_flow`` holds S and SB to the rise of P2D at the slow corner with the 5%
+derate, and ``loop`` checks in every measured cycle that each element reaches exactly one reference through
+phase 2 and that CODE equals the count of S.

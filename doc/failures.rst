@@ -285,3 +285,10 @@ Selections lost between d_cosim and the drivers
   0.5 ns, in 14 at 10 ps and in none at 1 ps. The output delay is now 1 ps, so d_cosim cuts the time step at each
   of its output changes and hands out one batch a step. ``loop_post`` fails a record in which CODE differs from
   the count of selected elements.
+
+Loop testbench slowed by the open selection latch
+  With the latch open whenever P2D was low, S and SB followed the comparators' reset at the start of phase 1 and
+  each staggered decision after PL, and every change came back from d_cosim as a bridge ramp with a cut time
+  step. The loop testbench at typ took 73.3 CPU minutes against 58.8 without the logic. The latch now opens only
+  from the rise of P2 to the rise of P2D, so S moves once a cycle with every decision in. On 20-cycle runs at
+  typ it took 465.9 s of user time where the old latch took 548.2 s.

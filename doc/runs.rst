@@ -977,6 +977,15 @@ the typical corner it took 2.98 ns (-0.48 ns). With the one-hot selection writte
 the same logic) the flow met every row with T to SB at 2.35 ns. The run above, on the committed RTL, leaves
 0.09 ns of the budget, and its worst hold path is at the fast corner.
 
+Once the latch opened only from the rise of P2 to the rise of P2D (Loop bench with the rotation logic, below), the
+constraint changed with it: S and SB are due at the rise of P2D, 2 ns after the rise of P2 opens the latch, and
+a decision 3.3 ns after PL is checked at the latch's closing edge. ``logic_flow`` on that RTL (``signoff sim``,
+12.5 minutes of wall time and 19.9 CPU minutes) gave setup_slack_ns 0.000 (the borrowing latch again), hold_slack_ns
+0.274 and route_violations 0, with P2 to S 1.630 ns, P2 to SB 1.713 ns, the fall of P2 to CODE 1.478 ns and a
+slowest output edge of 0.111 ns at the slow corner with the 5% derate, so SB reaches the drivers 0.29 ns before
+P2D rises. ``logic_tb`` (failures 0, with its bridges set to these delays) and ``logic_reset`` (unknown_outputs
+0) passed on it, and the pointer-wrap patch gave logic_tb failures 83,999 again (78,605 and 5,394).
+
 
 Loop bench with the rotation logic
 ----------------------------------
@@ -1059,3 +1068,12 @@ would stop it.
 
 ngspice printed "XSPICE time is behind vtime" 300 times, where d_cosim's model had run up to 0.35 ns ahead of a
 time step that was later cut. The checks above show that no selection or CODE was lost in this run.
+
+The latch was then changed to open only from the rise of P2 to the rise of P2D (Design failures, Loop
+testbench slowed by the open selection latch). Two 20-cycle runs of the same deck at typ, with the old and the
+new latch, ran side by side from ``signoff sim`` with a copy of the configuration pointing at the shortened deck
+and no post script. After 5 CPU minutes the old latch had reached 1.25 us and the new one 1.57 us of the 2.5 us.
+Over the whole 20 cycles, four of them in reset, the old latch took 548.2 s of user time and the new one 465.9 s.
+The new one's record, read by
+``loop_post`` over cycles 4 to 19, passed both logic checks (CODE against the count of S, and exactly one
+reference an element). The full loop at every corner with the new latch is that of the clean-clone CI run below.

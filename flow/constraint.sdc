@@ -16,14 +16,14 @@ set_driving_cell -lib_cell sg13g2_inv_1 -pin Y [get_ports {t[*]}]
 set_driving_cell -lib_cell sg13g2_buf_4 -pin X [get_ports {p2 p2d rstn}]
 set_load 0.01 [all_outputs]
 
-# rotation budget
-# T is decided 3.3 ns after PL rises and S must reach the drivers 2.5 ns later, well before P2D closes the
-# latch at 70 ns. The path runs through the open latch, which borrows, so the budget sits on S and SB as an
-# output delay against the rise of P2D.
+# selection timing
+# The latch opens at the rise of P2 and closes at the rise of P2D, 2 ns later. S and SB must reach the element
+# drivers before PH2D, which the clock buffer delays by about 0.2 ns, so they are due at the rise of P2D. A
+# decision 3.3 ns after PL passes while the latch is still closed, and a later one is caught by the setup check
+# at the rise of P2D.
 set decision 3.3
-set rotation 2.5
 set_input_delay $decision -clock pl [get_ports {t[*]}]
-set_output_delay [expr {70.0 - 58.0 - $decision - $rotation}] -clock p2d [get_ports {s[*] sb[*]}]
+set_output_delay 0 -clock p2d [get_ports {s[*] sb[*]}]
 
 # CODE is read by the digital back end a cycle later
 set_output_delay 0 -clock p2 -clock_fall [get_ports {code[*]}]

@@ -6,11 +6,11 @@ set ::clock_tree_built 1
 source $::env(TITREL_SDC)
 read_spef $results/6_final.spef
 
-# S and SB are due 2.5 ns after T, so each path's delay is the budget less its slack
+# S and SB are due at the rise of P2D, 2 ns after the rise of P2 opens the latch
 proc worst_delay {ports} {
   set worst 0.0
   foreach port [get_ports $ports] {
-    set delay [expr {$::rotation - [get_property $port slack_max]}]
+    set delay [expr {2.0 - [get_property $port slack_max]}]
     if {$delay > $worst} { set worst $delay }
   }
   return $worst
@@ -32,7 +32,7 @@ foreach port [get_ports {code[*]}] {
   if {$delay > $code_delay} { set code_delay $delay }
 }
 
-puts [format "t_to_s_ns = %.3f" [worst_delay {s[*]}]]
-puts [format "t_to_sb_ns = %.3f" [worst_delay {sb[*]}]]
+puts [format "p2_to_s_ns = %.3f" [worst_delay {s[*]}]]
+puts [format "p2_to_sb_ns = %.3f" [worst_delay {sb[*]}]]
 puts [format "p2_to_code_ns = %.3f" $code_delay]
 puts [format "output_slew_ns = %.3f" [worst_slew {s[*] sb[*] code[*]}]]

@@ -25,11 +25,13 @@ module titrel_rotation (
         assign rotated[i] = |(selection & taps);
     end
 
-    // closed from the rise of P2D, so a late comparator cannot move an element while the DACs use it
+    // open only from the rise of P2 to the rise of P2D, so S moves once a cycle with every decision in, and a
+    // late comparator cannot move an element while the DACs use it. Left open through phase 1, S followed the
+    // comparators' reset and each staggered decision, which cost the loop testbench a quarter more time points.
     // (the Verilator linter reports NOLATCH here although the block holds s; Yosys infers the latch)
     /* verilator lint_off NOLATCH */
     always_latch begin
-        if (!p2d) s = rotated;
+        if (p2 && !p2d) s = rotated;
     end
     /* verilator lint_on NOLATCH */
 

@@ -1,6 +1,7 @@
 import json
 import math
 import re
+import subprocess
 from collections import deque
 from pathlib import Path
 
@@ -177,3 +178,13 @@ def metric(path, key):
     if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
         raise ReportError(f"{path}: {key} is not a number: {value!r}")
     return value
+
+
+def run(command, folder, log):
+    """Runs a tool in folder with its output in log; a failed run is a ReportError."""
+    with open(folder / log, "w") as output:
+        result = subprocess.run(command, cwd=folder, stdout=output, stderr=subprocess.STDOUT)
+    text = (folder / log).read_text()
+    if result.returncode != 0:
+        raise ReportError(f"{command[0]} exited with {result.returncode}:\n{text[-2000:]}")
+    return text

@@ -1,8 +1,10 @@
 .include titrel_core.sp
 
-* rotation logic timing of the routed logic at the flow's slow corner with the 5% derate (T to SB 2.41 ns, T to S
-* 2.39 ns, the fall of P2 to CODE 0.81 ns, slowest output edge 0.13 ns)
-.param selection_delay=2.41n code_delay=0.81n logic_edge=0.13n
+* rotation logic timing of the routed logic at the flow's slow corner with the 5% derate
+* P2 to SB 1.71 ns and to S 1.63 ns through the latch, the fall of P2 to CODE 1.48 ns, slowest output edge 0.11 ns.
+* T to SB through the open latch took 2.41 ns before the latch's window was cut to P2; it only bears on a decision
+* later than the rise of P2.
+.param selection_delay=2.41n phase_delay=1.71n logic_edge=0.11n
 
 .subckt titrel VDD VSS INP INN VREFP VREFN VCM VCMI P1 P1D P2 P2D PL RSTN TRIM3 TRIM2 TRIM1 TRIM0 RESP RESN T1
 + T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 T16 T17 T18 T19 T20 T21 T22 T23 T24 T25 T26 T27 T28 T29 T30
@@ -21,7 +23,7 @@ Xcore VDD VSS INP INN VREFP VREFN VCM VCMI P1 P1D P2 P2D PL RSTN TRIM3 TRIM2 TRI
 * own 1 ps is shorter than any time step, so it cuts the step at each output change. With a longer delay it
 * drops output changes when inputs change at two instants within one step. P2D and RSTN pass at once, so the
 * latch closes at the rise of P2D.
-Aphase [P2] [phase] code_bridge
+Aphase [P2] [phase] phase_bridge
 Alatch [P2D RSTN] [latch reset] latch_bridge
 Adecisions [T30 T29 T28 T27 T26 T25 T24 T23 T22 T21 T20 T19 T18 T17 T16 T15 T14 T13 T12 T11 T10 T9 T8 T7 T6 T5
 + T4 T3 T2 T1] [decision30 decision29 decision28 decision27 decision26 decision25 decision24 decision23
@@ -53,8 +55,8 @@ Acode [count4 count3 count2 count1 count0] [CODE4 CODE3 CODE2 CODE1 CODE0] logic
 
 .model selection_bridge adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay={selection_delay-1e-12}
 + fall_delay={selection_delay-1e-12})
-.model code_bridge adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay={code_delay-1e-12}
-+ fall_delay={code_delay-1e-12})
+.model phase_bridge adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay={phase_delay-1e-12}
++ fall_delay={phase_delay-1e-12})
 .model latch_bridge adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1e-12 fall_delay=1e-12)
 .model rotation d_cosim(simulation="$ROOT/build/logic/titrel_rotation_cosim.so" delay=1e-12)
 .model logic_output dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise={logic_edge}
