@@ -20,6 +20,13 @@ coefficients and the residue's scale from what the receiver sees (the flash leve
 known input) and picks the trim word for a b and for a alone. The noise is an estimate from .noise, because ngspice
 has no periodic noise analysis and its devices are silent in transient.
 
+The DAC elements are selected by data-weighted averaging in synthesisable SystemVerilog (`rtl/`). The selections
+S are the flash decisions T rotated by a pointer that advances by the level each cycle, held in a latch that is
+open from the rise of P2 to the rise of P2D, with SB = ~S from the same latch. CODE, the count of S, and the
+pointer are registered at the fall of P2. In the loop testbench ngspice runs the logic through d_cosim with a
+Verilator library that `make logic` builds. The logic has a self-checking testbench in Icarus whose vectors also
+pass through d_cosim, a reset test, and the kit's stock OpenROAD flow at its slow and fast corners.
+
 ```
             VREFP VREFN VCM VCMI                                    P1 P1D P2 P2D PL RSTN
                   |                                                          |
@@ -123,7 +130,9 @@ with fewer cores may not finish it in CI's 120 minutes. The model bench takes 11
 ## Tools
 
 The project needs ngspice 45, the IHP SG13G2 kit under `PDK_ROOT`, Magic (the array is drawn on every run),
-Python 3 (with numpy, pytest and matplotlib in a venv that `make venv` builds) and `signoff`, the project's sign-off tool, which must be installed on the machine. KLayout draws the
+Python 3 (with numpy, pytest and matplotlib in a venv that `make venv` builds), Verilator and Icarus Verilog for the
+rotation logic, Yosys and OpenROAD-flow-scripts (`FLOW_HOME`) for its flow, and `signoff`, the project's sign-off tool,
+which must be installed on the machine. KLayout draws the
 array's picture. `signoff run signoff/titrel.toml` judges every locked row at the
 typical, slow and fast corners. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN`
 means that every failing item is listed in `signoff/pending`.
@@ -133,6 +142,7 @@ means that every failing item is listed in `signoff/pending`.
     make loop       # the whole circuit at typ: residue_error_mv, cancelled_sndr_db, power_mw and a plot
     make model      # the model bench at typ: sndr_db, dwa_noise_dbfs, gain_agreement_pct and its parameters
     make check      # pytest, the array drawn, then signoff run on each configuration in signoff/
+    make logic      # the rotation logic's d_cosim library, build/logic/titrel_rotation_cosim.so
     make layout     # the array drawn and doc/int1_array.png
     make crossings  # each block's bench at the crossed corners, outside CI
     make datasheet-runs  # the model, int1_trim and bias_start benches at typ, for the datasheet's plots
