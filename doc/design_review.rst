@@ -76,7 +76,7 @@ First review
      - moderate
      - Comparator offset by bisection, trim word computed from one fit and confirmed by one more, loop bench at
        most 20 minutes at slow_cold.
-     - CI wall time, recorded in ``doc/runs.rst``
+     - CI wall time, recorded in the run records
    * - R9
      - Bubbled thermometer codes and a transition encoder read 31; codes 0 and 30 confuse a pointer window; a self
        check written with ``!=`` passes X.
@@ -314,7 +314,7 @@ Changes after the second review
      - Reason
      - Shown by
    * - A PMOS releases the bootstrap's top switch gate to VDD while the clock is low.
-     - The top plate followed the gate down at turn-off and the loop bench stopped (doc/failures.rst).
+     - The top plate followed the gate down at turn-off and the loop bench stopped (Design failures).
      - ``loop`` at every corner; bootstrap testbench
    * - The bootstrap's bottom-plate switch is 1 um.
      - E2

@@ -349,7 +349,7 @@ extracted int1_array), the three corners run at once beside up to two other sing
      - time-out 120
 
 loop_clean is met at every corner there. v2_common_mode and flash_error still miss at slow_cold, where OTA2's
-common-mode feedback leaves V2 8.4 mV low (doc/failures.rst).
+common-mode feedback leaves V2 8.4 mV low (Design failures).
 
 The clean-clone CI run of that commit (e7f5847) failed on the row input_lag_hot: at ss and 85 C the minus input's
 units lagged 1.35 ns (lagn_mid) against 0.093 ns before, with boost_mid 1.5645 against 1.5757 V, while the plus
@@ -425,7 +425,7 @@ crossings.
 After the bootstrap's repairs, ``input_track`` and ``ota1_loop`` were run again at the three crossings: the
 margins repeat the table to 0.1 degree, and lag_ns (either side, at 0.6 V) is in the row above. A version of the
 bootstrap whose turn-on pulled to the bottom plate failed there: at slow_hot_bcs its minus side lagged by 1.79 ns
-(doc/failures.rst). That case stays in the project as the row ``input_lag_hot`` (lag_ns at most 0.25 ns, at 85 C
+(Design failures). That case stays in the project as the row ``input_lag_hot`` (lag_ns at most 0.25 ns, at 85 C
 at every corner), which reads 0.078, 0.093 and 0.059 ns (typ, slow_cold, fast_hot at 85 C) on the committed
 circuit.
 
@@ -863,7 +863,7 @@ on this machine.
 The loop bench takes about an hour a corner against the plan's 20 minutes, and the whole run about 400 CPU minutes
 against the 150 that CI may use. Neither is met. A loop corner costs about 29,000 time points at about 0.12 s
 each for some 2,000 MOS devices, and the tolerance settings that would cut the points stop at a comparator
-decision (doc/failures.rst). A loop corner runs at about half its 120-minute time-out (59 to 64 minutes here),
+decision (Design failures). A loop corner runs at about half its 120-minute time-out (59 to 64 minutes here),
 so on a machine twice as slow it would time out.
 
 Accuracy of the loop bench's settings

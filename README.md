@@ -67,7 +67,7 @@ last clean-clone CI run.
 Every figure below comes from the `signoff run` inside `.ci/run` on a clean clone of commit 03a6c2b, on
 2026-12-21, in ngspice 45 with the kit's models. The first integrator's array is the extracted layout wherever it
 appears (int1_trim, ota1_loop, input_sample, loop, model); every other block is the schematic. Rows marked model
-come from the Python model with parameters that its bench simulated at the corner. `doc/runs.rst` lists the block
+come from the Python model with parameters that its bench simulated at the corner. The run records list the block
 runs behind the design changes, the crossed corners and the loop bench's settings.
 
 | Row | Figure | typ | slow_cold | fast_hot | Limit |
@@ -115,7 +115,7 @@ its row, and its planted fault (a trim unit left unconnected) fails LVS as it sh
 The model misses 70 dB at fast_hot because OTA1's noise adds 78 % to kT/C on the sampling capacitors and the
 second integrator samples OTA1's noise while it holds V1. Larger Miller capacitors met the row there but slowed the
 integration so much that the model no longer predicted the first integrator's gain within 0.1 % at slow_cold, so
-they were not kept (`doc/runs.rst`).
+they were not kept (Run records, section Model of errors and noise).
 
 The loop bench runs at trim word -2, which int1_trim chooses at typ and slow_cold (it chooses -3 at fast_hot).
 Its power_mw is the average power that VDD and each reference deliver over the measured cycles, integrated over
