@@ -1077,3 +1077,67 @@ Over the whole 20 cycles, four of them in reset, the old latch took 548.2 s of u
 The new one's record, read by
 ``loop_post`` over cycles 4 to 19, passed both logic checks (CODE against the count of S, and exactly one
 reference an element). The full loop at every corner with the new latch is that of the clean-clone CI run below.
+
+Clean-clone run with the rotation logic
+---------------------------------------
+
+``/usr/bin/time -v bash .ci/run`` in a fresh clone of commit e65068a, with an empty HOME and ``CI=true``, on the
+machine of this session (``nproc`` 8, AMD EPYC), on 2026-12-21: 86 minutes 25 seconds of wall time and 30,667 s
+(511 CPU minutes) of user time, with one 20-cycle loop run beside it for its first 9 minutes. int1_array gave
+SIGNOFF PASS and titrel SIGNOFF OPEN (exit 0): 33 of 37 spec items and 2 of 3 faults passed, and every failing
+item is in ``signoff/pending`` (sndr at fast_hot, v2_common_mode and flash_error at slow_cold,
+v2_common_mode_mismatch, and the OTA2 fault that cannot be seen while sndr misses). The planted pointer wrap failed
+logic_bench and the planted start-up fault failed bias_startup, as they should.
+
+The loop bench, with the rotation logic in the loop through d_cosim and the latch open from the rise of P2 to the
+rise of P2D, took 59.7, 64.8 and 56.5 minutes of wall time at typ, slow_cold and fast_hot (its records' file
+times), at about 96 % of a core while it shared the machine, so it is no slower than before the logic (59, 64 and
+57 minutes at e7f5847, 60 to 61 at 03a6c2b). Every figure is from the schematic with the extracted int1_array and
+no device noise. The run without the logic is the CI run of 03a6c2b, whose flash still carried the estimated wire
+loads, and at typ also the side-by-side run of 9acf9d4 (above).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - typ with / without the logic
+     - slow_cold with / without
+     - fast_hot with / without
+   * - residue_error_mv
+     - 0.3032 / 0.279 (0.2803 at 9acf9d4)
+     - 0.581 / 0.565
+     - 0.3715 / 0.366
+   * - cancelled_sndr_db
+     - 87.30 / 87.17 (85.57)
+     - 78.66 / 79.86
+     - 89.78 / 84.67
+   * - power_mw
+     - 2.1365 / 2.141 (2.1372)
+     - 1.2598 / not printed
+     - 3.4096 / not printed
+   * - v2_cm_mv
+     - -1.123 / -0.98 (-1.161)
+     - -8.299 / -8.22
+     - +0.266 / +0.20
+   * - flash_error_mv
+     - 0.104 / 0.11 (-0.207)
+     - 13.476 / 13.02
+     - 0.073 / 0.52
+   * - harmonic2_dbc, harmonic3_dbc
+     - -100.3, -95.2 / (-97.8, -90.8)
+     - -80.6, -85.3 / not printed
+     - -106.4, -91.8 / not printed
+
+With the latch window the second harmonic at typ fell to -100.3 dBc from the -88.9 dBc of the first run with the
+logic (7ebf5cb, latch open whenever P2D was low), and the third to -95.2 dBc. At slow_cold the second harmonic,
+-80.6 dBc, holds most of the in-band error, and cancelled_sndr_db is 1.2 dB below the run without the logic; the
+run records of the array's harmonics (section Harmonics of the cancelled output) trace the slow_cold harmonics to
+the virtual grounds and the second integrator's input, which the rotation does not reach. The logic checks of
+``loop_post`` (CODE against the count of S, and exactly one reference an element through phase 2) held in every
+measured cycle at every corner, since each corner printed its figures. ngspice printed "XSPICE time is behind
+vtime" 3, 6 and 71 times.
+
+The other benches gave the figures of the CI run of 03a6c2b, apart from the comparator rows, which have values
+again with the flash of e4b69fc (sigmas 4.99 to 5.65 mV, 3-sigma thresholds within -25.0 to +8.8 mV), and the
+logic's rows (logic_bench 0, logic_reset 0, setup slack 0.000 ns, hold slack 0.274 ns, no route violations). The
+datasheet's specification table was generated from this run's output folders.
