@@ -1113,8 +1113,8 @@ loads, and at typ also the side-by-side run of 9acf9d4 (above).
      - 89.78 / 84.67
    * - power_mw
      - 2.1365 / 2.141 (2.1372)
-     - 1.2598 / not printed
-     - 3.4096 / not printed
+     - 1.2598 / not recorded
+     - 3.4096 / not recorded
    * - v2_cm_mv
      - -1.123 / -0.98 (-1.161)
      - -8.299 / -8.22
@@ -1125,14 +1125,15 @@ loads, and at typ also the side-by-side run of 9acf9d4 (above).
      - 0.073 / 0.52
    * - harmonic2_dbc, harmonic3_dbc
      - -100.3, -95.2 / (-97.8, -90.8)
-     - -80.6, -85.3 / not printed
-     - -106.4, -91.8 / not printed
+     - -80.6, -85.3 / not recorded
+     - -106.4, -91.8 / not recorded
 
 With the latch window the second harmonic at typ fell to -100.3 dBc from the -88.9 dBc of the first run with the
 logic (7ebf5cb, latch open whenever P2D was low), and the third to -95.2 dBc. At slow_cold the second harmonic,
 -80.6 dBc, holds most of the in-band error, and cancelled_sndr_db is 1.2 dB below the run without the logic; the
-run records of the array's harmonics (section Harmonics of the cancelled output) trace the slow_cold harmonics to
-the virtual grounds and the second integrator's input, which the rotation does not reach. The logic checks of
+section Harmonics of the cancelled output traced the slow_cold harmonics of earlier runs to the coupling of the
+drawn array's virtual grounds and to the second integrator's input, neither of which the rotation shapes. This
+run's harmonics were not traced further. The logic checks of
 ``loop_post`` (CODE against the count of S, and exactly one reference an element through phase 2) held in every
 measured cycle at every corner, since each corner printed its figures. ngspice printed "XSPICE time is behind
 vtime" 3, 6 and 71 times.
