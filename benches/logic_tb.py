@@ -38,7 +38,7 @@ def fail(message):
 def icarus(folder):
     program = folder / "logic_tb.vvp"
     reports.run(["iverilog", "-g2012", "-o", str(program), str(ROOT / "benches/logic_tb.sv"), *map(str, RTL)],
-        folder, "iverilog.log")
+                folder, "iverilog.log")
     text = reports.run(["vvp", "-n", str(program)], folder, "vvp.log")
     figures = reports.read_figures(text, ["checks", "planned", "failures"], "vvp.log")
     for line in text.splitlines():

@@ -1092,7 +1092,9 @@ logic_bench and the planted start-up fault failed bias_startup, as they should.
 The loop bench, with the rotation logic in the loop through d_cosim and the latch open from the rise of P2 to the
 rise of P2D, took 59.7, 64.8 and 56.5 minutes of wall time at typ, slow_cold and fast_hot (its records' file
 times), at about 96 % of a core while it shared the machine, so it is no slower than before the logic (59, 64 and
-57 minutes at e7f5847, 60 to 61 at 03a6c2b). Every figure is from the schematic with the extracted int1_array and
+57 minutes at e7f5847, 60 to 61 at 03a6c2b). At slow_cold the bench used 54 % of its 120-minute time-out, more than the half
+that leaves room for a machine twice as slow, so such a machine would stop it there; that is not met. The logic's
+benches stayed well inside theirs (logic_tb 44 s of 4 minutes, logic_flow 15 minutes of 45). Every figure is from the schematic with the extracted int1_array and
 no device noise. The run without the logic is the CI run of 03a6c2b, whose flash still carried the estimated wire
 loads, and at typ also the side-by-side run of 9acf9d4 (above).
 

@@ -7,6 +7,8 @@ from pathlib import Path
 
 import numpy as np
 
+import loop_post
+
 ELEMENTS = 30
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 
@@ -82,27 +84,12 @@ class Rotation:
 # ngspice tables
 
 def read_table(path):
-    """A wrdata file written with wr_vecnames and wr_singlescale."""
-    path = Path(path)
+    """A wrdata file written with wr_vecnames and wr_singlescale, read as the loop bench's record is."""
     try:
-        lines = path.read_text().splitlines()
-    except OSError as error:
-        raise ReportError(f"cannot read {path}: {error}") from error
-    if not lines or not lines[0].split() or lines[0].split()[0] != "time":
-        raise ReportError(f"{path}: no header line starting with 'time'")
-    names = lines[0].split()
-    rows = [line for line in lines[1:] if line.strip()]
-    if not rows:
-        raise ReportError(f"{path}: no data")
-    try:
-        data = np.array([[float(value) for value in row.split()] for row in rows])
-    except ValueError as error:
-        raise ReportError(f"{path}: unparsed line: {error}") from error
-    if data.ndim != 2 or data.shape[1] != len(names):
-        raise ReportError(f"{path}: a row does not have the {len(names)} columns of the header")
-    if not np.all(np.isfinite(data)):
-        raise ReportError(f"{path}: a value is not finite")
-    return {name.lower(): data[:, index] for index, name in enumerate(names)}
+        record = loop_post.read_record(path)
+    except loop_post.RecordError as error:
+        raise ReportError(str(error)) from error
+    return {name.lower(): values for name, values in record.items()}
 
 
 def logic_level(volts, supply):
