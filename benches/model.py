@@ -4,6 +4,7 @@ import os
 import re
 import sys
 import time as clock
+from dataclasses import replace
 from pathlib import Path
 
 import numpy as np
@@ -15,7 +16,7 @@ sys.path.append(str(ROOT / "benches"))
 sys.path.append(str(ROOT / "scripts"))
 import int1_trim  # noqa: E402
 import model_decks  # noqa: E402
-from model import loop, loopbench, noise, parameters  # noqa: E402
+from model import loop, loopbench, noise, parameters, settling  # noqa: E402
 
 OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
 FAILURES = ("timestep too small", "simulation(s) aborted", "error", "singular matrix", "no convergence")
@@ -23,6 +24,14 @@ AC_POINT = 1e3
 INPUT_AMPLITUDE = 0.25
 INPUT_FREQUENCY = 125e3
 INPUT_PHASE = 30.0
+
+# The bottom plates reach the references when P2D rises at 70 ns and the top plates open when P2 falls at 121 ns,
+# so the integration has 51 ns of the 53 ns that P2 is high.
+INTEGRATION_START = 70e-9
+TOP_PLATES_OPEN = 121e-9
+SLEW_STEPS = ((250e-9, 0), (300e-9, 30))
+SLEW_STOP = 340e-9
+RANGE_FALL = 10.0
 
 
 class Spice(int1_trim.Session):
@@ -154,6 +163,11 @@ def first_amplifier(spice, folder, header, netlist, vdd, temp):
     result["ota1_input_capacitance"] = float(np.real(current[at] / (2j * np.pi * f[at])))
     result["ota1_unity_hz"] = crossing(f, np.abs(gain))
     result["ota1_loop_crossover_hz"] = crossing(f, np.abs(loop))
+    result["ota1_phase_margin_deg"] = phase_margin(f, loop, result["ota1_loop_crossover_hz"])
+    spice.run("alter vtp ac = 0")
+    spice.run("alter vtn ac = 0")
+    low, high = output_range(spice, "v(ainp) - v(ainn)", "v(v1p) - v(v1n)", result["ota1_gain"])
+    result["v1_range"] = [low, high]
 
     # The sampling capacitors' top plates take the amplifier's noise charge with them when phase 2 ends, so the
     # noise left on the first integrator, referred to its input, is that of the top plates, which the top-plate
@@ -165,6 +179,7 @@ def first_amplifier(spice, folder, header, netlist, vdd, temp):
     ota = device_noise(spice, r"^n\.xint1\.xota\.")
     total_ota = sum(v ** 2 for v in ota.values())
     result["ota1_noise_variance"] = integrate(f, total_ota)
+    spectra = {"ota1": noise.Density(f, total_ota)}
     np.savez(folder / "ota1_noise.npz", frequency=f, devices=np.array(sorted(ota)),
              density=np.array([ota[k] for k in sorted(ota)]))
     rppd = {k: v for k, v in ota.items() if re.search(r"\.xr(z)?\d+\.", k)}
@@ -202,9 +217,19 @@ def first_amplifier(spice, folder, header, netlist, vdd, temp):
     f = spice.vector("frequency")
     ota = device_noise(spice, r"^n\.xint1\.xota\.")
     result["ota1_hold_noise_variance"] = integrate(f, sum(v ** 2 for v in ota.values()))
+    spectra["ota1_hold"] = noise.Density(f, sum(v ** 2 for v in ota.values()))
     spice.command("remcirc")
     spice.command("destroy all")
-    return result
+
+    # slew rate on a full-scale element step in the integration phase
+    open_deck(spice, model_decks.ota1_deck(header, netlist, vdd, SLEW_STEPS), folder / "ota1_slew.sp")
+    spice.run(f"tran 0.1n {SLEW_STOP:.6g}")
+    result["ota1_slew_rate"], result["ota1_slew_step"] = slew_rate(spice.vector("time"),
+                                                                   spice.vector("v(v1p)") - spice.vector("v(v1n)"),
+                                                                   SLEW_STEPS[-1][0], SLEW_STOP)
+    spice.command("remcirc")
+    spice.command("destroy all")
+    return result, spectra
 
 
 def second_amplifier(spice, folder, header, netlist, vdd):
@@ -225,6 +250,7 @@ def second_amplifier(spice, folder, header, netlist, vdd):
     f = spice.vector("frequency")
     ota = device_noise(spice, r"^n\.xint2\.xota\.")
     result["ota2_noise_variance"] = integrate(f, sum(v ** 2 for v in ota.values()))
+    spectrum = noise.Density(f, sum(v ** 2 for v in ota.values()))
     spice.run("alter vv1p ac = 0")
 
     # open loop through 1 F at the inputs
@@ -242,9 +268,48 @@ def second_amplifier(spice, folder, header, netlist, vdd):
     ota = device_noise(spice, r"^n\.xint2\.xota\.")
     density = np.sqrt(sum(v ** 2 for v in ota.values()))
     result["ota2_input_noise_nv"] = float(np.interp(np.log(1e6), np.log(f), density) / at_megahertz * 1e9)
+    low, high = output_range(spice, "v(xint2.vgp) - v(xint2.vgn)", "v(v2p) - v(v2n)", result["ota2_gain"])
+    result["v2_range"] = [low, high]
     spice.command("remcirc")
     spice.command("destroy all")
-    return result
+    return result, spectrum
+
+
+def phase_margin(frequency, loop_gain, crossover):
+    """180 degrees plus the loop gain's phase at crossover, the phase unwrapped from the lowest frequency."""
+    phase = np.degrees(np.unwrap(np.angle(loop_gain)))
+    return float(180 + np.interp(np.log(crossover), np.log(frequency), phase))
+
+
+def output_range(spice, input_expression, output_expression, gain):
+    """Differential output on each side where the open-loop gain has fallen RANGE_FALL times below its peak.
+
+    The sweep moves the output by about 20 mV a point at the peak gain and spans four times the input that a
+    1.2 V swing needs at that gain.
+    """
+    step = 0.02 / gain / 2
+    span = 4 * 1.2 / gain / 2
+    spice.run(f"dc voffp {-span:.6g} {span:.6g} {step:.6g}")
+    vin = spice.complex(input_expression).real
+    vout = spice.complex(output_expression).real
+    slope = np.abs(np.gradient(vout, vin))
+    peak = int(np.argmax(slope))
+    low = np.nonzero(slope[:peak] < slope[peak] / RANGE_FALL)[0]
+    high = np.nonzero(slope[peak:] < slope[peak] / RANGE_FALL)[0]
+    if not len(low) or not len(high):
+        raise RuntimeError(f"the gain did not fall {RANGE_FALL:g} times within the sweep ({output_expression})")
+    return float(vout[low[-1]]), float(vout[peak + high[0]])
+
+
+def slew_rate(time, output, start, stop):
+    """Largest rate of the output over 1 ns windows in the direction of its step, and the step itself."""
+    grid = np.arange(start, stop, 0.1e-9)
+    sampled = np.interp(grid, time, output)
+    step = sampled[-1] - sampled[0]
+    rate = np.sign(step) * (sampled[10:] - sampled[:-10]) / 1e-9
+    if abs(step) < 0.1:
+        raise RuntimeError(f"the slew step moved the output by only {step:.3f} V")
+    return float(np.max(rate)), float(step)
 
 
 def crossing(frequency, magnitude):
@@ -283,9 +348,9 @@ def first_integrator(spice, folder, header, netlist, vdd):
              "int1_seconds": spent}, x, count, slope)
 
 
-def predicted_gain(caps, gain, input_capacitance, x, count, slope):
+def predicted_gain(caps, gain, input_capacitance, x, count, slope, settle=None):
     """The first integrator's gain that the capacitors and OTA1 give, fitted as the transistor record is."""
-    integrator = parameters.Integrator(caps, gain, input_capacitance)
+    integrator = parameters.Integrator(caps, gain, input_capacitance, settling=settle)
     record = integrator.run(x, parameters.thermometer(count))
     d = (2 * np.asarray(count) - parameters.ELEMENTS) / (2.0 * parameters.ELEMENTS)
     first = int1_trim.SKIP_CYCLES
@@ -415,16 +480,28 @@ def main():
         for library in OSDI:
             spice.command(f"osdi {osdi / library}")
 
-        found.update(first_amplifier(spice, folder, header, netlist, vdd, temp))
-        found.update(second_amplifier(spice, folder, header, netlist, vdd))
+        amplifier, spectra = first_amplifier(spice, folder, header, netlist, vdd, temp)
+        found.update(amplifier)
+        amplifier, spectra["ota2"] = second_amplifier(spice, folder, header, netlist, vdd)
+        found.update(amplifier)
         found.update(residue_stage(spice, folder, header, netlist, vdd))
         found.update(flash_thresholds(spice, folder, header, netlist, vdd, found["v2_common_mode"]))
         fitted, x, count, slope = first_integrator(spice, folder, header, netlist, vdd)
         found.update(fitted)
 
     # first integrator: the model's gain against the transistor fit
-    predicted, pole = predicted_gain(caps1, found["ota1_gain"], found["ota1_input_capacitance"], x, count, slope)
+    window = TOP_PLATES_OPEN - INTEGRATION_START
+    found["settling1"] = settling.linear_error(window, found["ota1_loop_crossover_hz"], found["ota1_phase_margin_deg"])
+
+    def settle(step):
+        return settling.step_error(step, window, found["ota1_loop_crossover_hz"], found["ota1_phase_margin_deg"],
+                                   found["ota1_slew_rate"])
+
+    static, _ = predicted_gain(caps1, found["ota1_gain"], found["ota1_input_capacitance"], x, count, slope)
+    predicted, pole = predicted_gain(caps1, found["ota1_gain"], found["ota1_input_capacitance"], x, count, slope,
+                                     settle)
     found["a_predicted"] = predicted
+    found["a_predicted_settled"] = static
     found["pole_predicted"] = pole
     found["gain_agreement_pct"] = 100 * (predicted / found["a_fit"] - 1)
 
@@ -438,6 +515,12 @@ def main():
                                       found["ota1_hold_noise_variance"], found["ota2_noise_variance"])
     found["noise1_variance"], found["noise2_variance"] = variances
     found["ktc1_variance"] = noise.ktc_variance(sampling1, temp)
+    found["ktc2_variance"] = noise.ktc_variance(sampling2, temp)
+    found["v1_limit"] = min(abs(v) for v in found["v1_range"])
+    found["v2_limit"] = min(abs(v) for v in found["v2_range"])
+    loopbench.write_spectra(folder / "noise_spectra.npz", spectra)
+    terms = loopbench.noise_terms(found, spectra)
+    found["inband"] = {k: float(v) for k, v in loopbench.in_band_terms(found, spectra).items()}
 
     nominal = (2 * np.arange(1, parameters.ELEMENTS + 1) - 31) / 60.0
     thresholds = nominal * (1 + found["threshold_slope"]) + found["threshold_shift"]
@@ -447,26 +530,33 @@ def main():
     (folder / "params.json").write_text(json.dumps(found, indent=1))
 
     base = loopbench.base_parameters(found)
-    results = loopbench.draws(base, found["a_fit"], variances, parameters.UNIT_SIGMA)
+    results = loopbench.draws(base, found["a_fit"], terms, parameters.UNIT_SIGMA)
     worst = min(results, key=lambda r: r[1])
     dwa = loopbench.dwa_noise(base, loop_gain_at(found["a_fit"], worst[2]))
+
+    # sndr against input level on the worst draw at its word
+    drawn = replace(loopbench.drawn(base, worst[0], parameters.UNIT_SIGMA), a=loop_gain_at(found["a_fit"], worst[2]))
+    sweep = loopbench.level_sweep(drawn, terms, worst[0] + 1000)
+    found["level_sweep"] = {"dbfs": loopbench.LEVELS_DBFS.tolist(), "sndr_db": sweep.tolist()}
+    found["overload_dbfs"] = loopbench.overload_level(loopbench.LEVELS_DBFS, sweep)
     found["words_ab"] = [r[2] for r in results]
     found["words_a"] = [r[3] for r in results]
     found["sndr_draws"] = [r[1] for r in results]
     (folder / "params.json").write_text(json.dumps(found, indent=1))
 
-    print_figures(found, worst, dwa, variances, clock.process_time() - began)
+    print_figures(found, worst, dwa, clock.process_time() - began)
 
 
 def loop_gain_at(a_word0, word):
     return loop.trimmed_gain(a_word0, 0, word)
 
 
-def print_figures(found, worst, dwa, variances, seconds):
+def print_figures(found, worst, dwa, seconds):
     def show(name, value, digits=4):
         print(f"{name} = {value:.{digits}f}")
 
-    print("# noise is an estimate: kT/C computed, amplifier noise from .noise, no periodic noise analysis")
+    print("# noise is an estimate: kT/C computed, each amplifier's term the sampled spectrum of its .noise output, "
+          "no periodic noise analysis")
     show("sndr_db", worst[1], 2)
     show("dwa_noise_dbfs", dwa, 2)
     show("gain_agreement_pct", found["gain_agreement_pct"], 4)
@@ -475,6 +565,14 @@ def print_figures(found, worst, dwa, variances, seconds):
     show("gain_error_untrimmed_pct", 100 * (found["a_fit"] / 0.5 - 1), 4)
     show("leak1_pct", 100 * found["leak1"], 4)
     show("leak1_predicted_pct", 100 * (1 - found["pole_predicted"]), 4)
+    show("settling1_ppm", 1e6 * found["settling1"], 2)
+    show("settling_gain_ppm", 1e6 * (found["a_predicted"] / found["a_predicted_settled"] - 1), 2)
+    show("ota1_loop_crossover_mhz", found["ota1_loop_crossover_hz"] / 1e6, 2)
+    show("ota1_phase_margin_deg", found["ota1_phase_margin_deg"], 1)
+    show("ota1_slew_v_per_us", found["ota1_slew_rate"] / 1e6, 1)
+    show("v1_limit_v", found["v1_limit"], 3)
+    show("v2_limit_v", found["v2_limit"], 3)
+    show("overload_dbfs", found["overload_dbfs"], 2)
     show("distortion1_c2", found["c2"], 5)
     show("distortion1_c3", found["c3"], 5)
     show("hd3_dbc", 20 * np.log10(max(abs(found["c3"]) * INPUT_AMPLITUDE ** 2 / 4, 1e-12)), 1)
@@ -502,8 +600,10 @@ def print_figures(found, worst, dwa, variances, seconds):
     show("ota1_inband_noise_uv", 1e6 * np.sqrt(found["ota1_inband_noise_variance"]), 2)
     show("ota1_hold_noise_uv", 1e6 * np.sqrt(found["ota1_hold_noise_variance"]), 2)
     show("ota2_noise_uv", 1e6 * np.sqrt(found["ota2_noise_variance"]), 2)
-    show("noise1_inband_uv", 1e6 * noise.in_band_rms(variances[0]), 2)
-    show("noise2_inband_uv", 1e6 * noise.in_band_rms(variances[1]), 2)
+    show("ktc1_inband_uv", 1e6 * found["inband"]["ktc1"], 2)
+    show("ota1_inband_uv", 1e6 * found["inband"]["ota1"], 2)
+    show("int2_inband_uv", 1e6 * found["inband"]["int2"], 2)
+    show("noise_inband_uv", 1e6 * np.sqrt(sum(v ** 2 for v in found["inband"].values())), 2)
     show("v2_common_mode_mv", 1e3 * found["v2_common_mode"], 2)
     show("threshold_slope_pct", 100 * found["threshold_slope"], 3)
     show("threshold_shift_mv", 1e3 * found["threshold_shift"], 2)
@@ -513,6 +613,7 @@ def print_figures(found, worst, dwa, variances, seconds):
     print(f"word_a = {worst[3]}")
     print(f"words_ab = {' '.join(str(w) for w in found['words_ab'])}")
     print(f"sndr_draws_db = {' '.join(f'{s:.2f}' for s in found['sndr_draws'])}")
+    print(f"sndr_sweep_db = {' '.join(f'{s:.2f}' for s in found['level_sweep']['sndr_db'])}")
     show("cpu_minutes", seconds / 60, 2)
 
 

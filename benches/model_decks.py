@@ -44,23 +44,37 @@ def held_gates():
     return lines
 
 
-def held_elements(code=15):
-    """Element lines as dc sources, the first code elements on VREFP."""
+def held_elements(code=15, steps=(), vdd=None):
+    """Element lines as dc sources, the first code elements on VREFP, or stepping to (time, code) in turn."""
     lines = []
     for k in range(1, ELEMENTS + 1):
-        on = k <= code
-        for kind, level in (("ep", on), ("epb", not on), ("en", not on), ("enb", on)):
-            lines += [f"v{kind}{k} {kind}{k}_source 0 {'{vdd}' if level else '0'}",
-                      f"r{kind}{k} {kind}{k}_source {kind}{k} 200"]
+        for kind, sense in (("ep", True), ("epb", False), ("en", False), ("enb", True)):
+            level = (k <= code) == sense
+            source = f"{'{vdd}' if level else '0'}"
+            if steps:
+                times, values = [0.0], [vdd if level else 0.0]
+                for time, later in steps:
+                    times += [time, time + EDGE]
+                    values += [values[-1], vdd if (k <= later) == sense else 0.0]
+                source = f"dc {values[0]:g} {pwl(times, values)}"
+            lines += [f"v{kind}{k} {kind}{k}_source 0 {source}", f"r{kind}{k} {kind}{k}_source {kind}{k} 200"]
     return lines
+
+
+def offset_sources(node_p, node_n, reference="vcmi"):
+    """Half the differential input on one side and its negative on the other, for the output-range sweep."""
+    return [f"voffp {node_p} {reference} dc 0", f"eoffn {node_n} {reference} {node_p} {reference} -1"]
 
 
 def text(lines):
     return "\n".join(int1_trim.wrap(line, 110) for line in lines) + "\n"
 
 
-def ota1_deck(header, netlist, vdd):
-    """OTA1 in the first integrator with the second as load, loop opened by series sources at its inputs."""
+def ota1_deck(header, netlist, vdd, steps=()):
+    """OTA1 in the first integrator with the second as load, loop opened by series sources at its inputs.
+
+    With steps the elements switch to each (time, code) in turn, for the slew-rate transient.
+    """
     ports = " ".join(element_ports())
     lines = [
         "OTA1 gain and noise in the first integrator",
@@ -82,7 +96,7 @@ def ota1_deck(header, netlist, vdd):
         "rib3 vdd ib3 20k",
         "",
         *held_gates(),
-        *held_elements(),
+        *held_elements(steps=steps, vdd=vdd),
         "",
         "* trim word 0",
         "rtrim3 trim3 0 100",
@@ -102,8 +116,9 @@ def ota1_deck(header, netlist, vdd):
         "vtn vgp ainn dc 0 ac 0",
         "rhp ainp hp 1e15",
         "rhn ainn hn 1e15",
-        "lhp hp vcmi 1e6",
-        "lhn hn vcmi 1e6",
+        "lhp hp offp 1e6",
+        "lhn hn offn 1e6",
+        *offset_sources("offp", "offn"),
         "",
         "* common-mode feedback nodes keep the dc that the transient left there through 1 kH",
         "vholdcm holdcm_source 0 0.6",
@@ -119,6 +134,7 @@ def ota1_deck(header, netlist, vdd):
         "rcheckload rcheck 0 10k",
         "",
         ".options method=gear reltol=1e-4 rshunt=1e11",
+        ".save v(v1p) v(v1n)" if steps else "",
         ".end",
     ]
     return text(lines)
@@ -166,8 +182,9 @@ def ota2_deck(header, netlist, vdd, holds=None):
         f"xflash vdd 0 v2p v2n vrefp vrefn lck ph1 ph1b {taps} flash",
         "",
         "* amplifier inputs take their dc through 1 kH; the test sources reach them through 1 F once switched in",
-        "lbreakp vcmi xint2.vgp 1k",
-        "lbreakn vcmi xint2.vgn 1k",
+        "lbreakp offp xint2.vgp 1k",
+        "lbreakn offn xint2.vgn 1k",
+        *offset_sources("offp", "offn"),
         "vtestp testp 0 dc 0 ac 0.5",
         "ctestp testp xint2.vgp 1e-18",
         "vtestn testn 0 dc 0 ac -0.5",

@@ -17,6 +17,8 @@ class LoopParameters:
     offset2: float = 0.0
     residue_gain: float = 8.0
     residue_limit: float = np.inf
+    v1_limit: float = np.inf
+    v2_limit: float = np.inf
     back_end_bits: int = 12
     back_end_span: float = 1.0
     thresholds: np.ndarray = field(default_factory=lambda: THRESHOLDS.copy())
@@ -78,6 +80,8 @@ def simulate(params, x, noise1=None, noise2=None):
 
         state1, state2 = (keep1 * state1 + params.a * (sampled[n] - feedback) + params.offset1 + noise1[n],
                           keep2 * state2 + params.b * (state1 - feedback) + params.offset2 + noise2[n])
+        state1 = min(max(state1, -params.v1_limit), params.v1_limit)
+        state2 = min(max(state2, -params.v2_limit), params.v2_limit)
 
     levels = level(code)
     residue = np.clip(params.residue_gain * (v2 - levels), -params.residue_limit, params.residue_limit)

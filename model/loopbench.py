@@ -1,4 +1,5 @@
 from dataclasses import replace
+from pathlib import Path
 
 import numpy as np
 
@@ -13,6 +14,9 @@ DRAWS = (1, 2, 3, 4, 5)
 OFFSET_SIGMA = 8e-3
 DWA_SIGMA = 0.003
 DWA_SEED = 31
+SPECTRA = ("ota1", "ota1_hold", "ota2")
+LEVELS_DBFS = np.arange(-12.0, 4.0, 1.0)
+OVERLOAD_DROP_DB = 3.0
 
 
 def drawn(base, seed, unit_sigma, offset_sigma=OFFSET_SIGMA):
@@ -23,12 +27,55 @@ def drawn(base, seed, unit_sigma, offset_sigma=OFFSET_SIGMA):
     return replace(base, units=units, thresholds=thresholds)
 
 
-def noisy(params, variances, cycles, seed):
-    """Noise sequences in the units that simulate adds them: V1 and V2 a cycle."""
-    if variances is None:
+def noisy(params, terms, cycles, seed):
+    """Noise sequences in the units that simulate adds them: V1 and V2 a cycle.
+
+    terms holds each integrator's terms referred to its own input, a white variance or a noise.Density each.
+    """
+    if terms is None:
         return None, None
-    first, second = noise.sequences(variances[0], variances[1], cycles, seed)
+    first, second = noise.sequences(terms[0], terms[1], cycles, seed)
     return params.a * first, params.b * second
+
+
+def noise_terms(found, spectra):
+    """kT/C as white noise, and each amplifier's term as its sampled .noise spectrum."""
+    missing = [name for name in SPECTRA if name not in spectra]
+    if missing:
+        raise ValueError(f"no noise spectrum for {', '.join(missing)}")
+    return ([found["ktc1_variance"], spectra["ota1"]],
+            [found["ktc2_variance"], spectra["ota1_hold"], spectra["ota2"]])
+
+
+def in_band_terms(found, spectra, cycles=CYCLES):
+    """In-band rms (V) at the cancelled output of kT/C of INT1, OTA1 while it integrates, and INT2's terms."""
+    first, second = noise_terms(found, spectra)
+    weight = noise.second_integrator_weight(found["b"])
+    return {"ktc1": np.sqrt(noise.in_band_variance(first[0], cycles)),
+            "ota1": np.sqrt(noise.in_band_variance(first[1], cycles)),
+            "int2": np.sqrt(sum(noise.in_band_variance(term, cycles, weight=weight) for term in second))}
+
+
+def write_spectra(path, spectra):
+    arrays = {}
+    for name, density in spectra.items():
+        arrays[f"{name}_frequency"] = density.frequency
+        arrays[f"{name}_density"] = density.density
+    np.savez(path, **arrays)
+
+
+def read_spectra(path):
+    try:
+        with np.load(Path(path)) as stored:
+            arrays = dict(stored)
+    except (OSError, ValueError) as error:
+        raise ValueError(f"cannot read noise spectra from {path}: {error}") from error
+    spectra = {}
+    for name in SPECTRA:
+        if f"{name}_frequency" not in arrays or f"{name}_density" not in arrays:
+            raise ValueError(f"{path} holds no spectrum for {name}")
+        spectra[name] = noise.Density(arrays[f"{name}_frequency"], arrays[f"{name}_density"])
+    return spectra
 
 
 def run(params, x, variances, seed):
@@ -66,6 +113,37 @@ def draws(base, a_word0, variances, unit_sigma, cycles=CYCLES, seeds=DRAWS):
     return results
 
 
+def level_sweep(params, terms, seed, levels=LEVELS_DBFS, cycles=CYCLES):
+    """SNDR of one fixed draw against input level (dBFS, 0 dBFS being 0.5 V amplitude)."""
+    results = []
+    for level in levels:
+        x = loop.sine(cycles + 2, 0.5 * 10 ** (level / 20), SIGNAL, SAMPLE_RATE)
+        try:
+            _, output = run(params, x, terms, seed)
+            results.append(sndr_of(output))
+        except spectrum.RecordError:
+            results.append(-np.inf)
+    return np.array(results)
+
+
+def overload_level(levels, sndrs, drop=OVERLOAD_DROP_DB):
+    """The level above the peak where sndr first falls `drop` dB below it, interpolated between sweep points."""
+    levels, sndrs = np.asarray(levels, dtype=float), np.asarray(sndrs, dtype=float)
+    if levels.shape != sndrs.shape or levels.size < 2 or np.any(np.diff(levels) <= 0):
+        raise ValueError("the level sweep needs rising levels with one sndr each")
+    if np.any(np.isnan(sndrs)):
+        raise ValueError("the level sweep holds an sndr that is not a number")
+    peak = int(np.argmax(sndrs))
+    floor = sndrs[peak] - drop
+    for k in range(peak + 1, levels.size):
+        if sndrs[k] < floor:
+            if not np.isfinite(sndrs[k]):
+                return float(levels[k - 1])
+            share = (sndrs[k - 1] - floor) / (sndrs[k - 1] - sndrs[k])
+            return float(levels[k - 1] + share * (levels[k] - levels[k - 1]))
+    raise ValueError(f"sndr did not fall {drop:g} dB below its peak up to {levels[-1]:+g} dBFS")
+
+
 def dwa_noise(base, a, cycles=CYCLES, sigma=DWA_SIGMA, seed=DWA_SEED):
     """In-band power of DAC mismatch alone at a unit sigma, rotation on, noise-free, in dBFS."""
     x = loop.sine(cycles + 2, AMPLITUDE, SIGNAL, SAMPLE_RATE)
@@ -87,5 +165,6 @@ def base_parameters(found):
     return loop.LoopParameters(
         a=found["a_fit"], b=found["b"], leak1=found["leak1"], leak2=found["leak2"],
         residue_gain=found["residue_gain"], residue_limit=found["residue_limit"],
+        v1_limit=found["v1_limit"], v2_limit=found["v2_limit"],
         thresholds=np.asarray(found["thresholds"], dtype=float), rotation=True,
         distortion1=(found["c2"], found["c3"]))

@@ -176,8 +176,9 @@ class Integrator:
     and only the gain and the leak remain. The amplifier's input capacitance sits between the virtual grounds.
     """
 
-    def __init__(self, caps, gain, input_capacitance=0.0, input_nets=("INP", "INN"), word=0):
+    def __init__(self, caps, gain, input_capacitance=0.0, input_nets=("INP", "INN"), word=0, settling=None):
         self.gain = gain
+        self.settling = settling
         self.groups = connected_groups(word)
         self.caps = list(caps) + [("VGP", "VGN", input_capacitance)]
         self.roles = {}
@@ -189,12 +190,12 @@ class Integrator:
         self.second = np.array([self.index[b] for _, b, _ in self.caps])
         self.values = np.array([c for _, _, c in self.caps])
 
-    def voltages(self, phase, u, g, x, elements):
+    def voltages(self, phase, u, g, x, elements, error=0.0):
         v = np.zeros(len(self.roles))
         for node, (kind, side, k) in self.roles.items():
             i = self.index[node]
             if kind == "vg":
-                v[i] = g - side * u / (2 * self.gain)
+                v[i] = g + side * (error - u / self.gain) / 2
             elif kind == "out":
                 v[i] = side * u / 2
             elif kind == "in":
@@ -225,12 +226,21 @@ class Integrator:
         u, g = np.linalg.solve(np.array([du, dg]).T, np.array(targets) - np.array(base))
         return u, g
 
+    def lagging(self, targets, u, x, elements):
+        """Virtual ground's common mode and differential error that hold the phase-2 charge at output u."""
+        sets = (["VGP", "topp"], ["VGN", "topn"])
+        base = [self.charge(self.voltages(2, u, 0, x, elements), s) for s in sets]
+        dg = [self.charge(self.voltages(2, u, 1, x, elements), s) - q for s, q in zip(sets, base)]
+        de = [self.charge(self.voltages(2, u, 0, x, elements, 1), s) - q for s, q in zip(sets, base)]
+        g, error = np.linalg.solve(np.array([dg, de]).T, np.array(targets) - np.array(base))
+        return g, error
+
     def run(self, x, elements):
         """V1 read in phase 1 of each cycle, as the transistor fit reads it; elements holds +-0.5 V a unit."""
-        u2, g2, previous = 0.0, 0.0, np.zeros(ELEMENTS)
+        u2, g2, error, previous = 0.0, 0.0, 0.0, np.zeros(ELEMENTS)
         record = []
         for n in range(len(x)):
-            held = self.voltages(2, u2, g2, x[n], previous)
+            held = self.voltages(2, u2, g2, x[n], previous, error)
             targets = [self.charge(held, ["VGP"]), self.charge(held, ["VGN"])]
             u1, g1 = self.settle(1, targets, x[n], elements[n])
             record.append(u1)
@@ -238,6 +248,11 @@ class Integrator:
             targets = [self.charge(sampled, ["VGP"]) + self.charge(sampled, ["topp"]),
                        self.charge(sampled, ["VGN"]) + self.charge(sampled, ["topn"])]
             u2, g2 = self.settle(2, targets, x[n], elements[n])
+
+            # An output short of its end at the fall of P2 leaves charge on the top plates, which leave with it.
+            if self.settling is not None:
+                u2 -= self.settling(u2 - u1) * (u2 - u1)
+                g2, error = self.lagging(targets, u2, x[n], elements[n])
             previous = elements[n]
         return np.array(record)
 

@@ -26,27 +26,31 @@ def read_parameters(path):
         found = json.loads(Path(path).read_text())
     except (OSError, json.JSONDecodeError) as error:
         raise ValueError(f"cannot read {path}: {error}") from error
-    missing = [k for k in ("a_fit", "b", "leak1", "leak2", "residue_gain", "residue_limit", "thresholds", "c2", "c3")
-               if k not in found]
+    needed = ("a_fit", "b", "leak1", "leak2", "residue_gain", "residue_limit", "v1_limit", "v2_limit", "thresholds",
+              "c2", "c3", "ktc1_variance", "ktc2_variance")
+    missing = [k for k in needed if k not in found]
     if missing:
         raise ValueError(f"{path} lacks {', '.join(missing)}")
     return found
 
 
-def cancelled_sndr(found, word, cycles, settle=SETTLE_CYCLES, noise_seed=None):
+def cancelled_sndr(found, word, cycles, settle=SETTLE_CYCLES, noise_seed=None, spectra=None):
     params = loopbench.base_parameters(found)
     params = replace(params, a=loop.trimmed_gain(found["a_fit"], 0, word))
     x = bench_input(settle + cycles)
-    variances = None
+    terms = None
     if noise_seed is not None:
-        variances = (found["noise1_variance"], found["noise2_variance"])
-    _, output = loopbench.run(params, x, variances, noise_seed or 0)
+        if spectra is None:
+            raise ValueError("noise needs the amplifiers' spectra")
+        terms = loopbench.noise_terms(found, spectra)
+    _, output = loopbench.run(params, x, terms, noise_seed or 0)
     return spectrum.sndr(output[-cycles:], cycles, loopbench.SAMPLE_RATE, loopbench.SIGNAL, spectrum.BAND)
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="the model loop over the transistor loop bench's record")
     parser.add_argument("--params", required=True, help="params.json written by the model bench")
+    parser.add_argument("--spectra", help="the amplifiers' noise spectra, by default noise_spectra.npz beside params")
     parser.add_argument("--cycles", type=int, default=128)
     parser.add_argument("--settle", type=int, default=SETTLE_CYCLES)
     parser.add_argument("--word", type=int, default=-2)
@@ -57,8 +61,11 @@ def main(argv=None):
         if not -8 <= args.word <= 7:
             raise ValueError(f"trim word {args.word} outside -8..7")
         found = read_parameters(args.params)
+        spectra = None
+        if args.noise == "on":
+            spectra = loopbench.read_spectra(args.spectra or Path(args.params).with_name("noise_spectra.npz"))
         value = cancelled_sndr(found, args.word, args.cycles, args.settle,
-                               args.seed if args.noise == "on" else None)
+                               args.seed if args.noise == "on" else None, spectra)
     except (ValueError, KeyError) as error:
         print(f"model.run: {error}", file=sys.stderr)
         return 1
