@@ -29,8 +29,8 @@ INPUT_PHASE = 30.0
 # so the integration has 51 ns of the 53 ns that P2 is high.
 INTEGRATION_START = 70e-9
 TOP_PLATES_OPEN = 121e-9
-SLEW_STEPS = ((250e-9, 0), (300e-9, 30))
-SLEW_STOP = 340e-9
+SLEW_STEP = (200e-9, 0.2)
+SLEW_STOP = 240e-9
 RANGE_FALL = 10.0
 
 
@@ -221,12 +221,13 @@ def first_amplifier(spice, folder, header, netlist, vdd, temp):
     spice.command("remcirc")
     spice.command("destroy all")
 
-    # slew rate on a full-scale element step in the integration phase
-    open_deck(spice, model_decks.ota1_deck(header, netlist, vdd, SLEW_STEPS), folder / "ota1_slew.sp")
-    spice.run(f"tran 0.1n {SLEW_STOP:.6g}")
+    # Slew rate in the integration phase. A 0.4 V step between the amplifier's inputs steers its pair fully,
+    # which a step of the elements (0.5 V at the output at most) does not.
+    open_deck(spice, model_decks.ota1_deck(header, netlist, vdd, SLEW_STEP), folder / "ota1_slew.sp")
+    spice.run(f"tran 0.2n {SLEW_STOP:.6g}")
     result["ota1_slew_rate"], result["ota1_slew_step"] = slew_rate(spice.vector("time"),
                                                                    spice.vector("v(v1p)") - spice.vector("v(v1n)"),
-                                                                   SLEW_STEPS[-1][0], SLEW_STOP)
+                                                                   SLEW_STEP[0], SLEW_STOP)
     spice.command("remcirc")
     spice.command("destroy all")
     return result, spectra

@@ -44,21 +44,22 @@ def held_gates():
     return lines
 
 
-def held_elements(code=15, steps=(), vdd=None):
-    """Element lines as dc sources, the first code elements on VREFP, or stepping to (time, code) in turn."""
+def held_elements(code=15):
+    """Element lines as dc sources, the first code elements on VREFP."""
     lines = []
     for k in range(1, ELEMENTS + 1):
-        for kind, sense in (("ep", True), ("epb", False), ("en", False), ("enb", True)):
-            level = (k <= code) == sense
-            source = f"{'{vdd}' if level else '0'}"
-            if steps:
-                times, values = [0.0], [vdd if level else 0.0]
-                for time, later in steps:
-                    times += [time, time + EDGE]
-                    values += [values[-1], vdd if (k <= later) == sense else 0.0]
-                source = f"dc {values[0]:g} {pwl(times, values)}"
-            lines += [f"v{kind}{k} {kind}{k}_source 0 {source}", f"r{kind}{k} {kind}{k}_source {kind}{k} 200"]
+        on = k <= code
+        for kind, level in (("ep", on), ("epb", not on), ("en", not on), ("enb", on)):
+            lines += [f"v{kind}{k} {kind}{k}_source 0 {'{vdd}' if level else '0'}",
+                      f"r{kind}{k} {kind}{k}_source {kind}{k} 200"]
     return lines
+
+
+def step_source(step, sign):
+    if step is None:
+        return ""
+    time, level = step
+    return f" pwl(0 0 {time:.6g} 0 {time + EDGE:.6g} {sign * level:.6g})"
 
 
 def offset_sources(node_p, node_n, reference="vcmi"):
@@ -70,10 +71,11 @@ def text(lines):
     return "\n".join(int1_trim.wrap(line, 110) for line in lines) + "\n"
 
 
-def ota1_deck(header, netlist, vdd, steps=()):
+def ota1_deck(header, netlist, vdd, step=None):
     """OTA1 in the first integrator with the second as load, loop opened by series sources at its inputs.
 
-    With steps the elements switch to each (time, code) in turn, for the slew-rate transient.
+    step is (time, volts a side) for the slew-rate transient: the series sources step the amplifier's inputs
+    apart inside the closed integration-phase loop.
     """
     ports = " ".join(element_ports())
     lines = [
@@ -96,7 +98,7 @@ def ota1_deck(header, netlist, vdd, steps=()):
         "rib3 vdd ib3 20k",
         "",
         *held_gates(),
-        *held_elements(steps=steps, vdd=vdd),
+        *held_elements(),
         "",
         "* trim word 0",
         "rtrim3 trim3 0 100",
@@ -112,8 +114,8 @@ def ota1_deck(header, netlist, vdd, steps=()):
         "",
         "* series sources at the amplifier inputs carry the test signal; the inputs take their dc through 1 MH",
         "* behind resistors that stay open through the settling transients",
-        "vtp vgn ainp dc 0 ac 0",
-        "vtn vgp ainn dc 0 ac 0",
+        f"vtp vgn ainp dc 0 ac 0{step_source(step, 1)}",
+        f"vtn vgp ainn dc 0 ac 0{step_source(step, -1)}",
         "rhp ainp hp 1e15",
         "rhn ainn hn 1e15",
         "lhp hp offp 1e6",
@@ -134,7 +136,7 @@ def ota1_deck(header, netlist, vdd, steps=()):
         "rcheckload rcheck 0 10k",
         "",
         ".options method=gear reltol=1e-4 rshunt=1e11",
-        ".save v(v1p) v(v1n)" if steps else "",
+        ".save v(v1p) v(v1n)" if step else "",
         ".end",
     ]
     return text(lines)
