@@ -291,26 +291,45 @@ def output_range(spice, input_expression, output_expression, gain):
     step = 0.02 / gain / 2
     span = 4 * 1.2 / gain / 2
     spice.run(f"dc voffp {-span:.6g} {span:.6g} {step:.6g}")
-    vin = spice.complex(input_expression).real
-    vout = spice.complex(output_expression).real
+    return swept_range(spice.complex(input_expression).real, spice.complex(output_expression).real)
+
+
+def swept_range(vin, vout, fall=RANGE_FALL):
+    """Output at the last point below and the first point above the peak where the gain is under peak / fall."""
+    vin, vout = np.asarray(vin, dtype=float), np.asarray(vout, dtype=float)
+    if vin.shape != vout.shape or vin.size < 5 or np.any(np.diff(vin) <= 0):
+        raise RuntimeError("the output-range sweep needs a rising input with one output each")
+    if not np.all(np.isfinite(vout)):
+        raise RuntimeError("the output-range sweep holds an output that is not finite")
     slope = np.abs(np.gradient(vout, vin))
     peak = int(np.argmax(slope))
-    low = np.nonzero(slope[:peak] < slope[peak] / RANGE_FALL)[0]
-    high = np.nonzero(slope[peak:] < slope[peak] / RANGE_FALL)[0]
+    low = np.nonzero(slope[:peak] < slope[peak] / fall)[0]
+    high = np.nonzero(slope[peak:] < slope[peak] / fall)[0]
     if not len(low) or not len(high):
-        raise RuntimeError(f"the gain did not fall {RANGE_FALL:g} times within the sweep ({output_expression})")
+        raise RuntimeError(f"the gain did not fall {fall:g} times within the sweep")
     return float(vout[low[-1]]), float(vout[peak + high[0]])
 
 
 def slew_rate(time, output, start, stop):
-    """Largest rate of the output over 1 ns windows in the direction of its step, and the step itself."""
-    grid = np.arange(start, stop, 0.1e-9)
+    """Mean rate of the output from 10 % to 40 % of its step, and the step.
+
+    The first 40 % of a step this large is slewing, and a kick against the step before it does not count.
+    """
+    grid = np.arange(start, stop, 0.05e-9)
     sampled = np.interp(grid, time, output)
     step = sampled[-1] - sampled[0]
-    rate = np.sign(step) * (sampled[10:] - sampled[:-10]) / 1e-9
     if abs(step) < 0.1:
         raise RuntimeError(f"the slew step moved the output by only {step:.3f} V")
-    return float(np.max(rate)), float(step)
+    share = (sampled - sampled[0]) / step
+
+    def crossed(level):
+        k = max(int(np.argmax(share >= level)), 1)
+        return grid[k - 1] + (level - share[k - 1]) / (share[k] - share[k - 1]) * (grid[k] - grid[k - 1])
+
+    early, late = crossed(0.1), crossed(0.4)
+    if late <= early:
+        raise RuntimeError("the output did not pass 10 % and 40 % of its step in turn")
+    return float(0.3 * abs(step) / (late - early)), float(step)
 
 
 def crossing(frequency, magnitude):
