@@ -78,8 +78,8 @@ def read_spectra(path):
     return spectra
 
 
-def run(params, x, variances, seed):
-    noise1, noise2 = noisy(params, variances, len(x), seed)
+def run(params, x, terms, seed):
+    noise1, noise2 = noisy(params, terms, len(x), seed)
     result = loop.simulate(params, x, noise1, noise2)
     output = loop.cancelled(result["code"], result["residue_code"], params.back_end_bits, params.back_end_span)
     return result, output
@@ -91,25 +91,25 @@ def sndr_of(output):
     return spectrum.sndr(output[-length:], length, SAMPLE_RATE, SIGNAL, spectrum.BAND)
 
 
-def trimmed(base, a_word0, x, variances, seed):
+def trimmed(base, a_word0, x, terms, seed):
     """The code-record procedure: simulate at word 0, fit the record, and simulate again at the word for a b."""
     at_zero = replace(base, a=a_word0)
-    result, _ = run(at_zero, x, variances, seed)
+    result, _ = run(at_zero, x, terms, seed)
     fit = coderecord.fit_code_record(x, result["code"], result["residue_code"], base.back_end_bits,
                                      base.back_end_span)
     word_ab, word_a = coderecord.pick_words(fit, 0)
     final = replace(base, a=loop.trimmed_gain(a_word0, 0, word_ab))
-    _, output = run(final, x, variances, seed + 1000)
+    _, output = run(final, x, terms, seed + 1000)
     return sndr_of(output), word_ab, word_a, fit
 
 
-def draws(base, a_word0, variances, unit_sigma, cycles=CYCLES, seeds=DRAWS):
+def draws(base, a_word0, terms, unit_sigma, cycles=CYCLES, seeds=DRAWS):
     """SNDR of every fixed draw after trim; the row takes the worst."""
     x = loop.sine(cycles + 2, AMPLITUDE, SIGNAL, SAMPLE_RATE)
     results = []
     for seed in seeds:
         params = drawn(base, seed, unit_sigma)
-        results.append((seed,) + trimmed(params, a_word0, x, variances, seed))
+        results.append((seed,) + trimmed(params, a_word0, x, terms, seed))
     return results
 
 

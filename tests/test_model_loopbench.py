@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from model import loop, loopbench, run  # noqa: E402
+from model import loop, loopbench, noise, run  # noqa: E402
 
 
 def test_draws_are_fixed_and_sized():
@@ -88,3 +88,17 @@ def test_run_command_rejects_bad_input(tmp_path):
     path.write_text(json.dumps(broken))
     assert run.main(["--params", str(path)]) == 1
     assert run.main(["--params", str(parameters_file(tmp_path)), "--word", "9"]) == 1
+
+
+def test_run_command_with_noise_reads_the_spectra(tmp_path, capsys):
+    path = parameters_file(tmp_path)
+    # without noise_spectra.npz beside it the noise cannot be drawn
+    assert run.main(["--params", str(path), "--word", "0", "--noise", "on"]) == 1
+    frequency = np.logspace(3, 10, 71)
+    spectra = {name: noise.Density(frequency, 1e-15 * 1e3 / frequency + 1e-18) for name in loopbench.SPECTRA}
+    loopbench.write_spectra(tmp_path / "noise_spectra.npz", spectra)
+    capsys.readouterr()
+    assert run.main(["--params", str(path), "--word", "0", "--noise", "off"]) == 0
+    quiet = float(capsys.readouterr().out.split("=")[1])
+    assert run.main(["--params", str(path), "--word", "0", "--noise", "on"]) == 0
+    assert float(capsys.readouterr().out.split("=")[1]) < quiet - 3
