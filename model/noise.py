@@ -69,6 +69,7 @@ class Density:
                                               np.log(self.density)))
         else:
             result[inside] = np.interp(frequency[inside], self.frequency, self.density)
+        # DC takes the density at a thousandth of the sweep's start, which keeps 1/f finite there
         below = frequency < self.frequency[0]
         floor = np.maximum(frequency[below], 1e-3 * self.frequency[0])
         result[below] = self.density[0] * (floor / self.frequency[0]) ** self.slope()
@@ -155,11 +156,6 @@ def in_band_variance(term, cycles, sample_rate=SAMPLE_RATE, band=BAND, weight=No
     if weight is not None:
         power = power * weight(frequency)
     return float(np.sum(power[1:last + 1]) * sample_rate / cycles)
-
-
-def in_band_rms(variance, oversampling=8):
-    """In-band rms of a white per-cycle sequence."""
-    return float(np.sqrt(variance / oversampling))
 
 
 def second_integrator_weight(b=2.0, sample_rate=SAMPLE_RATE):
