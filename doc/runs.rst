@@ -718,6 +718,102 @@ carry, in the model bench's fit of the first integrator (86 uV rms residual agai
 record of the transistor loop (154 uV against 69 uV at typ). Per-code offsets explain part of the first, and the
 extracted capacitors do not. Its source in the transistors is not found.
 
+Sampled amplifier noise, settling and swing
+-------------------------------------------
+
+The noise stays an estimate from .noise. kT/C enters each integrator as white noise, as before. Each amplifier's
+term now enters as a seeded sequence whose spectrum is the sampled .noise spectrum at the node that carries the
+noise away: OTA1 at the first integrator's top plates in the integration phase, OTA1 at the second integrator's
+bottom plates while it holds V1, and OTA2 at the second integrator's top plates. The sampled one-sided density on
+0 to fs/2 is the sum over k of the swept density at \|f - k fs\|, with images up to the sweep's 10 GHz and no
+density above it. A 2^14-cycle record reaches down to 488 Hz, below the sweep's 1 kHz, so the density is continued
+there as a power law with the slope of the sweep's lowest decade, never falling toward DC (the slope of OTA1's term
+is -1.0 at fast_hot, flicker of its input pair and loads). Each sequence is made bin by bin with random phase and
+the sampled density's power, the DC bin left empty. The two OTA1 terms are drawn independently, because their common
+low-frequency part reaches the output through the first-order shaping of the second integrator. The bench writes
+the three spectra to noise_spectra.npz beside params.json, and ``model.run --noise on`` reads them from there.
+
+OTA1's incomplete settling enters the gain prediction through the charge that the top plates take with them when
+P2 falls. The output is assumed to lag its settled value by a two-pole step error at the end of the 51 ns from the
+rise of P2D to the fall of P2, after slewing where the step needs it. The crossover and the phase margin come from
+the integration-phase .ac loop gain, and the slew rate from a transient of the same deck in which the series sources
+step the amplifier's inputs 0.4 V apart, read from 10 % to 40 % of the output's step. A margin of 90 degrees or
+more is taken as one pole at the crossover. Each integrator's output clips at the smaller of its amplifier's two
+output limits, where the incremental gain of an open-loop .dc sweep on the same decks has fallen to a tenth of its
+peak, and the residue clips at residue_limit as before. overload_dbfs is the input level above the SNDR peak at
+which the worst draw, at its trim word, falls 3 dB below that peak, in a sweep from -12 to +3 dBFS in 1 dB steps.
+Phase 1's own settling is not modelled.
+
+The figures below come from the model. The baseline is main at 99aebd6, whose noise was white of the same variance.
+The new runs are ``signoff sim signoff/titrel.toml model --corner CORNER`` on the model's branch, fast_hot at
+commit a8668bb and slow_cold at commit f200298, which differ only in how the slew step is read (fast_hot's slew
+rate is the largest rate over 1 ns windows). The baseline's in-band terms are computed here from its params.json
+as white noise of its variances. slow_cold at 99aebd6 was not run here, so its column lists the new model alone. The in-band terms are referred to the input and taken
+over the bins of a 2^14-cycle record up to 500 kHz, INT2's terms through 2 (1 - z^-1).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - fast_hot, 99aebd6 (white)
+     - fast_hot, sampled spectra
+     - slow_cold, sampled spectra
+   * - sndr_db (five draws, worst)
+     - 69.71 (70.01 to 69.71)
+     - 68.93 (69.40 to 68.93)
+     - 71.37 (71.96 to 71.37)
+   * - in-band kT/C of INT1 (uV)
+     - 35.00
+     - 35.00
+     - 25.59
+   * - in-band OTA1, integration phase (uV)
+     - 30.94
+     - 39.01
+     - 30.30
+   * - in-band INT2 terms together (uV)
+     - 31.69
+     - 31.78
+     - 22.01
+   * - gain_agreement_pct
+     - +0.0154
+     - +0.0154
+     - -0.0059
+   * - settling1_ppm, settling_gain_ppm
+     - not modelled
+     - 0.44, -0.14
+     - 134.75, -43.35
+   * - OTA1 loop crossover (MHz), phase margin (deg), slew rate (V/us)
+     - 41.15, not read, not read
+     - 41.15, 84.8, 90.3
+     - 26.56, 87.3, 34.9
+   * - V1 and V2 output limits (V)
+     - none
+     - 0.893, 0.632
+     - 0.953, 0.758
+   * - overload_dbfs
+     - not read
+     - +0.05
+     - +0.03
+   * - CPU minutes
+     - 8.73
+     - 12.29
+     - 14.14
+
+The new runs shared the machine with four other single-thread simulations, and the baseline with fewer. The slew
+transient took 0.57 CPU minutes when run alone. The two .dc sweeps and the level sweep were not timed apart.
+
+OTA1's flicker, which stays in band, raises its in-band term from 30.9 to 39.0 uV at fast_hot and moves sndr_db
+0.78 dB down, so the sndr row misses by more than before. With OTA1 as drawn the settling
+error is 0.44 ppm at fast_hot, which leaves gain_agreement_pct where it was, and 135 ppm at slow_cold, where the
+lower crossover and a slew rate of 34.9 V/us lower the predicted gain by 43 ppm. That moves the prediction from
+0.0016 % to 0.0059 % under the transistor fit at slow_cold. The slow_cold CPU minutes, 14.14 with other runs on the
+machine, leave less than a minute under the 15 that the bench is allowed.
+
+The SNDR sweep at fast_hot peaks at 73.64 dB at -1 dBFS
+and falls to 22.9 dB at +1 dBFS. The same draw with both integrator clips removed (the model run alone from that
+run's params.json) gives the same SNDR up to 0 dBFS, where the codes already reach 0 and 30 and V2 touches its
+0.632 V limit. The loop therefore overloads where the quantizer runs out of levels, at full scale.
+
 Loop bench on the repaired input
 --------------------------------
 
