@@ -70,11 +70,15 @@ def model_parameters(folder):
     except json.JSONDecodeError as error:
         raise FigureError(f"{path}: {error}") from error
     needed = ("a_fit", "b", "leak1", "leak2", "residue_gain", "residue_limit", "thresholds", "c2", "c3",
-              "noise1_variance", "noise2_variance", "unit_sigma", "words_ab", "sndr_draws", "corner")
+              "ktc1_variance", "ktc2_variance", "unit_sigma", "words_ab", "sndr_draws", "corner")
     if missing := [key for key in needed if key not in found]:
         raise FigureError(f"{path} lacks {', '.join(missing)}; it was not written by a finished model bench")
     if len(found["words_ab"]) != len(loopbench.DRAWS) or len(found["sndr_draws"]) != len(loopbench.DRAWS):
         raise FigureError(f"{path} holds {len(found['sndr_draws'])} draws, {len(loopbench.DRAWS)} expected")
+    try:
+        found["spectra"] = loopbench.read_spectra(path.with_name("noise_spectra.npz"))
+    except ValueError as error:
+        raise FigureError(str(error)) from error
     return found
 
 
@@ -85,15 +89,15 @@ def worst_draw(found):
     word = int(found["words_ab"][index])
     params = loopbench.drawn(loopbench.base_parameters(found), seed, found["unit_sigma"])
     params = replace(params, a=loop.trimmed_gain(found["a_fit"], 0, word))
-    variances = (found["noise1_variance"], found["noise2_variance"])
-    return params, variances, seed, word, found["sndr_draws"][index]
+    terms = loopbench.noise_terms(found, found["spectra"])
+    return params, terms, seed, word, found["sndr_draws"][index]
 
 
 def model_spectrum(folder, out):
     found = model_parameters(folder)
-    params, variances, seed, word, printed = worst_draw(found)
+    params, terms, seed, word, printed = worst_draw(found)
     x = loop.sine(loopbench.CYCLES + 2, loopbench.AMPLITUDE, loopbench.SIGNAL, loopbench.SAMPLE_RATE)
-    _, output = loopbench.run(params, x, variances, seed + 1000)
+    _, output = loopbench.run(params, x, terms, seed + 1000)
     sndr = loopbench.sndr_of(output)
     if abs(sndr - printed) > 0.01:
         raise FigureError(f"the model gives {sndr:.2f} dB on draw {seed}, and the bench printed {printed:.2f} dB")
@@ -124,12 +128,12 @@ def model_spectrum(folder, out):
 
 def model_sndr_level(folder, out):
     found = model_parameters(folder)
-    params, variances, seed, word, _ = worst_draw(found)
+    params, terms, seed, word, _ = worst_draw(found)
     sndr = []
     for level in LEVELS_DBFS:
         amplitude = FULL_SCALE_AMPLITUDE * 10 ** (level / 20)
         x = loop.sine(SWEEP_CYCLES + 2, amplitude, loopbench.SIGNAL, loopbench.SAMPLE_RATE)
-        _, output = loopbench.run(params, x, variances, seed + 1000)
+        _, output = loopbench.run(params, x, terms, seed + 1000)
         sndr.append(loopbench.sndr_of(output))
     sndr = np.array(sndr)
 
