@@ -7,14 +7,16 @@ xmb IBIAS IBIAS VDD VDD sg13_lv_pmos w=4u l=1u ng=1
 xcb IBIAS VDD cap_cmim w=20u l=20u
 
 * input stage
-* 16x the reference for 160 uA
-xmt tail IBIAS VDD VDD sg13_lv_pmos w=64u l=1u ng=8
-* near weak inversion so the source stays low at 0.2 V input common mode
-xm1 xa INP tail tail sg13_lv_pmos w=48u l=0.5u ng=8
-xm2 xb INN tail tail sg13_lv_pmos w=48u l=0.5u ng=8
+* 40x the reference for 400 uA
+xmt tail IBIAS VDD VDD sg13_lv_pmos w=160u l=1u ng=20
+* near weak inversion so the source stays low at 0.2 V input common mode. The gate area of 120 um2 is set by
+* flicker noise, which nothing in the first integrator shapes.
+xm1 xa INP tail tail sg13_lv_pmos w=160u l=0.75u ng=20
+xm2 xb INN tail tail sg13_lv_pmos w=160u l=0.75u ng=20
 * diode for common mode only, so the first stage sits one vgs up and mirrors into the second
-xm3 xa cmn VSS VSS sg13_lv_nmos w=16u l=1u ng=2
-xm4 xb cmn VSS VSS sg13_lv_nmos w=16u l=1u ng=2
+* 5 uA a square as the output devices, so the mirror ratio holds
+xm3 xa cmn VSS VSS sg13_lv_nmos w=40u l=1u ng=5
+xm4 xb cmn VSS VSS sg13_lv_nmos w=40u l=1u ng=5
 * well above the first-stage output resistance
 xr1 xa cmn VSS rppd w=0.5u l=385u b=0
 xr2 xb cmn VSS rppd w=0.5u l=385u b=0
@@ -31,9 +33,9 @@ xm9 OUTP ctl VDD VDD sg13_lv_pmos w=64u l=1u ng=8
 xm10 OUTN ctl VDD VDD sg13_lv_pmos w=64u l=1u ng=8
 
 * compensation
-* 2.3 pF sets 60 MHz with the pair's 0.86 mS
-xcc1 xa zp cap_cmim w=39u l=39u
-xcc2 xb zn cap_cmim w=39u l=39u
+* 5.1 pF halves the sampled thermal noise, and the pair's current rises with it to hold the unity gain
+xcc1 xa zp cap_cmim w=58u l=58u
+xcc2 xb zn cap_cmim w=58u l=58u
 * 520 ohm, a little over 1/gm of the output device, puts the zero left of the second pole
 xrz1 zp OUTP VSS rppd w=2u l=4u b=0
 xrz2 zn OUTN VSS rppd w=2u l=4u b=0
