@@ -33,9 +33,10 @@ xm9 OUTP ctl VDD VDD sg13_lv_pmos w=64u l=1u ng=8
 xm10 OUTN ctl VDD VDD sg13_lv_pmos w=64u l=1u ng=8
 
 * compensation
-* 5.1 pF halves the sampled thermal noise, and the pair's current rises with it to hold the unity gain
-xcc1 xa zp cap_cmim w=58u l=58u
-xcc2 xb zn cap_cmim w=58u l=58u
+* 5.8 pF more than halves the sampled thermal noise. The pair's current rises with it, so the integration
+* still settles at slow_cold.
+xcc1 xa zp cap_cmim w=62u l=62u
+xcc2 xb zn cap_cmim w=62u l=62u
 * 520 ohm, a little over 1/gm of the output device, puts the zero left of the second pole
 xrz1 zp OUTP VSS rppd w=2u l=4u b=0
 xrz2 zn OUTN VSS rppd w=2u l=4u b=0
