@@ -9,8 +9,9 @@ xcb IBIAS VDD cap_cmim w=20u l=20u
 * input stage
 * 40x the reference for 400 uA
 xmt tail IBIAS VDD VDD sg13_lv_pmos w=160u l=1u ng=20
-* near weak inversion so the source stays low at 0.2 V input common mode. The gate area of 120 um2 is set by
-* flicker noise, which nothing in the first integrator shapes.
+* near weak inversion so the source stays low at 0.2 V input common mode
+* The gate area of 120 um2 is set by flicker noise, which nothing in the first integrator shapes. It puts about
+* 1.1 pF on the inputs, so the feedback factor in phase 2 falls to 0.57.
 xm1 xa INP tail tail sg13_lv_pmos w=160u l=0.75u ng=20
 xm2 xb INN tail tail sg13_lv_pmos w=160u l=0.75u ng=20
 * diode for common mode only, so the first stage sits one vgs up and mirrors into the second
@@ -33,8 +34,8 @@ xm9 OUTP ctl VDD VDD sg13_lv_pmos w=64u l=1u ng=8
 xm10 OUTN ctl VDD VDD sg13_lv_pmos w=64u l=1u ng=8
 
 * compensation
-* 5.8 pF more than halves the sampled thermal noise. The pair's current rises with it, so the integration
-* still settles at slow_cold.
+* 5.8 pF narrows the band of thermal noise that the top plates sample. The pair's current rises with it, so
+* the integration still settles at slow_cold.
 xcc1 xa zp cap_cmim w=62u l=62u
 xcc2 xb zn cap_cmim w=62u l=62u
 * 520 ohm, a little over 1/gm of the output device, puts the zero left of the second pole
