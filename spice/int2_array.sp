@@ -8,7 +8,7 @@
 
 * + side units
 * 110 fF units, 1.47 times the first integrator's, lower the kT/C and amplifier noise that this
-* integrator samples. Reference switches still settle a unit in about 1 ns.
+* integrator samples. The reference switches settle a unit with a time constant of about 0.6 ns by hand.
 * The input gates are 2/4 um because minimum ones near mid-rail at slow_cold left the bottom plates 2.4 mV
 * short of V1 at the end of phase 1.
 xcp1 topp bp1 cap_cmim w=8.5u l=8.5u
@@ -164,7 +164,7 @@ xrnp30 bp30 EN30 VREFN VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 
 * - side units
 * 110 fF units, 1.47 times the first integrator's, lower the kT/C and amplifier noise that this
-* integrator samples. Reference switches still settle a unit in about 1 ns.
+* integrator samples. The reference switches settle a unit with a time constant of about 0.6 ns by hand.
 * The input gates are 2/4 um because minimum ones near mid-rail at slow_cold left the bottom plates 2.4 mV
 * short of V1 at the end of phase 1.
 xcn1 topn bn1 cap_cmim w=8.5u l=8.5u
