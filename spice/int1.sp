@@ -22,4 +22,10 @@ xarray VDD VSS INP INN VREFP VREFN VCM VCMI VGP VGN V1P V1N PH1 PH1B bootp bootn
 + ENB14 ENB15 ENB16 ENB17 ENB18 ENB19 ENB20 ENB21 ENB22 ENB23 ENB24 ENB25 ENB26 ENB27 ENB28 ENB29 ENB30
 + int1_array
 
+* virtual ground balance
+* The drawn array gives VGN about 50 fF more than VGP to fixed nodes (49 fF in phase 1, 52 fF with the top
+* plates in phase 2), which turned 1 % of every shift of V1's common mode into a differential error. 5.7 um
+* gives 49.6 fF at typ.
+xbalance VGP VSS cap_cmim w=5.7u l=5.7u
+
 .ends int1
