@@ -275,12 +275,13 @@ def first_integrator(spice, folder, header, netlist, vdd):
     open_deck(spice, text, folder / "int1.sp")
     samples, spent = int1_trim.record(spice, 0, stop)
     window = slice(int1_trim.SKIP_CYCLES, int1_trim.SKIP_CYCLES + int1_trim.FIT_CYCLES)
-    p, g, c2, c3, lag, residual = parameters.fit_nonlinear(samples, x[window], d[window], slope[window])
+    p, g, c2, c3, lag, residual, c2_level = parameters.fit_nonlinear(samples, x[window], d[window], slope[window],
+                                                                     level_square=True)
     np.savez(folder / "int1_record.npz", v1=samples, x=x, count=count, slope=slope)
     spice.command("remcirc")
     spice.command("destroy all")
-    return ({"a_fit": g, "pole_fit": p, "c2": c2, "c3": c3, "sampling_lag": lag, "fit_residual": residual,
-             "int1_seconds": spent}, x, count, slope)
+    return ({"a_fit": g, "pole_fit": p, "c2": c2, "c3": c3, "c2_level": c2_level, "sampling_lag": lag,
+             "fit_residual": residual, "int1_seconds": spent}, x, count, slope)
 
 
 def predicted_gain(caps, gain, input_capacitance, x, count, slope):
@@ -290,8 +291,8 @@ def predicted_gain(caps, gain, input_capacitance, x, count, slope):
     d = (2 * np.asarray(count) - parameters.ELEMENTS) / (2.0 * parameters.ELEMENTS)
     first = int1_trim.SKIP_CYCLES
     window = slice(first, first + int1_trim.FIT_CYCLES)
-    p, g, _, _, _, _ = parameters.fit_nonlinear(record[first:first + int1_trim.FIT_CYCLES + 1], x[window], d[window],
-                                                slope[window])
+    p, g = parameters.fit_nonlinear(record[first:first + int1_trim.FIT_CYCLES + 1], x[window], d[window],
+                                    slope[window], level_square=True)[:2]
     return g, p
 
 
@@ -477,6 +478,7 @@ def print_figures(found, worst, dwa, variances, seconds):
     show("leak1_predicted_pct", 100 * (1 - found["pole_predicted"]), 4)
     show("distortion1_c2", found["c2"], 5)
     show("distortion1_c3", found["c3"], 5)
+    show("distortion1_c2_level", found["c2_level"], 5)
     show("hd3_dbc", 20 * np.log10(max(abs(found["c3"]) * INPUT_AMPLITUDE ** 2 / 4, 1e-12)), 1)
     show("int1_fit_residual_uv", 1e6 * found["fit_residual"], 2)
     show("sampling_lag_ns", 1e9 * found["sampling_lag"], 3)

@@ -23,6 +23,7 @@ class LoopParameters:
     units: np.ndarray = field(default_factory=lambda: np.ones(ELEMENTS))
     rotation: bool = True
     distortion1: tuple = ()
+    level_distortion1: float = 0.0
 
 
 def level(code):
@@ -75,8 +76,9 @@ def simulate(params, x, noise1=None, noise2=None):
             pointer = (pointer + count) % ELEMENTS
         feedback = (0.5 / ELEMENTS) * float(units @ (2.0 * chosen - 1.0))
         code[n], dac[n], selection[n] = count, feedback, chosen
+        even = params.level_distortion1 * level(count) ** 2
 
-        state1, state2 = (keep1 * state1 + params.a * (sampled[n] - feedback) + params.offset1 + noise1[n],
+        state1, state2 = (keep1 * state1 + params.a * (sampled[n] - feedback + even) + params.offset1 + noise1[n],
                           keep2 * state2 + params.b * (state1 - feedback) + params.offset2 + noise2[n])
 
     levels = level(code)

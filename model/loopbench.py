@@ -88,4 +88,4 @@ def base_parameters(found):
         a=found["a_fit"], b=found["b"], leak1=found["leak1"], leak2=found["leak2"],
         residue_gain=found["residue_gain"], residue_limit=found["residue_limit"],
         thresholds=np.asarray(found["thresholds"], dtype=float), rotation=True,
-        distortion1=(found["c2"], found["c3"]))
+        distortion1=(found["c2"], found["c3"]), level_distortion1=found.get("c2_level", 0.0))

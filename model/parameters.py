@@ -266,11 +266,12 @@ def predicted_fit(integrator, x, count, skip, cycles):
     return fit_gain_leak(record[skip:skip + cycles + 1], x[window], d[window])
 
 
-def fit_nonlinear(v1, x, d, slope=None):
-    """v1[n+1] = p v1[n] + g (x[n] - d[n]) + k2 x^2 + k3 x^3 + k4 slope[n] + o.
+def fit_nonlinear(v1, x, d, slope=None, level_square=False):
+    """v1[n+1] = p v1[n] + g (x[n] - d[n]) + k2 x^2 + k3 x^3 + k4 slope[n] + k5 d[n]^2 + o.
 
     slope is the input's rate of change at each sampling instant (V/s), so k4 / g is the time by which the
-    sample lags that instant. Returns p, g, c2 = k2 / g, c3 = k3 / g, the lag (s) and the rms residual.
+    sample lags that instant. k5 is fitted only with level_square. Returns p, g, c2 = k2 / g, c3 = k3 / g, the
+    lag (s) and the rms residual, followed by c2_level = k5 / g with level_square.
     """
     v1, x, d = (np.asarray(a, dtype=float) for a in (v1, x, d))
     slope = np.zeros(len(x)) if slope is None else np.asarray(slope, dtype=float)
@@ -281,6 +282,8 @@ def fit_nonlinear(v1, x, d, slope=None):
     columns = [v1[:-1], x - d, x ** 2, x ** 3, np.ones(len(x))]
     if np.any(slope):
         columns.insert(4, slope)
+    if level_square:
+        columns.insert(-1, d ** 2)
     columns = np.column_stack(columns)
     if np.linalg.matrix_rank(columns) < columns.shape[1]:
         raise ValueError("record does not excite every coefficient")
@@ -288,7 +291,8 @@ def fit_nonlinear(v1, x, d, slope=None):
     p, g, k2, k3 = solution[:4]
     lag = solution[4] / g if np.any(slope) else 0.0
     residual = float(np.sqrt(np.mean((columns @ solution - v1[1:]) ** 2)))
-    return float(p), float(g), float(k2 / g), float(k3 / g), float(lag), residual
+    found = (float(p), float(g), float(k2 / g), float(k3 / g), float(lag), residual)
+    return found + (float(solution[-2] / g),) if level_square else found
 
 
 def residue_fit(v2, level, residue):

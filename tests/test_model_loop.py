@@ -48,6 +48,18 @@ def test_difference_equations_as_written():
     assert result["residue_code"] == pytest.approx(np.round(result["residue"] / LSB))
 
 
+
+def test_level_square_enters_the_first_integrator():
+    x = loop.sine(256)
+    plain = loop.simulate(loop.LoopParameters(), x)
+    even = loop.simulate(loop.LoopParameters(level_distortion1=2e-3), x)
+    assert loop.LoopParameters().level_distortion1 == 0.0
+
+    # the first cycle's code is the same in both, so the second V1 differs by exactly the added term
+    level = (2 * even["code"][0] - 30) / 60
+    assert even["v1"][1] - plain["v1"][1] == pytest.approx(0.5 * 2e-3 * level ** 2, abs=1e-15)
+    assert not np.allclose(even["v1"], plain["v1"])
+
 def test_a_bubble_is_counted():
     thresholds = loop.THRESHOLDS.copy()
     thresholds[[19, 20]] = thresholds[[20, 19]]

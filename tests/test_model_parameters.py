@@ -168,6 +168,23 @@ def test_nonlinear_fit_with_a_lag():
     assert without > 100 * residual
 
 
+
+def test_nonlinear_fit_with_a_level_square():
+    rng = np.random.default_rng(9)
+    x = 0.25 * np.sin(2 * np.pi * np.arange(64) / 64 + 0.5)
+    d = rng.integers(0, 31, 64) / 30 - 0.5
+    p, g, c2_level = 0.998, 0.494, 1.2e-3
+    v1 = [0.0]
+    for n in range(64):
+        v1.append(p * v1[-1] + g * (x[n] - d[n] + c2_level * d[n] ** 2) + 2e-4)
+    fit = parameters.fit_nonlinear(v1, x, d, level_square=True)
+    assert len(fit) == 7
+    assert fit[1] == pytest.approx(g, rel=1e-9)
+    assert fit[6] == pytest.approx(c2_level, rel=1e-6)
+    assert fit[5] < 1e-12
+    without = parameters.fit_nonlinear(v1, x, d)
+    assert len(without) == 6 and without[5] > 1e-6
+
 def test_residue_fit():
     error = np.array([-0.04, -0.02, 0.0, 0.02, 0.04])
     level = np.array([0.0, 0.0, -0.1667, 0.1667, 0.0])
