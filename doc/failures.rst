@@ -208,6 +208,15 @@ Virtual grounds with unequal parasitics in the array
   14.3 us, a combination that had not been run through the loop before. The mirrored tracks are back, and
   input_lag_hot is open.
 
+V1's common mode reaching the differential signal
+  At slow_cold the model bench's fit of the first integrator left 82 uV rms of code-dependent error, and the loop
+  ran 8.5 dB below the model with a second harmonic at -80.6 dBc. V1's common mode moved 7.5 mV rms from cycle to
+  cycle, and the fit's residual followed it at -1.05 %. The mirrored tracks of the entry above still give VGN
+  49 fF more than VGP to fixed nodes (409 against 375 fF to ground, and 20 fF to VDD on VGN alone), which turns
+  about 0.9 % of a common-mode step of the virtual grounds into a differential one. int1 now carries 49.6 fF
+  (5.7 x 5.7 um cap_cmim) from VGP to VSS, which took the residual to 11.6 uV at slow_cold and 11.2 uV at typ.
+  When the array is next drawn, its virtual grounds should be balanced in the layout and this capacitor removed.
+
 Second integrator's input short of V1 near mid-rail at slow_cold
   With the array's schematic the loop at slow_cold still carried a third harmonic at -76.9 dBc. A deck of INT2
   with the flash and residue stage, V1 held at DC, left the bottom plates of units 1 and 30 2.3 to 3.1 mV below V1

@@ -551,8 +551,8 @@ itself at its corner through libngspice:
 - the capacitors of the extracted int1_array and of int2_array read net by net from the netlist, so couplings count
   differentially;
 - a 64-cycle transistor fit of the first integrator at word 0, on int1_trim's deck with a continuous -6 dBFS
-  125 kHz input sampled at the fall of P1, fitted with x^2, x^3 and the input's slope beside p, g and the offset.
-  The gain stays that of int1_trim's stepped fit (0.493976 against 0.493969 at typ);
+  125 kHz input sampled at the fall of P1, fitted with x^2, x^3, the input's slope and the square of the DAC level
+  beside p, g and the offset. The gain stays that of int1_trim's stepped fit (0.493976 against 0.493969 at typ);
 - the residue stage's gain and output range from a short run of the mdac level, and the outer comparators'
   thresholds by bisection in the flash level, with V2's common mode taken from OTA2's held phase-2 operating
   point.
@@ -717,6 +717,101 @@ on the same circuit (the addfda2 runs above). The gap at slow_cold is 8.5 dB: th
 carry, in the model bench's fit of the first integrator (86 uV rms residual against 21 uV at typ) and in the code
 record of the transistor loop (154 uV against 69 uV at typ). Per-code offsets explain part of the first, and the
 extracted capacitors do not. Its source in the transistors is not found.
+
+Common mode of V1 in the first integrator's fit
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The code-dependent error at slow_cold was traced in the model bench's own first-integrator deck (schematic with
+the extracted int1_array), run again through libngspice with more nodes saved and fitted by scratch scripts that
+were not committed. Its record repeats the bench's to the last digit. A term in the square of the DAC level took
+the fit's residual from 82.1 to 60.2 uV, and V1's common mode at each sample in its place took it to 56.2 uV with a
+coefficient of -1.05 %. That common mode sat 52 mV below VCM at the fall of P1, moved 7.5 mV rms from cycle to
+cycle with a part even in the DAC level, and the virtual grounds followed 0.85 of it. The extracted array gives
+VGN 49 fF more than VGP to nodes that do not follow the common mode in phase 1 (52 fF with the top plates in
+phase 2), mostly to VSS and VDD. Against 4.5 pF of integrating capacitance that turns 0.9 % of a common-mode step
+of the virtual grounds into a differential one. An ideal 50 fF capacitor from VGP to ground in the same deck took
+the residual to 13.1 uV, c2_level from 1.15e-3 to 1.0e-4 and the common-mode coefficient to -0.07 %. The
+reference switches were ruled out, because every bottom plate settled within 56 uV of the deck's ideal references
+by the end of phase 2.
+
+int1 now carries a 5.7 x 5.7 um cap_cmim from VGP to VSS (49.6 fF at typ, 44.7 and 54.5 fF at the capacitor
+corners). The model bench (``signoff sim signoff/titrel.toml model --corner CORNER``) gave, schematic with the
+extracted int1_array, one run at a time beside up to five other single-thread runs:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - slow_cold before
+     - slow_cold
+     - typ
+     - fast_hot
+   * - fit residual without / with the square term (uV rms)
+     - 82.1 / 60.2
+     - 11.6 / 11.6
+     - 11.2 / 9.5
+     - 18.6 / 14.7
+   * - c2_level
+     - 1.15e-3
+     - 1e-5
+     - 1.2e-4
+     - 2.4e-4
+   * - leak1 fitted / predicted (%)
+     - 0.1388 / 0.1229
+     - 0.1234 / 0.1229
+     - 0.1482 / 0.1476
+     - 0.2070 / 0.1998
+   * - gain_agreement_pct
+     - -0.0016
+     - +0.0052
+     - +0.0027
+     - +0.0195
+   * - sndr_db (worst of five draws)
+     - 72.31
+     - 72.38
+     - 70.84
+     - 69.65
+   * - model.run, word -2, noise off, without / with the square term (dB)
+     - 88.34 / 83.24
+     - 83.72 / 83.29
+     - 91.67 / 92.13
+     - 87.68 / 86.33
+
+Both slow_cold runs were made before the fit carried the square term, so their figures with it were fitted
+afterwards from their saved records. c2_level enters the model's first integrator as a (x - d + c2_level d^2).
+Before the change the term left model.run at slow_cold 4.6 dB above the loop's 78.66 dB (Clean-clone run with
+the rotation logic), so the square term alone does not carry this error. The noise-free figure of one 128-cycle
+record moves by several decibels with small changes of the parameters. On the slow_cold parameters before the
+change, words -4 to 0 give 81.5 to 88.3 dB, and a_fit alone set to its value after the change gives 89.34 dB.
+
+The loop bench at slow_cold on the changed circuit (``signoff sim signoff/titrel.toml loop --corner slow_cold``,
+schematic with the extracted int1_array, 65 minutes beside up to five other single-thread runs):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - e65068a (Clean-clone run with the rotation logic)
+     - With the capacitor
+   * - cancelled_sndr_db
+     - 78.66
+     - 80.06
+   * - harmonic2_dbc, harmonic3_dbc
+     - -80.6, -85.3
+     - -83.07, -85.22
+   * - residue_error_mv
+     - 0.581
+     - 0.5813
+   * - v2_cm_mv, flash_error_mv
+     - -8.299, 13.476
+     - -8.482, 13.553
+   * - power_mw
+     - 1.2598
+     - 1.2598
+
+The model's 83.29 dB is then 3.2 dB above the loop at slow_cold. The loop's remaining second harmonic is not in
+the first integrator's fit, whose c2_level is 1e-5 there, and its source was not traced. The loop was not run at
+typ or fast_hot with the capacitor.
 
 Loop bench on the repaired input
 --------------------------------
