@@ -215,6 +215,7 @@ V1's common mode reaching the differential signal
   49 fF more than VGP to fixed nodes (409 against 375 fF to ground, and 20 fF to VDD on VGN alone), which turns
   about 0.9 % of a common-mode step of the virtual grounds into a differential one. int1 now carries 49.6 fF
   (5.7 x 5.7 um cap_cmim) from VGP to VSS, which took the residual to 11.6 uV at slow_cold and 11.2 uV at typ.
+  The loop at slow_cold then gave 80.06 dB against 78.66 dB, with the second harmonic at -83.1 dBc.
   When the array is next drawn, its virtual grounds should be balanced in the layout and this capacitor removed.
 
 Second integrator's input short of V1 near mid-rail at slow_cold
