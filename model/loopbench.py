@@ -167,4 +167,4 @@ def base_parameters(found):
         residue_gain=found["residue_gain"], residue_limit=found["residue_limit"],
         v1_limit=found["v1_limit"], v2_limit=found["v2_limit"],
         thresholds=np.asarray(found["thresholds"], dtype=float), rotation=True,
-        distortion1=(found["c2"], found["c3"]))
+        distortion1=(found["c2"], found["c3"]), level_distortion1=found.get("c2_level", 0.0))
