@@ -101,8 +101,9 @@ First review
    * - R12
      - At fast_hot (85 C, cap bcs) a 66.7 fF unit leaves about 0.1 dB of thermal-noise margin.
      - moderate
-     - Unit of 7.0 x 7.0 um in both integrators (74.6 fF at typ).
-     - ``sndr`` at every corner, which waits for the model
+     - Unit of 7.0 x 7.0 um in both integrators (74.6 fF at typ). The second integrator's unit later grew to
+       8.5 x 8.5 um (110 fF) for its sampled noise (G1).
+     - ``sndr`` at every corner (model)
    * - R13
      - A sigma of signed offsets passes any constant offset, and an edge from a latch that resolved at the start
        of the ramp passes a broken comparator.
@@ -400,3 +401,58 @@ closes. The new case to break is the 2 ns from the rise of P2 to the rise of P2D
 output and the drivers' input. ``logic_flow`` holds S and SB to the rise of P2D at the slow corner with the 5%
 derate, and ``loop`` checks in every measured cycle that each element reaches exactly one reference through
 phase 2 and that CODE equals the count of S.
+
+Review of the third landing
+---------------------------
+
+After the model, the code-record fit, the bootstrap repair and the rotation logic in the loop landed (99aebd6), a
+reviewer who had no part in them read the specification, the plan, the changed leaves, benches, scripts and run
+records, and worked by reading, hand calculation, one .noise run of OTA1's first stage and the project's own fit
+on synthetic records.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - G1
+     - The model folded OTA1's noise into one white variance a cycle, so an eighth of it landed in band, while most
+       of it is flicker of the input pair and loads, which nothing in the first integrator shapes. At fast_hot the
+       model read 69.71 dB where the sampled spectrum gives about 69 dB.
+     - serious
+     - Each amplifier's noise enters the model as a seeded sequence whose spectrum is the sampled .noise spectrum
+       at the node that carries it away. OTA1's first stage was then sized for flicker by area and for thermal
+       noise by its Miller capacitance with its gm, and the second integrator's units grew to 110 fF (Run records,
+       OTA1 and the second integrator for noise).
+     - ``tests/test_model_noise.py`` (a low-frequency sequence at OTA1 reaches the cancelled output within 10 %, a
+       white one of the same variance an eighth of it); ``model`` at every corner (rows ``sndr`` and
+       ``sndr_margin``)
+   * - G2
+     - The clean-clone run of e65068a took 86 minutes of wall time and 511 CPU minutes, and the loop 64.8 minutes
+       at slow_cold against its 120-minute time-out, so a runner 1.85 times slower gives no loop value there.
+     - moderate
+     - No bench gets slower, and every landing records the clean-clone user time and each loop corner's wall
+       time.
+     - the clean-clone section of the run records of each landing
+   * - G3
+     - The code-record fit reads the input at 55.0 ns with no sampling-instant term, and the top plates open a few
+       hundred picoseconds later. A record sampled 0.5 ns late reads a 0.33 % high and moves both words by one.
+     - moderate
+     - The input's slope becomes one more coefficient of the fit.
+     - open in ``signoff/pending`` under ``design_review_findings``
+   * - G4
+     - The boosted gate drives the 30 input switches a side in int1_array, whose bulk is VSS, to 1.75 to 1.80 V at
+       85 C, and the stress rows read only the bootstrap subcircuit.
+     - moderate
+     - The stress check covers every device that the boosted gate drives.
+     - open in ``signoff/pending`` under ``design_review_findings``
+   * - G5
+     - bootstrap_stress divides by the bench's supply source, so a clock-driven gate equal to the supply passes only
+       by the drop across the bench's supply resistor.
+     - moderate
+     - The ratio is taken against the IP's own VDD node at the same instant.
+     - open in ``signoff/pending`` under ``design_review_findings``

@@ -302,3 +302,10 @@ Loop testbench slowed by the open selection latch
   step. The loop testbench at typ took 73.3 CPU minutes against 58.8 without the logic. The latch now opens only
   from the rise of P2 to the rise of P2D, so S moves once a cycle with every decision in. On 20-cycle runs at
   typ it took 465.9 s of user time where the old latch took 548.2 s.
+
+OTA1's flicker counted as white noise
+  The model drew each amplifier's noise as white noise of its per-cycle variance, so an eighth of OTA1's noise
+  fell in band. Most of it was flicker of the 48/0.5 um pair and the 16/1 um loads (299 nV/rtHz at 1 kHz at the
+  top plates at fast_hot), which no stage shapes. With the sampled spectrum the sndr row read 68.93 dB at fast_hot
+  instead of 69.71 dB. OTA1's first stage now runs at 400 uA with a 160/0.75 um pair, 40/1 um loads and 5.8 pF
+  Miller capacitors, and the second integrator's units are 110 fF, which gave 70.70 dB at fast_hot.

@@ -880,7 +880,8 @@ the rotation logic), so the square term alone does not carry this error. The noi
 record moves by several decibels with small changes of the parameters. On the slow_cold parameters before the
 change, words -4 to 0 give 81.5 to 88.3 dB, and a_fit alone set to its value after the change gives 89.34 dB.
 
-The loop bench at slow_cold on the changed circuit (``signoff sim signoff/titrel.toml loop --corner slow_cold``,
+The loop bench at slow_cold on 99aebd6 with the capacitor, OTA1 still as drawn before its noise redesign
+(``signoff sim signoff/titrel.toml loop --corner slow_cold``,
 schematic with the extracted int1_array, 65 minutes beside up to five other single-thread runs):
 
 .. list-table::
@@ -908,6 +909,62 @@ schematic with the extracted int1_array, 65 minutes beside up to five other sing
 The model's 83.29 dB is then 3.2 dB above the loop at slow_cold. The loop's remaining second harmonic is not in
 the first integrator's fit, whose c2_level is 1e-5 there, and its source was not traced. The loop was not run at
 typ or fast_hot with the capacitor.
+
+OTA1 and the second integrator for noise
+----------------------------------------
+
+With the amplifiers' noise sampled, the circuit of 99aebd6 gave 68.93 dB at fast_hot, and the in-band error there
+split into kT/C of the first integrator (35.0 uV), OTA1 in the integration phase (39.0 uV, 25 uV of it flicker of
+the 48/0.5 um pair and the 16/1 um loads below 500 kHz) and the second integrator's terms (31.8 uV). kT/C of the
+first integrator is fixed by the drawn int1_array. Flicker falls with gate area, and the sampled thermal noise
+falls with the Miller capacitance, whose settling at slow_cold needs the first stage's gm to rise with it. The
+second integrator's sampling capacitance is free, since b is a ratio. Each attempt below was run in a copy of the
+tree with ``signoff sim signoff/titrel.toml BENCH --corner CORNER``, schematic with the extracted int1_array. Its
+in-band terms at fast_hot were computed from the saved .noise spectra by the sum over images (attempt 1) or printed
+by the model bench with the sampled spectra (attempts 2 and 3).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt (commit)
+     - Change
+     - sndr_db at fast_hot (draws)
+     - In band at fast_hot, OTA1 / second integrator (uV)
+   * - before (99aebd6)
+     - OTA1 with 160 uA, a 48/0.5 um pair, 16/1 um loads and 2.3 pF
+     - 68.93 (69.40 to 68.93)
+     - 39.0 / 31.8
+   * - 1 (95a695b)
+     - first stage at 400 uA, a 160/0.75 um pair (five times the area), 40/1 um loads, 5.1 pF
+     - 70.67 with white noise, about 70.5 with the sampled spectra
+     - 25.0 / not run
+   * - 2 (69fc857, kept)
+     - as 1 with 5.8 pF, and 8.5 x 8.5 um (110 fF) units in the second integrator
+     - 70.70 (71.19, 71.09, 70.70, 70.85, 71.14)
+     - 24.5 / 25.7
+   * - 3 (not kept, not committed to main)
+     - as 2 with 10 x 10 um (150 fF) units in the second integrator
+     - 70.88 (71.33 to 70.88)
+     - 24.5 / 23.7
+
+Attempt 2 met every row that it was run against. With white noise its model gave 72.13, 73.56 and 70.97 dB at
+typ, slow_cold and fast_hot, and gain_agreement_pct +0.0008, +0.0203 and +0.0126 %. With the sampled spectra at
+fast_hot it gave a settling error of 2.1 ppm, a loop crossover of 40.8 MHz at 102 degrees and 62.7 V/us, and
+10.8 CPU minutes. ``ota1_loop`` gave 102.3, 94.3 and 63.4 degrees at typ (pm, hold, cm), 102.1, 95.8 and 65.5 at
+slow_cold and 102.3, 93.8 and 66.8 at fast_hot, with the integration phase crossing over at 32.9, 26.4 and
+40.8 MHz, against 18.2 MHz at slow_cold for the 3.4 pF attempt that had missed model_agreement. ``ota2_loop``
+with the larger units gave 75.4, 84.3 and 86.7 degrees at typ, 76.6, 85.9 and 86.6 at slow_cold and 74.7, 83.1 and
+87.2 at fast_hot. ``int1_trim`` at slow_cold with three samples trimmed to -0.12, -0.20 and +0.26 %. The pair puts
+1.12 pF on OTA1's inputs against 0.25 pF before, which lowers the feedback factor in phase 2 from about 0.65 to
+0.57. The supply current of the ota1_loop deck at typ rose from 1.280 to 1.518 mA, about 0.29 mW.
+
+The sndr row is met at fast_hot with 0.7 dB to spare, and the project's own 71 dB row (sndr_margin) is not. What
+remains of OTA1's term is spread over the pair (11.5 uV each), the loads (8.7 uV each), the nulling resistors (6 uV
+each) and the output devices (about 4.5 uV each), so larger Miller capacitors gain little. The second
+integrator's 150 fF units gained 0.18 dB for a third more load on OTA2 and on OTA1 while it holds V1, which the
+loop bench had not been run with, so attempt 2 was kept. The noise-limited SNDR of the 49.8 uV in band is 71.0 dB,
+and the worst of five draws lies about 0.3 dB under the mean of the draws. The lever left is the first
+integrator's sampling capacitance (kT/C 35.0 uV), which means drawing int1_array again.
 
 Loop bench on the repaired input
 --------------------------------
