@@ -1392,3 +1392,93 @@ The other benches gave the figures of the CI run of 03a6c2b, apart from the comp
 again with the flash of e4b69fc (sigmas 4.99 to 5.65 mV, 3-sigma thresholds within -25.0 to +8.8 mV), and the
 logic's rows (logic_bench 0, logic_reset 0, setup slack 0.000 ns, hold slack 0.274 ns, no route violations). The
 datasheet's specification table was generated from this run's output folders.
+
+Clean-clone run of the noise redesign
+-------------------------------------
+
+``/usr/bin/time -v bash .ci/run`` in a fresh clone of commit 737f750, with an empty HOME and ``CI=true``, on a
+machine with ``nproc`` 8 (Intel Xeon Processor at 2.00 GHz), on 2026-12-21: 87 minutes 18 seconds of wall time
+and 31,476 s (525 CPU minutes) of user time. Two loop runs of the next subsection shared the machine for its last
+5 minutes, while only the planted OTA2 fault's model runs were left. int1_array gave SIGNOFF PASS and titrel
+SIGNOFF OPEN (exit 0): 34 of 38 spec items and 3 of 3 faults passed, and every failing item is in
+``signoff/pending`` (sndr_margin at fast_hot, v2_common_mode and flash_error at slow_cold,
+v2_common_mode_mismatch). The planted OTA2 cascode fault took the model's sndr to 68.27, 70.74 and 66.40 dB at typ,
+slow_cold and fast_hot, so it failed the sndr row at typ and fast_hot.
+
+The loop bench took 58.8, 62.9 and 55.5 minutes of wall time at typ, slow_cold and fast_hot (its records' file
+times), against 59.7, 64.8 and 56.5 in the clean-clone run of e65068a, so it is no slower. At slow_cold it used
+52 % of its 120-minute time-out, more than half, which is not met. The model bench used 10.15, 13.49 and
+13.07 CPU minutes, within its 15. Loop figures are from the schematic with the extracted int1_array and no device
+noise, model figures from the model with parameters that its bench simulated at the corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - typ, 737f750 / e65068a
+     - slow_cold
+     - fast_hot
+   * - residue_error_mv
+     - 0.300 / 0.303
+     - 0.580 / 0.581
+     - 0.360 / 0.372
+   * - cancelled_sndr_db
+     - 92.15 / 87.30
+     - 80.44 / 78.66
+     - 83.88 / 89.78
+   * - harmonic2_dbc, harmonic3_dbc
+     - -93.9, -124.5 / -100.3, -95.2
+     - -83.8, -89.7 / -80.6, -85.3
+     - -117.1, -88.2 / -106.4, -91.8
+   * - power_mw
+     - 2.423 / 2.137
+     - 1.428 / 1.260
+     - 3.867 / 3.410
+   * - v2_cm_mv, flash_error_mv
+     - -1.24, 0.62 / -1.12, 0.10
+     - -8.36, 13.05 / -8.30, 13.48
+     - -0.47, 0.36 / +0.27, 0.07
+   * - model sndr_db, worst of five draws (sampled noise / white noise)
+     - 71.80 / 70.83
+     - 73.38 / 72.31
+     - 70.67 / 69.71
+   * - sndr_draws_db
+     - 72.32 to 71.80
+     - 73.86 to 73.38
+     - 71.15 to 70.67
+   * - in band: kT/C of INT1, OTA1, INT2's terms, all (uV)
+     - 30.4, 22.2, 22.1, 43.7
+     - 25.6, 19.1, 17.5, 36.4
+     - 35.0, 24.4, 25.7, 49.8
+   * - gain_agreement_pct
+     - +0.0068 / -0.0025
+     - +0.0267 / -0.0016
+     - +0.0221 / +0.0154
+   * - int1_fit_residual_uv, distortion1_c2_level
+     - 10.1, 8e-5
+     - 17.5, -6e-5
+     - 11.4, 2.1e-4
+   * - overload_dbfs
+     - -0.51
+     - +0.05
+     - +0.04
+   * - trim words for a b (five draws)
+     - -3
+     - -3
+     - -4
+   * - int1_gain_trimmed, 3 samples (%)
+     - -0.23 to +0.25
+     - -0.21 to -0.12
+     - -0.05 to -0.01
+   * - ota1_pm, ota1_hold_pm, ota1_cm_pm (deg)
+     - 102.2, 94.2, 63.5
+     - 102.0, 95.7, 65.5
+     - 102.2, 93.7, 66.9
+
+Over the loop bench's own 128 cycles at trim word -2 with no noise (``build/venv/bin/python -m model.run --params
+params.json --word -2 --noise off`` on each corner's parameters from this run), the model gives 92.38, 84.05 and
+93.29 dB against the transistor loop's 92.15, 80.44 and 83.88 dB. The model stays within 3 dB of the loop at typ
+(0.23 dB) and not at slow_cold (3.6 dB) or fast_hot (9.4 dB). At fast_hot the loop's third harmonic at -88.2 dBc
+holds about 7 uV of its 11.3 uV in-band error, while the model bench's fit of the first integrator puts that
+integrator's third harmonic at -105.6 dBc, so the loop's third harmonic comes from a stage that the model carries
+as linear.
