@@ -21,7 +21,7 @@ from model import loop, loopbench, spectrum  # noqa: E402
 
 RUN_LABEL = "run.txt"
 FULL_SCALE_AMPLITUDE = 0.5
-LEVELS_DBFS = np.arange(-72.0, 0.1, 3.0)
+LEVELS_DBFS = np.concatenate([np.arange(-72.0, -2.9, 3.0), np.arange(-2.0, 3.1, 1.0)])
 SWEEP_CYCLES = 2 ** 14
 DPI = 100
 TRIM_LIMIT_PCT = 0.3
@@ -142,6 +142,10 @@ def model_sndr_level(folder, out):
     axes.axhline(70, color="C3", linestyle="--", linewidth=0.8)
     axes.text(LEVELS_DBFS[0], 71, "70 dB at -6 dBFS", color="C3", fontsize=8)
     axes.axvline(-6, color="0.5", linestyle=":", linewidth=0.8)
+    if "overload_dbfs" in found:
+        axes.axvline(found["overload_dbfs"], color="C1", linestyle="--", linewidth=0.8)
+        axes.text(found["overload_dbfs"] - 1, 8, f"overload {found['overload_dbfs']:+.1f} dBFS", color="C1",
+                  fontsize=8, ha="right")
     axes.set_xlabel("input level (dBFS, 125 kHz)")
     axes.set_ylabel("cancelled SNDR (dB)")
     axes.grid(True, linewidth=0.3)
