@@ -332,20 +332,20 @@ The runs behind the figures:
      - Commit
    * - model_typ
      - ``signoff sim signoff/titrel.toml model --corner typ``
-     - 9acf9d4
+     - 479fb59
    * - int1_trim_typ
      - ``signoff sim signoff/titrel.toml int1_trim --corner typ --samples 0``
-     - b95ba5e
+     - 8818726
    * - bias_start_typ
      - ``signoff sim signoff/titrel.toml bias_start --corner typ``
-     - f92123e
+     - 8818726
 
-The runs were made on 2026-12-21 in ngspice 45 with the PDK's models, one at a time on a machine with 8 cores
-(Intel Xeon at 2.00 GHz), and took 12.2, 13.0 and 0.1 CPU minutes. The three commits hold the same circuit and
-testbenches, except that from b95ba5e on ``int1_trim`` also writes the words it fitted to a file for the trim
-plot. The model and bias_start runs printed the same figures as the clean-clone CI run of commit 03a6c2b at typ,
-and int1_trim the same as its run without mismatch in the run records (section Clocked input sampling and the
-bootstrap).
+The runs were made on 2026-12-21 in ngspice 45 with the PDK's models, one after another by ``make datasheet-runs``
+on a machine with 8 cores (Intel Xeon at 2.00 GHz), beside two loop testbench runs. The two commits hold the same
+circuit and testbenches, and 8818726 differs from 479fb59 only in the plotting script and the documents. The model
+run took 11.1 CPU minutes and printed the same sndr_db, 71.80 dB, as the clean-clone CI run of commit 737f750 at
+typ.
+
 ``make datasheet-runs`` makes these runs one after another and labels each folder with its command and commit,
 and ``make datasheet`` draws the plots from those folders and generates the table below.
 
