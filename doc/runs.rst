@@ -1482,3 +1482,14 @@ params.json --word -2 --noise off`` on each corner's parameters from this run), 
 holds about 7 uV of its 11.3 uV in-band error, while the model bench's fit of the first integrator puts that
 integrator's third harmonic at -105.6 dBc, so the loop's third harmonic comes from a stage that the model carries
 as linear.
+
+Two loop runs at fast_hot split the change (``signoff sim signoff/titrel.toml loop --corner fast_hot``, schematic
+with the extracted int1_array, each in a copy of 737f750 with one file taken back to 99aebd6, run side by side
+while the clean-clone run finished). With OTA1 as drawn before and the 110 fF units of the second integrator, the
+loop gave 95.43 dB (second and third harmonics -108.7 and -102.6 dBc, power 3.411 mW). With the new OTA1 and the
+74.6 fF units it gave 83.19 dB (-100.4 and -89.1 dBc, 3.866 mW). So the third harmonic at fast_hot comes with the
+new OTA1 and not with the second integrator's units, and the balance capacitor on VGP is not its source. The model
+bench's first-integrator deck at fast_hot does not show it (hd3_dbc -105.6, fit residual 11.4 uV), so it arises
+only under the loop's own conditions. The mechanism was not traced. OTA1's slew rate at fast_hot, 62.7 V/us
+against 90.3 V/us before, and its hold of V1 while the second integrator samples it in phase 1 are the first
+things to look at. The loop rows hold with it, since 83.88 dB is above the 76 dB of loop_clean.
