@@ -532,9 +532,6 @@ def main():
     # noise estimate, each integrator referred to its own input
     sampling1 = (summary1.sampling_p + summary1.sampling_n) / 2
     sampling2 = (summary2.sampling_p + summary2.sampling_n) / 2
-    variances = noise.cycle_variances(temp, sampling1, sampling2, found["ota1_noise_variance"],
-                                      found["ota1_hold_noise_variance"], found["ota2_noise_variance"])
-    found["noise1_variance"], found["noise2_variance"] = variances
     found["ktc1_variance"] = noise.ktc_variance(sampling1, temp)
     found["ktc2_variance"] = noise.ktc_variance(sampling2, temp)
     found["v1_limit"] = min(abs(v) for v in found["v1_range"])

@@ -309,3 +309,11 @@ OTA1's flicker counted as white noise
   top plates at fast_hot), which no stage shapes. With the sampled spectrum the sndr row read 68.93 dB at fast_hot
   instead of 69.71 dB. OTA1's first stage now runs at 400 uA with a 160/0.75 um pair, 40/1 um loads and 5.8 pF
   Miller capacitors, and the second integrator's units are 110 fF, which gave 70.70 dB at fast_hot.
+
+Third harmonic of the loop at fast_hot with the new OTA1
+  With OTA1's larger first stage the loop testbench at fast_hot fell from 89.78 to 83.88 dB (clean-clone run of
+  737f750), with a third harmonic at -88.2 dBc. Loop runs with one block taken back put it on OTA1 (83.19 dB with
+  the new OTA1 and the old second-integrator units, 95.43 dB with the old OTA1 and the new units). The model bench's
+  first-integrator deck shows no such harmonic (-105.6 dBc), so it arises only in the loop. No fix is in yet, and
+  the mechanism is not traced. The slew rate, which fell from 90.3 to 62.7 V/us, and OTA1's hold of V1 in phase 1
+  are the first suspects. loop_clean still holds with 7.9 dB to spare.

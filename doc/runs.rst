@@ -1068,8 +1068,8 @@ offsets explain in part and the extracted capacitors do not. Its source is not f
 Clean-clone run
 ---------------
 
-``/usr/bin/time -v bash .ci/run`` in a fresh clone, with an empty HOME and ``CI=true``, on the machine of this
-session (``nproc`` 8, AMD EPYC), on 2026-12-21.
+``/usr/bin/time -v bash .ci/run`` in a fresh clone, with an empty HOME and ``CI=true``, on a machine with
+``nproc`` 8 (AMD EPYC), on 2026-12-21.
 
 Commit 4030cc7 (OTA1 with 3.4 pF Miller capacitors) was stopped after 57 minutes, once its model bench had given
 gain_agreement_pct 0.1177 % at slow_cold (above).
@@ -1087,8 +1087,8 @@ fast_hot, and it is listed in ``signoff/pending`` as signoff asks. Every other r
 CI was not run again on these changes. The loop took 60 to 61 CPU minutes a corner, about half its 120-minute
 time-out, the model bench 11 to 13 CPU minutes a corner and its fault 13 minutes of wall time.
 
-Commit 57bae00 (the flash without wire loads, the rest as 03a6c2b) was not run here. It landed as the
-submission of the model issue, and the landing's CI, on a machine not named in its record, passed in 4,538 s
+Commit 57bae00 (the flash without wire loads, the rest as 03a6c2b) was not run here. It landed with the
+model, and the CI of that landing, on a machine not named in its record, passed in 4,538 s
 (75.6 minutes) of wall time. Only that time and its pass are on record; its printed figures are not.
 
 
@@ -1329,8 +1329,8 @@ reference an element). The full loop at every corner with the new latch is that 
 Clean-clone run with the rotation logic
 ---------------------------------------
 
-``/usr/bin/time -v bash .ci/run`` in a fresh clone of commit e65068a, with an empty HOME and ``CI=true``, on the
-machine of this session (``nproc`` 8, AMD EPYC), on 2026-12-21: 86 minutes 25 seconds of wall time and 30,667 s
+``/usr/bin/time -v bash .ci/run`` in a fresh clone of commit e65068a, with an empty HOME and ``CI=true``, on a
+machine with ``nproc`` 8 (AMD EPYC), on 2026-12-21: 86 minutes 25 seconds of wall time and 30,667 s
 (511 CPU minutes) of user time, with one 20-cycle loop run beside it for its first 9 minutes. int1_array gave
 SIGNOFF PASS and titrel SIGNOFF OPEN (exit 0): 33 of 37 spec items and 2 of 3 faults passed, and every failing
 item is in ``signoff/pending`` (sndr at fast_hot, v2_common_mode and flash_error at slow_cold,

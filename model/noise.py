@@ -14,20 +14,6 @@ def ktc_variance(capacitance, temp_c):
     return 4 * BOLTZMANN * (temp_c + 273.15) / capacitance
 
 
-def cycle_variances(temp_c, sampling1, sampling2, amplifier1, amplifier1_hold, amplifier2):
-    """Per-cycle noise variances of both integrators, each referred to its own input (V^2).
-
-    An estimate: ngspice has no periodic noise analysis and its devices are silent in transient, so the kT/C terms
-    are computed and the amplifiers' terms are .noise integrals of the charge each one leaves behind.
-    """
-    terms = (sampling1, sampling2, amplifier1, amplifier1_hold, amplifier2)
-    if any(not np.isfinite(t) or t < 0 for t in terms):
-        raise ValueError("noise terms must be finite and not negative")
-    first = ktc_variance(sampling1, temp_c) + amplifier1
-    second = ktc_variance(sampling2, temp_c) + amplifier1_hold + amplifier2
-    return first, second
-
-
 @dataclass
 class Density:
     """One-sided density (V^2/Hz) of a node's noise from a .noise sweep, before it is sampled."""

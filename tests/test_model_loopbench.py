@@ -54,9 +54,8 @@ def test_dwa_noise_falls_with_the_mismatch():
 
 def parameters_file(tmp_path, **changes):
     found = {"a_fit": 0.5, "b": 2.0, "leak1": 0.0, "leak2": 0.0, "residue_gain": 8.0, "residue_limit": 0.6,
-             "thresholds": loop.THRESHOLDS.tolist(), "c2": 0.0, "c3": 0.0, "noise1_variance": 1e-9,
-             "noise2_variance": 1e-9, "v1_limit": 0.8, "v2_limit": 0.9, "ktc1_variance": 1e-9,
-             "ktc2_variance": 1e-9}
+             "thresholds": loop.THRESHOLDS.tolist(), "c2": 0.0, "c3": 0.0,
+             "v1_limit": 0.8, "v2_limit": 0.9, "ktc1_variance": 1e-9, "ktc2_variance": 1e-9}
     found.update(changes)
     path = tmp_path / "params.json"
     path.write_text(json.dumps(found))

@@ -222,9 +222,7 @@ def test_bisection_finds_a_threshold():
 def test_ktc_and_sequences():
     # 4kT/C at 85 C on 2.02 pF
     assert noise.ktc_variance(2.02e-12, 85) == pytest.approx(4 * 1.380649e-23 * 358.15 / 2.02e-12)
-    first, second = noise.cycle_variances(27, 2.24e-12, 2.24e-12, 1e-9, 2e-10, 3e-10)
-    assert first == pytest.approx(noise.ktc_variance(2.24e-12, 27) + 1e-9)
-    assert second == pytest.approx(noise.ktc_variance(2.24e-12, 27) + 5e-10)
+    first, second = 2e-9, 1.5e-9
     one, two = noise.sequences(first, second, 2 ** 16, 4)
     again, _ = noise.sequences(first, second, 2 ** 16, 4)
     assert np.array_equal(one, again)
@@ -232,5 +230,3 @@ def test_ktc_and_sequences():
     assert np.var(two) == pytest.approx(second, rel=0.03)
     with pytest.raises(ValueError):
         noise.ktc_variance(0.0, 27)
-    with pytest.raises(ValueError):
-        noise.cycle_variances(27, 2.24e-12, 2.24e-12, -1e-9, 0, 0)
