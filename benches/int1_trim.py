@@ -279,13 +279,9 @@ def write_fits(path, fits):
     path.write_text("\n".join(lines) + "\n")
 
 
-def main():
-    header = os.environ["SIGNOFF_HEADER"]
-    netlist = os.environ["SIGNOFF_NETLIST"]
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    vdd = float(os.environ["SIGNOFF_VDD"])
+def start(folder, header, netlist, vdd):
+    """The trim deck in folder, loaded into a new ngspice; returns the session, the stop time and the stimulus."""
     folder.mkdir(parents=True, exist_ok=True)
-
     cycles = SKIP_CYCLES + FIT_CYCLES + 1
     x, count, d = stimulus(cycles)
     text, stop = deck(header, netlist, vdd, x, count)
@@ -293,26 +289,44 @@ def main():
     deck_path.write_text(text)
 
     osdi = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
-    with open(folder / "ngspice.log", "w") as log:
-        session = Session(log)
-        session.command("set num_threads=1")
-        session.command("set ng_nomodcheck")
-        for lib in ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"):
-            session.command(f"osdi {osdi / lib}")
-        out = session.command(f"source {deck_path}")
-        if any("error" in line.lower() for line in out):
-            raise RuntimeError("deck did not load")
+    log = open(folder / "ngspice.log", "w")
+    session = Session(log)
+    session.command("set num_threads=1")
+    session.command("set ng_nomodcheck")
+    for lib in ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"):
+        session.command(f"osdi {osdi / lib}")
+    out = session.command(f"source {deck_path}")
+    if any("error" in line.lower() for line in out):
+        raise RuntimeError("deck did not load")
+    return session, stop, x, d
 
-        fits = []
-        untrimmed = measure(session, 0, stop, x, d, fits=fits)
-        word = trimfit.pick_word(untrimmed)
-        trimmed = measure(session, word, stop, x, d, fits=fits) if word != 0 else untrimmed
-        if abs(trimmed) > NEIGHBOUR_LIMIT:
-            other = trimfit.neighbour(word, trimmed)
-            if other != word:
-                second = untrimmed if other == 0 else measure(session, other, stop, x, d, fits=fits)
-                if abs(second) < abs(trimmed):
-                    word, trimmed = other, second
+
+def gain_error_at(word, folder, header, netlist, vdd):
+    """The 64-cycle gain error at one trim word, for a word chosen elsewhere (the code-record fit's)."""
+    session, stop, x, d = start(folder, header, netlist, vdd)
+    fits = []
+    error = measure(session, word, stop, x, d, fits=fits)
+    write_fits(folder / WORDS_NAME, fits)
+    return error
+
+
+def main():
+    header = os.environ["SIGNOFF_HEADER"]
+    netlist = os.environ["SIGNOFF_NETLIST"]
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    vdd = float(os.environ["SIGNOFF_VDD"])
+
+    session, stop, x, d = start(folder, header, netlist, vdd)
+    fits = []
+    untrimmed = measure(session, 0, stop, x, d, fits=fits)
+    word = trimfit.pick_word(untrimmed)
+    trimmed = measure(session, word, stop, x, d, fits=fits) if word != 0 else untrimmed
+    if abs(trimmed) > NEIGHBOUR_LIMIT:
+        other = trimfit.neighbour(word, trimmed)
+        if other != word:
+            second = untrimmed if other == 0 else measure(session, other, stop, x, d, fits=fits)
+            if abs(second) < abs(trimmed):
+                word, trimmed = other, second
     write_fits(folder / WORDS_NAME, fits)
 
     print(f"trim_word = {word}")
