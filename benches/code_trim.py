@@ -105,6 +105,7 @@ def main(argv=None):
     print(f"code_fit_leak1_pct = {100 * fit.leak1:.4f}")
     print(f"code_fit_leak2_pct = {100 * fit.leak2:.4f}")
     print(f"code_fit_residue_gain = {fit.residue_gain:.5f}")
+    print(f"code_fit_instant_ns = {1e9 * coderecord.loop_post.PERIOD * fit.instant:.3f}")
     print(f"code_fit_residual_uv = {1e6 * fit.residual:.2f}")
     print(f"code_word_ab = {word_ab}")
     print(f"code_word_a = {word_a}")

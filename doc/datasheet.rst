@@ -273,13 +273,25 @@ The word that brings g nearest to 0.5 is computed from that fit and measured. Wh
 word exceeds 0.2 %, the neighbouring word is measured too, and the better one is kept.
 
 In the receiver, from the codes alone, the code-record fit (``model/coderecord.py``) takes a record of a known
-input X, the flash level and the back-end code, and fits a, b, both integrators' leaks, an offset and the residue's
-scale to the loop equations with V2 rebuilt as the level plus the scaled residue. It returns the word that brings a
-b nearest to 1, which cancellation needs, and the word that brings a alone nearest to 0.5. The two differ by b's
-gain error, typically by one step. A record is a text file with the title line ``titrel code record``, the lines
-``cycles N``, ``back_end_bits 12`` and ``back_end_span 1`` (in volts), the column line ``x code residue_code`` and
-one line a cycle. ``python -m model.coderecord --record FILE --word W`` prints the fit and both words for a record
-taken at word W.
+input X, the flash level and the back-end code, and fits a, b, both integrators' leaks, an offset, the residue's
+scale and the input's sampling instant to the loop equations with V2 rebuilt as the level plus the scaled residue.
+The instant is the time, in cycles, from the moment at which X was taken to the one at which the sampling
+capacitors hold the input, fitted against the input's change a cycle, (X[n+1] - X[n-1]) / 2. A fitted instant
+beyond a quarter cycle means that X and the codes are misaligned, and the fit refuses the record. It returns the
+word that brings a b nearest to 1, which cancellation needs, and the word that brings a alone nearest to 0.5. The
+two differ by b's gain error, typically by one step. A record is a text file with the title line ``titrel code
+record``, the lines ``cycles N``, ``back_end_bits 12`` and ``back_end_span 1`` (in volts), the column line ``x code
+residue_code`` and one line a cycle. ``python -m model.coderecord --record FILE --word W`` prints the fit, the
+instant in ns at the 8 MHz clock and both words for a record taken at word W.
+
+On the loop testbench's records (128 cycles of a -6 dBFS 125 kHz sine at word -2 with X taken at 55 ns,
+transistors with the extracted int1_array, no mismatch; Run records, section Code-record fit with the input's
+sampling instant) the fit puts the instant 0.53, 1.84 and 0.48 ns before 55 ns and picks -2, -1 and -3 for a alone
+at typ, slow_cold and fast_hot. int1_trim's fit at those words gives -0.239, -0.629 and -0.008 %. The code-record
+trim therefore meets the 0.3 % row at typ and fast_hot and fails it at slow_cold, where an error in V2 that the
+loop equations do not carry makes a read 0.47 % high; the word -2, which int1_trim's fit puts at -0.123 % there, is
+one step away. The row int1_gain_code_trimmed holds the gain at the code-record fit's word and stays open at
+slow_cold.
 
 .. figure:: int1_trim.png
 
@@ -375,9 +387,12 @@ cause, and CI prints that list. At the commit of this datasheet they are:
   OTA1 and the second integrator
 - V2's common mode at slow_cold with the flash error that follows from it, and V2's common mode with mismatch at
   typ
-- seven findings of the design reviews (E2, E6, E7 and E8 of the review of the changes since the first cut, G3, G4
-  and G5 of the review of the third landing)
+- the first integrator's gain at the code-record fit's word at slow_cold (-0.629 %), after three recorded attempts
+- six findings of the design reviews (E2, E6, E7 and E8 of the review of the changes since the first cut, G4 and
+  G5 of the review of the third landing)
 - the flash's estimated wire loads, which were taken out again when a comparator mismatch run stopped with them
+- the installed d_cosim shim of ngspice, which limits a port to 31 bits and drops output changes within one time
+  step (a 'tool:' row), for which loop_post's check of CODE against the selected elements stands in
 
 In the clean-clone CI run of 737f750 the loop testbench took 56 to 63 minutes a corner, about three times what the
 plan aims at, and the whole run took 87 minutes of wall time and 525 CPU minutes, about 3.5 times the CPU time

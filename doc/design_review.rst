@@ -442,8 +442,10 @@ on synthetic records.
      - The code-record fit reads the input at 55.0 ns with no sampling-instant term, and the top plates open a few
        hundred picoseconds later. A record sampled 0.5 ns late reads a 0.33 % high and moves both words by one.
      - moderate
-     - The input's slope becomes one more coefficient of the fit.
-     - open in ``signoff/pending`` under ``design_review_findings``
+     - The fit carries the input's sampling instant as one more coefficient, against the input's change a cycle.
+       On the loop's records it reads the instant 0.5 to 1.8 ns before 55 ns, so the sample is early, not late.
+     - ``tests/test_coderecord.py`` (a, b and both leaks within 0.05 % from records held 0.5 ns early and late);
+       row ``int1_gain_code_trimmed``, met at typ and fast_hot and open at slow_cold in ``signoff/pending``
    * - G4
      - The boosted gate drives the 30 input switches a side in int1_array, whose bulk is VSS, to 1.75 to 1.80 V at
        85 C, and the stress rows read only the bootstrap subcircuit.

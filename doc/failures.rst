@@ -317,3 +317,20 @@ Third harmonic of the loop at fast_hot with the new OTA1
   first-integrator deck shows no such harmonic (-105.6 dBc), so it arises only in the loop. No fix is in yet, and
   the mechanism is not traced. The slew rate, which fell from 90.3 to 62.7 V/us, and OTA1's hold of V1 in phase 1
   are the first suspects. loop_clean still holds with 7.9 dB to spare.
+
+Code-record trim words off the first integrator's gain
+  The row int1_gain_code_trimmed, which holds the first integrator at the word that the code-record fit picks for
+  a alone on the loop bench's record, read +0.274, +0.904 and +0.509 % at typ, slow_cold and fast_hot (words -3,
+  -4 and -4). The fit took the known input at 55 ns, while the sampling capacitors hold it earlier: a fit of the
+  loop's own V1 puts the instant 0.56 ns (typ) and 0.77 ns (slow_cold) before 55 ns, so the input read late on a
+  moving sine went into a, which came out 0.3 to 0.9 % low. The fit now carries the instant as one more
+  coefficient, against the input's change a cycle, and picks -2, -1 and -3 (-0.239, -0.629 and -0.008 %).
+  At slow_cold a second error remains in V2. With V1 saved in a loop run, the first integrator's equation leaves
+  15 uV at slow_cold and the second integrator's 75 uV (12 and 15 uV at typ); the residual drifts over tens of
+  cycles and follows none of V2, V1, the level, their powers, the input or V2's common mode linearly. The fit's
+  instant takes it up (-1.84 ns against -0.77 ns), and a comes out 0.5 % high. Three attempts were recorded:
+  the instant term (kept; word -1, -0.629 %); a cubic term in the residue for the residue stage's compression at
+  the larger residues that slow_cold's flash error brings (no change in a, word -1); and a fit of only the
+  equations whose residues lie within 140 mV, 47 of 125 (word -3, +0.388 %, not kept because it rests on a third
+  of the record). Fixing the instant in the fit at -0.77 ns leaves a 0.3 % low (word -3), so the second error
+  alone moves the word by a step. The row stays open at slow_cold.

@@ -1063,7 +1063,8 @@ words that the code record picks are one step lower than int1_trim's and the mod
 negative leak2 at typ and slow_cold is not physical, so the record carries an error that the loop equations do
 not, and 128 cycles do not separate it from the seven coefficients. The model bench's 64-cycle fit of the first
 integrator shows a code-dependent error of the same kind at slow_cold (86 uV against 21 uV at typ), which per-code
-offsets explain in part and the extracted capacitors do not. Its source is not found.
+offsets explain in part and the extracted capacitors do not. The section Code-record fit with the input's sampling
+instant traces the low a to the input's sampling instant, which the fit then lacked.
 
 Clean-clone run
 ---------------
@@ -1493,3 +1494,133 @@ bench's first-integrator deck at fast_hot does not show it (hd3_dbc -105.6, fit 
 only under the loop's own conditions. The mechanism was not traced. OTA1's slew rate at fast_hot, 62.7 V/us
 against 90.3 V/us before, and its hold of V1 while the second integrator samples it in phase 1 are the first
 things to look at. The loop rows hold with it, since 83.88 dB is above the 76 dB of loop_clean.
+
+Code-record fit with the input's sampling instant
+-------------------------------------------------
+
+The runs of this section were made on 2026-12-22 on a machine with 8 cores (``nproc`` 8, AMD EPYC), with up to
+seven single-thread runs sharing it. The loop bench ran on 26dad20 (``signoff sim signoff/titrel.toml loop
+--corner CORNER``, schematic with the extracted int1_array and the rotation logic through d_cosim) and took 28.0,
+30.0 and 26.1 minutes of wall time at typ, slow_cold and fast_hot; its rows gave the figures of the clean-clone
+run of 737f750 to the last digit. ``benches/code_trim.py`` was then run on each record with the fit before and
+after the instant term, and each word's gain error is int1_trim's 64-cycle fit at that word on the loop's own
+corner and netlists (``gain_error_at`` in ``benches/int1_trim.py``, about 2.2 minutes a word). No run here has
+mismatch.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fit, corner
+     - a at word -2
+     - b
+     - leak1 / leak2 (%)
+     - residue scale
+     - instant (ns)
+     - residual (uV)
+     - words a b / a
+     - gain error at the word for a (%)
+   * - no instant, typ
+     - 0.49710
+     - 1.9946
+     - 0.097 / -0.050
+     - 8.0500
+     -
+     - 70.6
+     - -4 / -3
+     - +0.274
+   * - no instant, slow_cold
+     - 0.49501
+     - 1.9981
+     - 0.079 / -0.910
+     - 8.1189
+     -
+     - 126.6
+     - -4 / -4
+     - +0.904
+   * - no instant, fast_hot
+     - 0.49611
+     - 1.9902
+     - 0.148 / 0.143
+     - 7.9251
+     -
+     - 42.6
+     - -5 / -4
+     - +0.509
+   * - instant, typ
+     - 0.49882
+     - 1.9939
+     - 0.099 / 0.229
+     - 8.0485
+     - -0.526
+     - 69.5
+     - -3 / -2
+     - -0.239
+   * - instant, slow_cold
+     - 0.50170
+     - 1.9939
+     - 0.085 / 0.273
+     - 8.1079
+     - -1.840
+     - 119.1
+     - -2 / -1
+     - -0.629
+   * - instant, fast_hot
+     - 0.49769
+     - 1.9894
+     - 0.150 / 0.409
+     - 7.9232
+     - -0.482
+     - 41.4
+     - -4 / -3
+     - -0.008
+
+int1_trim's fit at the other words on the same netlists: -3 at slow_cold +0.388 %, -2 at slow_cold
+-0.123 %. With the instant term a agrees with the first integrator's gain at typ (0.49882 against 0.49881
+from -0.239 % at word -2) and fast_hot (0.49769 against 0.49743 from -0.008 % at word -3) within 0.06 %, no leak is
+negative, and the words meet int1_gain_code_trimmed at both. At slow_cold a reads 0.47 % high (0.50170 against
+0.49938 from -0.123 % at word -2).
+
+Two more loop runs at typ and slow_cold on a copy of ``benches/loop.sp`` that also saves V1, the input pins and
+the references show where the slow_cold error lies. Least-squares fits over the same 128 cycles, with the input's
+change a cycle as one more column:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Equation
+     - typ
+     - slow_cold
+   * - V1[n+1] = p1 V1[n] + a (X[n] - L[n]) + instant term + o1: a at word -2, instant, residual
+     - 0.49849, -0.563 ns, 11.7 uV
+     - 0.49898, -0.768 ns, 15.0 uV
+   * - the same with separate gains for X and L
+     - 0.49912 / 0.49828
+     - 0.49897 / 0.49899
+   * - V2[n+1] = p2 V2[n] + b (V1[n] - L[n]) + o2: b, residual
+     - 1.9922, 15.1 uV
+     - 1.9929, 75.3 uV
+   * - the code-record equation with the measured V2 in place of the level and scaled residue: a, instant,
+       residual
+     - 0.49916, -0.699 ns, 19.9 uV
+     - 0.50092, -1.440 ns, 80.1 uV
+   * - residue stage's error, residue / 8 + L - V2, rms
+     - 300 uV
+     - 580 uV
+
+The first integrator in the loop agrees with int1_trim within 0.1 % at both corners, and its instant, 0.56 and
+0.77 ns before the P1 fall, is what the code-record fit's new term stands for. The second integrator's equation
+leaves five times the residual at slow_cold. That residual drifts over tens of cycles, and none of V2, V1, L,
+their squares and cubes, the input or its change, V2's common mode, the element selections or a polynomial in
+time takes up more than a seventh of it. With the instant held at -0.77 ns the code-record fit gives a = 0.49779 at slow_cold (word
+-3), and with only the 47 equations whose residues lie within 140 mV it gives 0.49737 (word -3).
+
+The same int1_trim bench at the typical process, -40 C and 1.14 V (``signoff sim signoff/titrel.toml int1_trim
+--corner typ --at temp=-40 --at vdd=1.14``, three mismatch samples) gave at word 0 -1.239, -1.180 and -1.226 %
+(27 C and 1.2 V: -1.287, -1.235 and -1.269 % in ``signoff sim ... int1_trim --corner typ``). The words that the
+search chose at 27 C and 1.2 V (-3, -2 and -3) leave +0.272, -0.178 and +0.290 % at -40 C and 1.14 V, and the
+search there chose -2, -2 and -2 (-0.241, -0.178 and -0.221 %).
+
+The model bench picks its trim words with the same fit on records of 2^14 cycles whose input is exact. At fast_hot
+with the instant term (``signoff sim signoff/titrel.toml model --corner fast_hot``) its five draws gave 71.12,
+71.00, 70.68, 70.78 and 71.11 dB, so sndr reads 70.68 dB against 70.67 dB in the clean-clone run of 737f750, and
+dwa_noise_dbfs -92.46.

@@ -17,6 +17,9 @@ COLUMNS = ("x", "code", "residue_code")
 WORDS = range(-8, 8)
 GAUSS_NEWTON_STEPS = 5
 SHORTEST = 16
+# the sampling capacitors hold the input a little before or after the instant that x was taken at; beyond a
+# quarter cycle the record is misaligned, not late
+LATEST_INSTANT = 0.25
 
 # the loop bench's input: each side sin(0.6, +-0.125, 125 kHz, phase 30 degrees), sampled at the fall of P1
 BENCH_AMPLITUDE = 0.25
@@ -46,6 +49,7 @@ class LoopFit:
     residue_gain: float
     residual: float
     equations: int = 0
+    instant: float = 0.0
 
     @property
     def ab(self):
@@ -79,31 +83,46 @@ def back_end_range(bits):
     return -(2 ** (bits - 1)), 2 ** (bits - 1) - 1
 
 
+def slope(x):
+    """The input's change a cycle at each entry, (x[n+1] - x[n-1]) / 2; the first entry has none and is NaN.
+
+    For a sine of frequency f this is sin(2 pi f T) / (2 pi f) times its derivative, so an instant fitted
+    against it reads in cycles within 0.2 % for the bench's 64 samples a period.
+    """
+    change = np.full(x.size, np.nan)
+    change[1:-1] = (x[2:] - x[:-2]) / 2
+    return change
+
+
 def equation_error(parameters, x, level, residue):
-    a, b, keep1, keep2, scale, constant = parameters
+    a, b, keep1, keep2, scale, constant, instant = parameters
     v2 = level + scale * residue
+    held = x[:-2] + instant * slope(x)[:-2]
     return (v2[2:] - (keep1 + keep2) * v2[1:-1] + keep1 * keep2 * v2[:-2]
-            + b * level[1:-1] - (keep1 - a) * b * level[:-2] - a * b * x[:-2] - constant)
+            + b * level[1:-1] - (keep1 - a) * b * level[:-2] - a * b * held - constant)
 
 
 def equation_jacobian(parameters, x, level, residue):
-    a, b, keep1, keep2, scale, constant = parameters
+    a, b, keep1, keep2, scale, constant, instant = parameters
     v2 = level + scale * residue
+    held = x[:-2] + instant * slope(x)[:-2]
     return np.column_stack([
-        b * (level[:-2] - x[:-2]),
-        level[1:-1] - (keep1 - a) * level[:-2] - a * x[:-2],
+        b * (level[:-2] - held),
+        level[1:-1] - (keep1 - a) * level[:-2] - a * held,
         -v2[1:-1] + keep2 * v2[:-2] - b * level[:-2],
         -v2[1:-1] + keep1 * v2[:-2],
         residue[2:] - (keep1 + keep2) * residue[1:-1] + keep1 * keep2 * residue[:-2],
         -np.ones(x.size - 2),
+        -a * b * slope(x)[:-2],
     ])
 
 
 def linear_estimate(x, level, residue, rows):
-    # V2 = L + s r, with V1 eliminated and the DAC at its nominal level L:
-    # V2[n+2] = (p1 + p2) V2[n+1] - p1 p2 V2[n] - b L[n+1] + (p1 - a) b L[n] + a b x[n] + c
+    # V2 = L + s r, with V1 eliminated, the DAC at its nominal level L and the input held at the instant t
+    # (in cycles) from the one that x was taken at:
+    # V2[n+2] = (p1 + p2) V2[n+1] - p1 p2 V2[n] - b L[n+1] + (p1 - a) b L[n] + a b (x[n] + t dx[n]) + c
     regressors = np.column_stack([residue[2:], level[1:-1], residue[1:-1], level[:-2], residue[:-2], x[:-2],
-                                  np.ones(x.size - 2)])[rows]
+                                  np.ones(x.size - 2), slope(x)[:-2]])[rows]
     if np.linalg.matrix_rank(regressors) < regressors.shape[1]:
         raise CodeRecordError("the record does not excite every coefficient of the fit")
     solution, *_ = np.linalg.lstsq(regressors, level[2:][rows], rcond=None)
@@ -117,7 +136,7 @@ def linear_estimate(x, level, residue, rows):
     if not np.isfinite(b) or b <= 0 or ab <= 0:
         raise CodeRecordError(f"the fit finds b = {b:.4g} and a b = {ab:.4g}, not a working loop")
     keep1 = (solution[3] + pole_product + ab) / b
-    return np.array([ab / b, b, keep1, pole_sum - keep1, scale, solution[6]])
+    return np.array([ab / b, b, keep1, pole_sum - keep1, scale, solution[6], solution[7] / ab])
 
 
 def fit_code_record(x, code, residue_code, back_end_bits=12, back_end_span=1.0):
@@ -130,6 +149,8 @@ def fit_code_record(x, code, residue_code, back_end_bits=12, back_end_span=1.0):
     # an equation that meets a residue on the back end's rails would read a clipped V2, so it is left out
     clipped = np.isin(residue_code, back_end_range(back_end_bits))
     rows = ~(clipped[2:] | clipped[1:-1] | clipped[:-2])
+    # the first equation's input has no slope
+    rows[0] = False
     if rows.sum() < SHORTEST:
         raise CodeRecordError(f"only {rows.sum()} cycles keep the residue off the back end's rails")
 
@@ -144,12 +165,16 @@ def fit_code_record(x, code, residue_code, back_end_bits=12, back_end_span=1.0):
     if not np.all(np.isfinite(parameters)) or parameters[0] * parameters[1] <= 0 or parameters[4] <= 0:
         raise CodeRecordError("the fit did not converge")
 
-    a, b, keep1, keep2, scale, constant = parameters
+    a, b, keep1, keep2, scale, constant, instant = parameters
+    if abs(instant) > LATEST_INSTANT:
+        raise CodeRecordError(f"the input fits as held {instant:+.3g} cycles from the instant that x was taken "
+                              f"at, more than {LATEST_INSTANT} of a cycle: x and the codes are misaligned")
     error = equation_error(parameters, x, level, residue)[rows]
     # the constant c = b o1 + (1 - p1) o2 and the residual are referred to the input through a b
     return LoopFit(a=float(a), b=float(b), leak1=float(1 - keep1), leak2=float(1 - keep2),
                    offset=float(constant / (a * b)), residue_gain=float(1 / scale),
-                   residual=float(np.sqrt(np.mean(error**2)) / abs(a * b)), equations=int(rows.sum()))
+                   residual=float(np.sqrt(np.mean(error**2)) / abs(a * b)), equations=int(rows.sum()),
+                   instant=float(instant))
 
 
 def pick_words(fit, word=0, step=loop.TRIM_STEP):
@@ -283,6 +308,7 @@ def main(argv=None):
     print(f"fit_offset_mv = {1e3 * fit.offset:.4f}")
     print(f"fit_residue_gain = {fit.residue_gain:.5f}")
     print(f"fit_residual_uv = {1e6 * fit.residual:.2f}")
+    print(f"fit_instant_ns = {1e9 * loop_post.PERIOD * fit.instant:.3f}")
     print(f"word_ab = {word_ab}")
     print(f"word_a = {word_a}")
     return 0

@@ -209,7 +209,7 @@ def printed(capsys):
 
 
 NAMES = ["fit_a", "fit_b", "fit_ab", "fit_leak1_pct", "fit_leak2_pct", "fit_offset_mv", "fit_residue_gain",
-         "fit_residual_uv", "word_ab", "word_a"]
+         "fit_residual_uv", "fit_instant_ns", "word_ab", "word_a"]
 
 
 def test_command_on_a_loop_record(tmp_path, capsys):
@@ -264,9 +264,42 @@ def test_fit_refuses_a_swapped_or_shifted_residue(change):
         coderecord.fit_code_record(*change(*record(loop.LoopParameters(), 4096)))
 
 
-def test_an_input_a_cycle_late_shows_in_the_residual():
+def test_an_input_a_cycle_late_is_refused():
+    # on a sine a whole cycle's shift fits as an instant, which the fit holds to a quarter cycle
     x, code, residue_code = record(loop.LoopParameters(), 4096)
     aligned = coderecord.fit_code_record(x, code, residue_code)
-    late = coderecord.fit_code_record(np.roll(x, 1), code, residue_code)
     assert aligned.residual < 30e-6
-    assert late.residual > 100 * aligned.residual
+    with pytest.raises(coderecord.CodeRecordError, match="misaligned"):
+        coderecord.fit_code_record(np.roll(x, 1), code, residue_code)
+
+
+@pytest.mark.parametrize("late", [0.5e-9, -0.5e-9])
+@pytest.mark.parametrize("residue_gain", [8.0, 8 * 0.987])
+def test_fit_recovers_the_loop_from_an_input_held_off_its_instant(late, residue_gain):
+    # the capacitors hold the input 0.5 ns after (or before) the instant that x was taken at
+    a, b, leak1, leak2 = 0.5 * 1.012, 2 * 0.99, 0.003, 0.004
+    parameters = loop.LoopParameters(a=a, b=b, leak1=leak1, leak2=leak2, offset1=0.5e-3, residue_gain=residue_gain)
+    x = loop.sine(CYCLES, phase=0.4)
+    held = loop.sine(CYCLES, phase=0.4 + 2 * np.pi * 125e3 * late)
+    result = loop.simulate(parameters, held)
+    fit = coderecord.fit_code_record(x, result["code"], result["residue_code"])
+    assert fit.a == pytest.approx(a, rel=TOLERANCE)
+    assert fit.b == pytest.approx(b, rel=TOLERANCE)
+    assert 1 - fit.leak1 == pytest.approx(1 - leak1, rel=TOLERANCE)
+    assert 1 - fit.leak2 == pytest.approx(1 - leak2, rel=TOLERANCE)
+    assert fit.residue_gain == pytest.approx(residue_gain, rel=TOLERANCE)
+    assert fit.instant * 125e-9 == pytest.approx(late, abs=0.03e-9)
+
+
+def test_a_late_input_moves_a_fit_without_the_instant():
+    # without the instant term a sample 0.5 ns late reads a about 0.3 % off; the record is the same as above
+    parameters = loop.LoopParameters(a=0.5, b=2.0)
+    x = loop.sine(CYCLES, phase=0.4)
+    result = loop.simulate(parameters, loop.sine(CYCLES, phase=0.4 + 2 * np.pi * 125e3 * 0.5e-9))
+    level = loop.level(result["code"])
+    v2 = level + result["residue_code"] * loop.back_end_step() / 8
+    regressors = np.column_stack([v2[1:-1], v2[:-2], level[1:-1], level[:-2], x[:-2], np.ones(x.size - 2)])
+    solution, *_ = np.linalg.lstsq(regressors, v2[2:], rcond=None)
+    assert abs(solution[4] / 1.0 - 1) > 0.002
+    fit = coderecord.fit_code_record(x, result["code"], result["residue_code"])
+    assert fit.a * fit.b == pytest.approx(1.0, rel=TOLERANCE)

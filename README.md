@@ -16,8 +16,8 @@ A Python model of errors and noise (`model/`) runs the loop's difference equatio
 and leaks, the residue stage, the comparators' thresholds, DAC unit mismatch with data-weighted rotation, the back
 end's quantization, the first integrator's nonlinearity and per-cycle kT/C and amplifier noise. Its bench takes
 every parameter from transistor simulations that it runs at its corner. A code-record fit recovers the loop's
-coefficients and the residue's scale from what the receiver sees (the flash level and the back end's code with the
-known input) and picks the trim word for a b and for a alone. The noise is an estimate from .noise, because ngspice
+coefficients, the residue's scale and the input's sampling instant from what the receiver sees (the flash level and
+the back end's code with the known input) and picks the trim word for a b and for a alone. The noise is an estimate from .noise, because ngspice
 has no periodic noise analysis and its devices are silent in transient.
 
 The DAC elements are selected by data-weighted averaging in synthesisable SystemVerilog (`rtl/`). The selections
@@ -85,6 +85,7 @@ corners and the loop bench's settings.
 | model_agreement | model against transistors on the first integrator's gain (%) | 0.0068 | 0.0267 | 0.0221 | within 0.1 |
 | int1_gain_untrimmed | first-integrator gain error at word 0, 3 samples (%) | -1.29 to -1.23 | -1.16 to -1.10 | -1.56 to -1.53 | reported |
 | int1_gain_trimmed | after trim, 3 samples (%) | -0.23 to 0.25 | -0.21 to -0.12 | -0.05 to -0.01 | within 0.3 |
+| int1_gain_code_trimmed | at the word that the code-record fit picks from the loop's record, no mismatch (%), from the loop records of 26dad20 (Run records, section Code-record fit with the input's sampling instant) | -0.239 (word -2) | -0.629 (word -1) | -0.008 (word -3) | within 0.3 |
 | ota1_pm, ota1_hold_pm, ota1_cm_pm | OTA1 margins (deg) | 102 / 94 / 64 | 102 / 96 / 65 | 102 / 94 / 67 | 60 / 45 / 45 |
 | ota2_pm, ota2_hold_pm, ota2_cm_pm | OTA2 margins in INT2 (deg) | 75 / 84 / 87 | 77 / 86 / 87 | 75 / 83 / 87 | 60 / 45 / 45 |
 | mdac_pm, mdac_az_pm, mdac_cm_pm | OTA2 margins in the MDAC (deg) | 87 / 77 / 82 | 86 / 75 / 81 | 88 / 77 / 83 | 60 / 45 / 45 |
@@ -107,7 +108,8 @@ open and borrowing. The selections themselves reach the drivers 0.29 ns before P
 
 The rows still missed are listed in `signoff/pending`, which CI prints: the project's own 71 dB margin on the
 model's SNDR at fast_hot, V2's common mode at slow_cold and the flash error that follows it, V2's common mode with
-mismatch, the design review findings left open (E2, E6, E7, E8, G3, G4, G5) and the flash's estimated wire loads.
+mismatch, the first integrator's gain at the code-record fit's trim word at slow_cold, the design review findings
+left open (E2, E6, E7, E8, G4, G5), the flash's estimated wire loads and the d_cosim shim's limits (a 'tool:' row).
 The int1_array configuration passes DRC, LVS and its row, and its planted fault (a trim unit left unconnected)
 fails LVS as it should. The planted OTA2 cascode fault fails the sndr row at typ (68.27 dB) and fast_hot
 (66.40 dB), the planted start-up fault fails bias_startup and the planted pointer wrap fails logic_bench.
