@@ -1614,13 +1614,37 @@ their squares and cubes, the input or its change, V2's common mode, the element 
 time takes up more than a seventh of it. With the instant held at -0.77 ns the code-record fit gives a = 0.49779 at slow_cold (word
 -3), and with only the 47 equations whose residues lie within 140 mV it gives 0.49737 (word -3).
 
-The same int1_trim bench at the typical process, -40 C and 1.14 V (``signoff sim signoff/titrel.toml int1_trim
---corner typ --at temp=-40 --at vdd=1.14``, three mismatch samples) gave at word 0 -1.239, -1.180 and -1.226 %
-(27 C and 1.2 V: -1.287, -1.235 and -1.269 % in ``signoff sim ... int1_trim --corner typ``). The words that the
-search chose at 27 C and 1.2 V (-3, -2 and -3) leave +0.272, -0.178 and +0.290 % at -40 C and 1.14 V, and the
-search there chose -2, -2 and -2 (-0.241, -0.178 and -0.221 %).
-
 The model bench picks its trim words with the same fit on records of 2^14 cycles whose input is exact. At fast_hot
 with the instant term (``signoff sim signoff/titrel.toml model --corner fast_hot``) its five draws gave 71.12,
 71.00, 70.68, 70.78 and 71.11 dB, so sndr reads 70.68 dB against 70.67 dB in the clean-clone run of 737f750, and
 dwa_noise_dbfs -92.46.
+
+Trim word held over temperature and supply
+------------------------------------------
+
+int1_trim at the typical process on 26dad20, on the same machine: at 27 C and 1.2 V (``signoff sim
+signoff/titrel.toml int1_trim --corner typ``) and at -40 C and 1.14 V (``... --corner typ --at temp=-40 --at
+vdd=1.14``), three mismatch samples each, gain errors in %:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sample
+     - 27 C, 1.2 V: word 0, chosen word
+     - -40 C, 1.14 V: word 0, chosen word
+     - -40 C, 1.14 V: at the word chosen at 27 C, 1.2 V
+   * - 1
+     - -1.287, -3: +0.226
+     - -1.239, -2: -0.241
+     - +0.272
+   * - 2
+     - -1.235, -2: -0.231
+     - -1.180, -2: -0.178
+     - -0.178
+   * - 3
+     - -1.269, -3: +0.248
+     - -1.226, -2: -0.221
+     - +0.290
+
+The word chosen at 27 C and 1.2 V and held at -40 C and 1.14 V stays within 0.3 % on all three samples, by 0.010 %
+on sample 3, while the word chosen at -40 C and 1.14 V leaves at most 0.241 %.
