@@ -265,7 +265,11 @@ at w = -8 and by 0.48 % at w = 7. The bank consists of 15 units of 0.3 Cu in bin
 placed common-centroid with dummies. The group of 8 is connected when TRIM3 is low, so w = 0 gives 60 Cu. A group that is
 off keeps its top plate on the virtual ground and its bottom plate on VCM.
 
-The word is found in one of two ways.
+The word is found in one of two ways. The 0.3 % row holds for a word chosen at the temperature and supply of use.
+A word chosen at 27 C and 1.2 V and then held at -40 C and 1.14 V left +0.272, -0.178 and +0.290 % on three
+typical samples, inside 0.3 % by as little as 0.010 %, where a word chosen there left at most 0.241 % (Run records,
+section Trim word held over temperature and supply). So the word is chosen again when the temperature or the
+supply changes.
 
 With access to V1, as in the transistor testbench ``benches/int1_trim.py``, a known input and DAC pattern is
 applied for 64 cycles from 20 cycles after reset, and V1[n+1] = p V1[n] + g (X[n] - D[n]) + o is fitted at w = 0.

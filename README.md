@@ -84,7 +84,7 @@ corners and the loop bench's settings.
 | dwa_mismatch_noise | DAC mismatch noise after rotation at 0.3 %, model (dBFS) | -93.7 | -93.9 | -93.5 | -85 (stretch) |
 | model_agreement | model against transistors on the first integrator's gain (%) | 0.0068 | 0.0267 | 0.0221 | within 0.1 |
 | int1_gain_untrimmed | first-integrator gain error at word 0, 3 samples (%) | -1.29 to -1.23 | -1.16 to -1.10 | -1.56 to -1.53 | reported |
-| int1_gain_trimmed | after trim, 3 samples (%) | -0.23 to 0.25 | -0.21 to -0.12 | -0.05 to -0.01 | within 0.3 |
+| int1_gain_trimmed | after trim at the corner, 3 samples (%) | -0.23 to 0.25 | -0.21 to -0.12 | -0.05 to -0.01 | within 0.3 |
 | int1_gain_code_trimmed | at the word that the code-record fit picks from the loop's record, no mismatch (%), from the loop records of 26dad20 (Run records, section Code-record fit with the input's sampling instant) | -0.239 (word -2) | -0.629 (word -1) | -0.008 (word -3) | within 0.3 |
 | ota1_pm, ota1_hold_pm, ota1_cm_pm | OTA1 margins (deg) | 102 / 94 / 64 | 102 / 96 / 65 | 102 / 94 / 67 | 60 / 45 / 45 |
 | ota2_pm, ota2_hold_pm, ota2_cm_pm | OTA2 margins in INT2 (deg) | 75 / 84 / 87 | 77 / 86 / 87 | 75 / 83 / 87 | 60 / 45 / 45 |
