@@ -327,8 +327,11 @@ Code-record trim words off the first integrator's gain
   coefficient, against the input's change a cycle, and picks -2, -1 and -3 (-0.239, -0.629 and -0.008 %).
   At slow_cold a second error remains in V2. With V1 saved in a loop run, the first integrator's equation leaves
   15 uV at slow_cold and the second integrator's 75 uV (12 and 15 uV at typ); the residual drifts over tens of
-  cycles and follows none of V2, V1, the level, their powers, the input or V2's common mode linearly. The fit's
-  instant takes it up (-1.84 ns against -0.77 ns), and a comes out 0.5 % high. Three attempts were recorded:
+  cycles. Most of it arises while V2 is held in phase 1: from the end of phase 2 to the fall of P1, at which the
+  flash and the residue stage sample it, V2 moves by 102 uV rms at slow_cold against 8 uV at typ, partly in
+  proportion to V2 and partly with V2's common mode, which moves by up to 1.59 mV there and which the row
+  v2_common_mode holds open at slow_cold. The fit's instant takes it up (-1.84 ns against -0.77 ns), and a comes
+  out 0.5 % high. Three attempts were recorded:
   the instant term (kept; word -1, -0.629 %); a cubic term in the residue for the residue stage's compression at
   the larger residues that slow_cold's flash error brings (no change in a, word -1); and a fit of only the
   equations whose residues lie within 140 mV, 47 of 125 (word -3, +0.388 %, not kept because it rests on a third

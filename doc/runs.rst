@@ -1614,6 +1614,15 @@ their squares and cubes, the input or its change, V2's common mode, the element 
 time takes up more than a seventh of it. With the instant held at -0.77 ns the code-record fit gives a = 0.49779 at slow_cold (word
 -3), and with only the 47 equations whose residues lie within 140 mV it gives 0.49737 (word -3).
 
+Most of it arises while V2 is held. Between the end of phase 2 and the next fall of P1, which the flash and the
+residue stage sample, V2 moves by 102 uV rms at slow_cold against 8 uV at typ. A term in V2 (-0.048 %) leaves
+47 uV of it, and terms in the change of V2's common mode over the same time (up to 1.59 mV at slow_cold) and in
+its product with V2 leave 39 uV. Read at the end of phase 2 instead of at the fall of P1, V2 fits the second
+integrator's equation within 52.6 uV at slow_cold (13.1 uV at typ). So the second integrator's amplifier does not
+hold V2 at slow_cold to the precision that the fit assumes once the residue stage's and the flash's sampling
+capacitors load it in phase 1, and its common mode, which the row v2_common_mode holds open at slow_cold, takes
+part. That circuit is not changed here.
+
 The model bench picks its trim words with the same fit on records of 2^14 cycles whose input is exact. At fast_hot
 with the instant term (``signoff sim signoff/titrel.toml model --corner fast_hot``) its five draws gave 71.12,
 71.00, 70.68, 70.78 and 71.11 dB, so sndr reads 70.68 dB against 70.67 dB in the clean-clone run of 737f750, and
