@@ -100,15 +100,8 @@ def main(argv=None):
         print(f"code_trim: {failure}", file=sys.stderr)
         return 1
 
-    print(f"code_fit_a = {fit.a:.6f}")
-    print(f"code_fit_b = {fit.b:.6f}")
-    print(f"code_fit_leak1_pct = {100 * fit.leak1:.4f}")
-    print(f"code_fit_leak2_pct = {100 * fit.leak2:.4f}")
-    print(f"code_fit_residue_gain = {fit.residue_gain:.5f}")
-    print(f"code_fit_instant_ns = {1e9 * coderecord.loop_post.PERIOD * fit.instant:.3f}")
-    print(f"code_fit_residual_uv = {1e6 * fit.residual:.2f}")
-    print(f"code_word_ab = {word_ab}")
-    print(f"code_word_a = {word_a}")
+    for line in coderecord.figure_lines(fit, word_ab, word_a, prefix="code_"):
+        print(line)
     print(f"code_trim_gain_error_pct = {100 * error:.4f}")
     return 0
 

@@ -269,6 +269,17 @@ def from_loop_record(path, reset_cycles=4, settle_cycles=16, cycles=128):
     return bench_input(instants), code, residue_code
 
 
+def figure_lines(fit, word_ab, word_a, prefix=""):
+    """The fit and its words as 'name = value' lines; the instant in ns at the 8 MHz clock."""
+    values = [("fit_a", f"{fit.a:.6f}"), ("fit_b", f"{fit.b:.6f}"), ("fit_ab", f"{fit.ab:.6f}"),
+              ("fit_leak1_pct", f"{100 * fit.leak1:.4f}"), ("fit_leak2_pct", f"{100 * fit.leak2:.4f}"),
+              ("fit_offset_mv", f"{1e3 * fit.offset:.4f}"), ("fit_residue_gain", f"{fit.residue_gain:.5f}"),
+              ("fit_residual_uv", f"{1e6 * fit.residual:.2f}"),
+              ("fit_instant_ns", f"{1e9 * loop_post.PERIOD * fit.instant:.3f}"),
+              ("word_ab", f"{word_ab}"), ("word_a", f"{word_a}")]
+    return [f"{prefix}{name} = {value}" for name, value in values]
+
+
 class Parser(argparse.ArgumentParser):
     def error(self, message):
         print(f"coderecord: {message}", file=sys.stderr)
@@ -300,17 +311,8 @@ def main(argv=None):
         print(f"coderecord: {error}", file=sys.stderr)
         return 1
 
-    print(f"fit_a = {fit.a:.6f}")
-    print(f"fit_b = {fit.b:.6f}")
-    print(f"fit_ab = {fit.ab:.6f}")
-    print(f"fit_leak1_pct = {100 * fit.leak1:.4f}")
-    print(f"fit_leak2_pct = {100 * fit.leak2:.4f}")
-    print(f"fit_offset_mv = {1e3 * fit.offset:.4f}")
-    print(f"fit_residue_gain = {fit.residue_gain:.5f}")
-    print(f"fit_residual_uv = {1e6 * fit.residual:.2f}")
-    print(f"fit_instant_ns = {1e9 * loop_post.PERIOD * fit.instant:.3f}")
-    print(f"word_ab = {word_ab}")
-    print(f"word_a = {word_a}")
+    for line in figure_lines(fit, word_ab, word_a):
+        print(line)
     return 0
 
 
