@@ -158,7 +158,9 @@ def deck(header, netlist, vdd, x, count, drive=None):
 
 
 def wrap(line, width=200):
-    if len(line) <= width:
+    """A long element line split into '+' continuations; ngspice takes no continuation of .include or .lib,
+    whose paths grow with the folder that a run is made in, so those stay whole."""
+    if len(line) <= width or line.lstrip().lower().startswith((".include", ".lib")):
         return line
     words = line.split(" ")
     out, cur = [], words[0]

@@ -337,3 +337,10 @@ Code-record trim words off the first integrator's gain
   equations whose residues lie within 140 mV, 47 of 125 (word -3, +0.388 %, not kept because it rests on a third
   of the record). Fixing the instant in the fit at -0.77 ns leaves a 0.3 % low (word -3), so the second error
   alone moves the word by a step. The row stays open at slow_cold.
+
+Model bench's deck cut at a long run folder
+  In the clean-clone run of 2fdce9d the planted OTA2 fault's model runs at slow_cold and fast_hot stopped with
+  ".include filename missing": the run folder under the temporary clone made the line that includes the corner's
+  header 112 characters long, and the deck writer split it at 110 into a '+' continuation, which ngspice does not
+  take for .include. The typ run's shorter folder name kept it whole. The writer now leaves .include and .lib
+  lines whole, and a test writes a deck with a 130-character header path.

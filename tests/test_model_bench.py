@@ -67,3 +67,12 @@ def test_swept_range_of_a_tanh_output():
 def test_a_bad_sweep_fails(vin, vout):
     with pytest.raises(RuntimeError):
         bench.swept_range(vin, vout)
+
+
+def test_a_long_include_stays_on_one_line(tmp_path):
+    # a fault's run folder under a temporary clone gave a header path of over 100 characters at slow_cold
+    header = tmp_path / ("x" * 120) / "header.spice"
+    deck = bench.model_decks.ota1_deck(header, tmp_path / "cells.spice", 1.14)
+    assert f".include {header}\n" in deck
+    assert all(not line.startswith("+") or not previous.startswith(".include")
+               for previous, line in zip(deck.splitlines(), deck.splitlines()[1:]))
