@@ -1657,3 +1657,23 @@ vdd=1.14``), three mismatch samples each, gain errors in %:
 
 The word chosen at 27 C and 1.2 V and held at -40 C and 1.14 V stays within 0.3 % on all three samples, by 0.010 %
 on sample 3, while the word chosen at -40 C and 1.14 V leaves at most 0.241 %.
+
+Clean-clone run of the code-record repair
+-----------------------------------------
+
+``/usr/bin/time -v bash .ci/run`` on a clean clone with an empty HOME and CI=true, on the machine of the section
+Code-record fit with the input's sampling instant (``nproc`` 8, AMD EPYC), 2026-12-22.
+
+The run of 2fdce9d failed (exit 2, 42 min 11 s of wall time, 15,102 s of user time): every spec row gave its
+value and every failing row was in ``signoff/pending``, but the planted OTA2 fault's model runs at slow_cold and
+fast_hot stopped on a cut .include line (Design failures, Model bench's deck cut at a long run folder), so that
+fault item failed.
+
+The run of bd5fd90 passed (exit 0): int1_array SIGNOFF PASS, titrel SIGNOFF OPEN with 34 of 39 spec items and 3 of
+3 faults passed, and every failing item in ``signoff/pending``. It took 44 min 34 s of wall time and 14,985 s of
+user time (250 CPU minutes). The loop bench took 32.0, 34.1 and 30.1 minutes of wall time at typ, slow_cold and
+fast_hot, of which code_trim took about 2.4 minutes each, so slow_cold used 28 % of its 120-minute time-out. The
+loop rows repeat the figures of 737f750 to the last digit. int1_gain_code_trimmed read -0.2389, -0.6289 and
+-0.0084 % at the words -2, -1 and -3, with the instant at -0.526, -1.840 and -0.482 ns. The model bench took 5.7,
+6.3 and 5.0 CPU minutes and gave sndr 71.82, 73.42 and 70.68 dB. The planted OTA2 fault gave sndr 68.27, 70.34 and
+66.40 dB, so it fails the row at typ and fast_hot.

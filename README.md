@@ -85,7 +85,7 @@ corners and the loop bench's settings.
 | model_agreement | model against transistors on the first integrator's gain (%) | 0.0068 | 0.0267 | 0.0221 | within 0.1 |
 | int1_gain_untrimmed | first-integrator gain error at word 0, 3 samples (%) | -1.29 to -1.23 | -1.16 to -1.10 | -1.56 to -1.53 | reported |
 | int1_gain_trimmed | after trim at the corner, 3 samples (%) | -0.23 to 0.25 | -0.21 to -0.12 | -0.05 to -0.01 | within 0.3 |
-| int1_gain_code_trimmed | at the word that the code-record fit picks from the loop's record, no mismatch (%), from the loop records of 26dad20 (Run records, section Code-record fit with the input's sampling instant) | -0.239 (word -2) | -0.629 (word -1) | -0.008 (word -3) | within 0.3 |
+| int1_gain_code_trimmed | at the word that the code-record fit picks from the loop's record, no mismatch (%), from the clean-clone run of bd5fd90 (Run records, section Clean-clone run of the code-record repair) | -0.239 (word -2) | -0.629 (word -1) | -0.008 (word -3) | within 0.3 |
 | ota1_pm, ota1_hold_pm, ota1_cm_pm | OTA1 margins (deg) | 102 / 94 / 64 | 102 / 96 / 65 | 102 / 94 / 67 | 60 / 45 / 45 |
 | ota2_pm, ota2_hold_pm, ota2_cm_pm | OTA2 margins in INT2 (deg) | 75 / 84 / 87 | 77 / 86 / 87 | 75 / 83 / 87 | 60 / 45 / 45 |
 | mdac_pm, mdac_az_pm, mdac_cm_pm | OTA2 margins in the MDAC (deg) | 87 / 77 / 82 | 86 / 75 / 81 | 88 / 77 / 83 | 60 / 45 / 45 |
@@ -125,8 +125,11 @@ Its power_mw is the average power that VDD and each reference deliver over the m
 the record's own time points. A source whose average current flows into it counts zero, so a reference that sinks
 current earns no credit.
 
-The loop bench takes about an hour a corner (58.8, 62.9 and 55.5 minutes at typ, slow_cold and fast_hot in the
-run above), against the 20 minutes that the plan aims at, and its time-out is 120 minutes. The whole `.ci/run` of
+The loop bench took 58.8, 62.9 and 55.5 minutes at typ, slow_cold and fast_hot in the run above, against the 20
+minutes that the project aims at, and its time-out is 120 minutes. Its post now also runs the code-record fit and
+int1_trim's measurement at the fit's word (about 2.4 minutes): in the clean-clone run of bd5fd90 (2026-12-22, 8
+cores, `nproc` 8, AMD EPYC) it took 32.0, 34.1 and 30.1 minutes, and the whole `.ci/run` 44.6 minutes of wall time
+and 250 CPU minutes, exit 0, int1_array SIGNOFF PASS and titrel SIGNOFF OPEN. The whole `.ci/run` of
 737f750 took 87 minutes of wall time and 525 CPU minutes (user time) on 8 cores (`nproc` 8, Intel Xeon Processor at 2.00 GHz). That is
 within the 90 minutes of wall time set for it but far over the 150 CPU minutes that CI should use, so a slower
 machine or one with fewer cores may not finish it in CI's 120 minutes. The model bench takes 10 to 13.5 CPU minutes
