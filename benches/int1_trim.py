@@ -291,7 +291,8 @@ def start(folder, header, netlist, vdd):
     deck_path.write_text(text)
 
     osdi = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
-    log = open(folder / "ngspice.log", "w")
+    # line-buffered and left open for the session's life, so that a run that stops keeps its log
+    log = open(folder / "ngspice.log", "w", buffering=1)
     session = Session(log)
     session.command("set num_threads=1")
     session.command("set ng_nomodcheck")
